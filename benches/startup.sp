@@ -1,0 +1,26 @@
+receiver start-up after a supply ramp and after an enable edge
+.include spice/receiver.spice
+.include benches/fixture.sp
+ipd cathode iin dc 12u
+.param code=8 enable=1 supply_ramp=0 enable_low=0
+.options method=gear reltol=1e-4
+
+.control
+save v(xdut.xcore.vtia) v(outp) v(outn) i(vdd)
+op
+let vtia = v(xdut.xcore.vtia)
+let common = (v(outp) + v(outn))/2
+let offset = v(outp) - v(outn)
+let current = -i(vdd)
+echo "reference $&vtia $&common $&offset $&current" > startup_reference.txt
+alterparam supply_ramp = 1
+alterparam enable_low = 1
+reset
+tran 5n 54u 0 5n
+let vtia = v(xdut.xcore.vtia)
+let common = (v(outp) + v(outn))/2
+let offset = v(outp) - v(outn)
+let current = -i(vdd)
+wrdata startup.txt vtia common offset current
+.endc
+.end

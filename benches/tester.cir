@@ -1,0 +1,9 @@
+* tester view: a 20 MHz sinusoid on a 12 uA mean at code 8
+ipd cathode iin sin(12u {tester_amplitude} 20meg 0 0 0)
+.options method=gear reltol=1e-4
+
+.control
+save v(outp) v(outn)
+tran 20p 300n 0 20p
+wrdata tester.txt v(outp) v(outn)
+.endc

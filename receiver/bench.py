@@ -1,0 +1,166 @@
+import argparse
+import math
+import re
+import sys
+
+import numpy as np
+
+from receiver import measure, stimulus, trim
+from receiver.sim import ROOT, SimError, deck, figure, read_columns, run, run_folder
+
+F_TESTER = 20e6
+F_NOISE_LOW = 1e3
+F_NOISE_HIGH = 1e9
+TESTER_SETTLE = 100e-9
+
+
+def body(name):
+    return (ROOT / "benches" / name).read_text()
+
+
+def tester(amplitude_a):
+    """The tester's view: differential output amplitude at code 8 for a 20 MHz input of this amplitude."""
+    name = f"tester_{round(amplitude_a * 1e9)}n"
+    text = body("tester.cir").replace("tester.txt", f"{name}.txt")
+    run(name, deck(f"tester reading at {amplitude_a * 1e6:g} uA", f".param tester_amplitude={amplitude_a:g}\n{text}",
+                   code=trim.NOMINAL_CODE, tester=True))
+    time, (outp, outn) = read_columns(f"{name}.txt", 2)
+    keep = time >= TESTER_SETTLE
+    return measure.amplitude(time[keep], (outp - outn)[keep], F_TESTER)
+
+
+def trimmed_code():
+    # a shipped part is trimmed once on the tester and keeps its code in the field, so every
+    # after-trim bench trims at 1.2 V and 27 C and measures at the corner's own supply and temperature
+    result = trim.trim(tester)
+    print(f"# trim at the tester condition: {result.gain_dbohm:.2f} dBOhm at code 8, readings "
+          f"{result.reading_low_v * 1e3:.3f} and {result.reading_high_v * 1e3:.3f} mV, code {result.code}")
+    return result.code
+
+
+def response(code):
+    run("ac", deck(f"transimpedance at code {code}", body("ac.cir"), code))
+    frequency, (real, imaginary) = read_columns("ac.txt", 2)
+    return frequency, real + 1j * imaginary
+
+
+def at_frequency(frequency, h, target):
+    magnitude = np.interp(math.log10(target), np.log10(frequency), np.abs(h))
+    return float(magnitude)
+
+
+def bench_trim():
+    code = trimmed_code()
+    frequency, h = response(code)
+    figure("code", code)
+    figure("gain_dbohm", 20 * math.log10(at_frequency(frequency, h, F_TESTER)))
+
+
+def bench_ac():
+    code = trimmed_code()
+    frequency, h = response(code)
+    figure("code", code)
+    figure("bw_mhz", measure.bandwidth(frequency, h, F_TESTER) / 1e6)
+    figure("f_low_khz", measure.low_cutoff(frequency, h, F_TESTER) / 1e3)
+
+
+def bench_noise():
+    code = trimmed_code()
+    log = run("noise", deck(f"noise at code {code}", body("noise.cir"), code))
+    frequency, (density,) = read_columns("noise.txt", 1)
+    gains = [float(word) for word in re.findall(r"(?m)^zmag\s*=\s*(\S+)", log)]
+    if len(gains) != 1:
+        raise SimError("noise: the 20 MHz transimpedance was not printed")
+    output_rms = measure.integrated_noise(frequency, density, F_NOISE_LOW, F_NOISE_HIGH)
+    figure("code", code)
+    figure("in_rms_na", output_rms / gains[0] * 1e9)
+
+
+def prbs_figures(filename):
+    time, (outp, outn) = read_columns(filename, 2)
+    differential = outp - outn
+    bits = stimulus.prbs_bits()
+    start = measure.align(time, differential, bits, stimulus.BIT_PERIOD, stimulus.LEAD)
+    compared = bits[stimulus.RUN_IN_BITS:]
+    first = start + stimulus.RUN_IN_BITS * stimulus.BIT_PERIOD
+    errors, count = measure.bit_errors(time, differential, compared, stimulus.BIT_PERIOD, first)
+    opening = measure.eye(time, differential, compared, stimulus.BIT_PERIOD, first)
+    return errors, count, opening
+
+
+def bench_eye():
+    code = trimmed_code()
+    run("eye", deck(f"eye at code {code}", body("prbs7.inc") + body("prbs.cir"), code))
+    _, _, opening = prbs_figures("prbs.txt")
+    figure("code", code)
+    figure("height_mv", opening.height * 1e3)
+    figure("width_ui", opening.width)
+
+
+def post_function():
+    errors, count, _ = prbs_figures("prbs.txt")
+    figure("bit_errors", errors)
+    figure("bits_compared", count)
+
+
+def loop_margin(filename):
+    frequency, (real, imaginary) = read_columns(filename, 2)
+    return measure.phase_margin(frequency, real + 1j * imaginary)
+
+
+def post_tia_loop():
+    margins = [loop_margin(f"tia_loop_{code}") for code in range(16)]
+    margin, code = measure.worst(margins, "min")
+    figure("pm_deg", margin)
+    figure("pm_code", code)
+
+
+def post_offset_loop():
+    figure("pm_deg", loop_margin("offset_loop.txt"))
+
+
+# settled means vtia, output common mode and offset within these volts of the operating point,
+# and the supply current within this share of it, so a bias core that stays off never settles
+STARTUP_BANDS_V = (0.01, 0.01, 0.02)
+STARTUP_CURRENT_SHARE = 0.02
+# en edges of the fixture with enable_low=1
+ENABLE_FALL = 30e-6
+ENABLE_RISE = 32e-6
+
+
+def post_startup():
+    path = run_folder() / "startup_reference.txt"
+    words = path.read_text().split() if path.is_file() else []
+    if len(words) != 5 or words[0] != "reference":
+        raise SimError("startup: the operating point reference was not written")
+    references = [float(word) for word in words[1:]]
+    time, signals = read_columns("startup.txt", 4)
+    bands = [*STARTUP_BANDS_V, STARTUP_CURRENT_SHARE * references[3]]
+    windows = [(0.0, ENABLE_FALL), (ENABLE_RISE, time[-1])]
+    settle = [max(measure.settle_time(time, signal, reference, band, start, end)
+                  for signal, reference, band in zip(signals, references, bands))
+              for start, end in windows]
+    figure("settle_supply_us", settle[0] * 1e6)
+    figure("settle_enable_us", settle[1] * 1e6)
+    figure("settle_us", max(settle) * 1e6)
+
+
+BENCHES = {"trim": bench_trim, "ac": bench_ac, "noise": bench_noise, "eye": bench_eye,
+           "function-post": post_function, "tia-loop-post": post_tia_loop,
+           "offset-loop-post": post_offset_loop, "startup-post": post_startup}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="run one command bench of the receiver")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    options = parser.parse_args(arguments)
+    try:
+        BENCHES[options.bench]()
+    except (SimError, measure.MeasureError, trim.TrimError) as error:
+        print(f"{options.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

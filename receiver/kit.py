@@ -1,0 +1,76 @@
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+from receiver.sim import ROOT, SimError
+
+LIMITS = ROOT / "signoff" / "rx.limits.toml"
+CELLS = ["tia", "trim_array", "phase_splitter", "gain_cell", "offset_filter", "error_amp", "bias"]
+
+
+def corners():
+    with LIMITS.open("rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimError("PDK_ROOT is not set")
+    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not folder.is_dir():
+        raise SimError(f"no ihp-sg13g2 ngspice models under {root}")
+    return folder
+
+
+def header(corner, vdd=None, temp=None):
+    folder = models() / "models"
+    return "\n".join([
+        f"* {corner['name']}",
+        f".lib {folder / 'cornerMOSlv.lib'} mos_{corner['process']}",
+        f".lib {folder / 'cornerRES.lib'} res_{corner.get('res', 'typ')}",
+        f".lib {folder / 'cornerCAP.lib'} cap_{corner.get('cap', 'typ')}",
+        f".temp {corner['temp'] if temp is None else temp}",
+        f".param vdd={corner['vdd'] if vdd is None else vdd}",
+        "",
+    ])
+
+
+def cells(folder):
+    """The leaf netlists that xschem wrote, with the top .subckt lines restored."""
+    parts = []
+    for name in CELLS:
+        path = ROOT / "build" / "xschem" / f"{name}.spice"
+        if not path.is_file():
+            raise SimError(f"{path} is missing: run make netlists")
+        text = path.read_text()
+        text = re.sub(r"(?m)^\*\*(\.subckt|\.ends)", r"\1", text)
+        parts.append(re.sub(r"(?m)^\.end\s*$", "", text))
+    path = folder / "cells.spice"
+    path.write_text("\n".join(parts))
+    return path
+
+
+def prepare(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    init = (models() / ".spiceinit").read_text()
+    lines = ["set num_threads=1"] + [line.replace("$PDK_ROOT/$PDK", str(models().parent.parent))
+                                    for line in init.splitlines() if line.startswith("osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return cells(folder)
+
+
+def run(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                            env=environment, timeout=1200)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    fatal = re.search(r"(?im)^.*(error|timestep too small|singular matrix|no such vector|not available).*$", log)
+    if result.returncode or fatal:
+        raise SimError(f"{name}: ngspice failed ({fatal[0].strip() if fatal else result.returncode}); see {folder / name}.log")
+    return log

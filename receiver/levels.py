@@ -1,0 +1,269 @@
+import re
+import sys
+
+from receiver import kit, trim
+from receiver.sim import ROOT, SimError
+
+FOLDER = ROOT / "build" / "levels"
+
+DEVICES = [
+    ("tia M1", "xdut.xcore.xtia.xm1", "nmos"),
+    ("tia M3", "xdut.xcore.xtia.xm3", "nmos"),
+    ("tia M2", "xdut.xcore.xtia.xm2", "pmos"),
+    ("splitter pair", "xdut.xcore.xsplit.xm1", "nmos"),
+    ("splitter tail", "xdut.xcore.xsplit.xm3", "nmos"),
+    ("gain cell 1 pair", "xdut.xgain1.xm1", "nmos"),
+    ("gain cell 1 tail", "xdut.xgain1.xm3", "nmos"),
+    ("gain cell 2 pair", "xdut.xgain2.xm1", "nmos"),
+    ("gain cell 2 tail", "xdut.xgain2.xm3", "nmos"),
+    ("error amp tail", "xdut.xloop.xamp.xm5a", "nmos"),
+    ("correction p", "xdut.xcore.xsplit.xm7", "pmos"),
+    ("trim switch n", "xdut.xcore.xtrim.x1.xm1", "nmos"),
+    ("trim switch p", "xdut.xcore.xtrim.x1.xm2", "pmos"),
+]
+NODES = ["iin", "xdut.xcore.vtia", "xdut.sp", "xdut.sn", "xdut.g1p", "outp", "outn", "xdut.vb", "xdut.vbp", "xdut.cp", "xdut.cn"]
+QUANTITIES = ["vgt", "vds", "vdss", "ids", "gm", "gds", "cgs", "cgsol", "cgdol", "sid"]
+SMALL_SIGNAL = [("ids", 1e3, "mA"), ("gm", 1e3, "mS"), ("gds", 1e3, "mS"), ("cgs", 1e15, "fF"),
+                ("cgsol", 1e15, "fF"), ("cgdol", 1e15, "fF"), ("sid", 1e24, "1e-24 A2/Hz")]
+
+
+def probe(path, kind, quantity):
+    return f"@n.{path}.nsg13_lv_{kind}[{quantity}]"
+
+
+def operating_point(corner):
+    lines = [f"print {probe(path, kind, quantity)}" for _, path, kind in DEVICES for quantity in QUANTITIES]
+    lines += [f"print v({node})" for node in NODES] + ["print -i(vdd)"]
+    text = "\n".join([
+        f"receiver levels at {corner['name']}",
+        kit.header(corner),
+        f".include {FOLDER / 'cells.spice'}",
+        f".include {ROOT / 'spice' / 'receiver.spice'}",
+        f".include {ROOT / 'benches' / 'fixture.sp'}",
+        "ipd cathode iin dc 12u",
+        ".param code=8 enable=1 supply_ramp=0 enable_low=0",
+        ".control", "op", *lines, ".endc", ".end", ""])
+    log = kit.run(FOLDER, f"levels_{corner['name']}", text)
+    values = {}
+    for name, value in re.findall(r"(?m)^(\S+)\s*=\s*(\S+)\s*$", log):
+        values[name.lower()] = float(value)
+    return values
+
+
+def trim_table(corner):
+    text = "\n".join([
+        f"trim table at {corner['name']}",
+        kit.header(corner),
+        f".include {FOLDER / 'cells.spice'}",
+        f".include {ROOT / 'spice' / 'receiver.spice'}",
+        f".include {ROOT / 'benches' / 'fixture.sp'}",
+        "ipd cathode iin dc 12u ac 1",
+        ".param code=0 enable=1 supply_ramp=0 enable_low=0",
+        ".control",
+        "foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15",
+        "  alterparam code = $code",
+        "  reset",
+        "  ac lin 1 20meg 20meg",
+        "  let zdb = db(v(outp) - v(outn))",
+        "  echo \"table $code $&zdb\"",
+        "end",
+        ".endc", ".end", ""])
+    log = kit.run(FOLDER, f"table_{corner['name']}", text)
+    rows = {int(code): float(value) for code, value in re.findall(r"(?m)^table (\d+) (\S+)\s*$", log)}
+    if sorted(rows) != list(range(16)):
+        raise SimError(f"trim table at {corner['name']}: {len(rows)} of 16 codes were printed")
+    return [rows[code] for code in range(16)]
+
+
+STAGES = [
+    ("tia (Ohm)", "v(xdut.xcore.vtia)", "1"),
+    ("phase splitter", "v(xdut.sp) - v(xdut.sn)", "v(xdut.xcore.vtia)"),
+    ("gain cell 1", "v(xdut.g1p) - v(xdut.g1n)", "v(xdut.sp) - v(xdut.sn)"),
+    ("gain cell 2", "v(outp) - v(outn)", "v(xdut.g1p) - v(xdut.g1n)"),
+]
+
+
+def stage_gains(corner):
+    lines = [f"let stage{index} = mag(({output})/({input}))" for index, (_, output, input) in enumerate(STAGES)]
+    lines += [f"echo \"stage {index} $&stage{index}\"" for index in range(len(STAGES))]
+    text = "\n".join([
+        f"stage gains at {corner['name']}",
+        kit.header(corner),
+        f".include {FOLDER / 'cells.spice'}",
+        f".include {ROOT / 'spice' / 'receiver.spice'}",
+        f".include {ROOT / 'benches' / 'fixture.sp'}",
+        "ipd cathode iin dc 12u ac 1",
+        ".param code=8 enable=1 supply_ramp=0 enable_low=0",
+        ".control", "ac lin 1 20meg 20meg", *lines, ".endc", ".end", ""])
+    log = kit.run(FOLDER, f"stages_{corner['name']}", text)
+    gains = {int(index): float(gain) for index, gain in re.findall(r"(?m)^stage (\d+) (\S+)\s*$", log)}
+    if sorted(gains) != list(range(len(STAGES))):
+        raise SimError(f"stage gains at {corner['name']}: {len(gains)} of {len(STAGES)} were printed")
+    return [gains[index] for index in range(len(STAGES))]
+
+
+BOLTZMANN = 1.380649e-23
+
+
+def resistor_noise(corner):
+    """Output noise of a lone rppd and rhigh against 4kTR, to show that the kit's resistors are noisy in .noise."""
+    text = "\n".join([
+        f"resistor noise at {corner['name']}",
+        kit.header(corner),
+        "xrppd a 0 0 rppd w=1e-6 l=5.6e-6 m=1 b=0",
+        "xrhigh b 0 0 rhigh w=0.5e-6 l=74e-6 m=1 b=0",
+        "ia 0 a dc 0 ac 1",
+        "ib 0 b dc 0 ac 1",
+        ".control",
+        "ac lin 1 1meg 1meg",
+        "let ra = mag(v(a))",
+        "let rb = mag(v(b))",
+        "echo \"resistance $&ra $&rb\"",
+        "noise v(a) ia lin 1 1meg 1meg",
+        "echo \"density 0 $&onoise_spectrum\"",
+        "setplot ac1",
+        "noise v(b) ib lin 1 1meg 1meg",
+        "echo \"density 1 $&onoise_spectrum\"",
+        ".endc", ".end", ""])
+    log = kit.run(FOLDER, f"resistors_{corner['name']}", text)
+    resistance = re.search(r"(?m)^resistance (\S+) (\S+)\s*$", log)
+    densities = dict(re.findall(r"(?m)^density (\d) (\S+)\s*$", log))
+    if not resistance or sorted(densities) != ["0", "1"]:
+        raise SimError(f"resistor noise at {corner['name']} was not printed")
+    kelvin = corner["temp"] + 273.15
+    return [float(densities[str(index)]) / (4 * BOLTZMANN * kelvin * float(resistance[index + 1])) ** 0.5
+            for index in range(2)]
+
+
+NOISE_GROUPS = [
+    ("tia devices", r"xdut\.xcore\.xtia\.xm"),
+    ("tia gate resistor", r"xdut\.xcore\.xtia\.xr"),
+    ("trim array (RF)", r"xdut\.xcore\.xtrim\."),
+    ("splitter R_b and R_ref", r"xdut\.xcore\.xsplit\.xr[12]\."),
+    ("splitter pair and loads", r"xdut\.xcore\.xsplit\."),
+    ("gain cell 1", r"xdut\.xgain1\."),
+    ("gain cell 2", r"xdut\.xgain2\."),
+    ("offset loop", r"xdut\.xloop\."),
+    ("bias", r"xdut\.xbias\."),
+]
+
+
+def noise_breakdown(corner, code):
+    """Input-referred noise to 1 GHz of each group of devices, over the 20 MHz transimpedance."""
+    text = "\n".join([
+        f"noise breakdown at {corner['name']}",
+        kit.header(corner),
+        f".include {FOLDER / 'cells.spice'}",
+        f".include {ROOT / 'spice' / 'receiver.spice'}",
+        f".include {ROOT / 'benches' / 'fixture.sp'}",
+        "ipd cathode iin dc 12u ac 1",
+        f".param code={code} enable=1 supply_ramp=0 enable_low=0",
+        ".control",
+        "ac lin 1 20meg 20meg",
+        "let zmag = mag(v(outp) - v(outn))",
+        "echo \"gain $&zmag\"",
+        "noise v(outp, outn) ipd dec 20 1k 1g 100000",
+        "setplot noise2",
+        "print all",
+        ".endc", ".end", ""])
+    log = kit.run(FOLDER, f"noise_{corner['name']}", text)
+    gain = re.search(r"(?m)^gain (\S+)\s*$", log)
+    total = re.search(r"(?m)^onoise_total = (\S+)\s*$", log)
+    devices = re.findall(r"(?m)^onoise_total_n\.(\S+)\.n(?:sg13_lv_[np]mos|r\d+) = (\S+)\s*$", log)
+    if not gain or not total or not devices:
+        raise SimError(f"noise breakdown at {corner['name']} was not printed")
+    squares = {label: 0.0 for label, _ in NOISE_GROUPS}
+    squares["other"] = 0.0
+    for path, rms in devices:
+        label = next((label for label, pattern in NOISE_GROUPS if re.match(pattern, path + ".")), "other")
+        squares[label] += float(rms) ** 2
+    scale = 1e9 / float(gain[1])
+    rows = [(label, square ** 0.5 * scale) for label, square in squares.items()]
+    return rows, float(total[1]) * scale, sum(squares.values()) ** 0.5 * scale
+
+
+def value(values, key):
+    if key not in values:
+        raise SimError(f"{key} was not printed")
+    return values[key]
+
+
+def main():
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    kit.prepare(FOLDER)
+    corners = kit.corners()
+    names = list(corners)
+    points = {name: operating_point(corners[name]) for name in names}
+
+    print("Receiver levels, written by make levels (python3 -m receiver.levels) from the schematic netlists")
+    print()
+
+    print("Device overdrive vgt and drain-source voltage vds over vdss (V), code 8, 12 uA")
+    print(f"{'device':18s}" + "".join(f"{name:>24s}" for name in names))
+    for label, path, kind in DEVICES:
+        cells = []
+        for name in names:
+            values = points[name]
+            vgt = value(values, probe(path, kind, "vgt"))
+            vds = abs(value(values, probe(path, kind, "vds")))
+            vdss = abs(value(values, probe(path, kind, "vdss")))
+            cells.append(f"{vgt:+.3f} {vds:.3f}/{vdss:.3f}")
+        print(f"{label:18s}" + "".join(f"{cell:>24s}" for cell in cells))
+    print()
+    print("TIA small-signal parameters, code 8, 12 uA")
+    for label, path, kind in DEVICES[:3]:
+        for quantity, scale, unit in SMALL_SIGNAL:
+            print(f"{label + ' ' + quantity:18s}" + "".join(
+                f"{abs(value(points[name], probe(path, kind, quantity))) * scale:>24.3f}" for name in names) + f"  {unit}")
+    print()
+    print("Node voltages (V) and supply current (mA)")
+    for node in NODES:
+        print(f"{node:18s}" + "".join(f"{value(points[name], f'v({node})'):>24.3f}" for name in names))
+    print(f"{'supply':18s}" + "".join(f"{value(points[name], '-i(vdd)') * 1e3:>24.3f}" for name in names))
+    print()
+
+    gains = {name: stage_gains(corners[name]) for name in names}
+    print("Gain of each stage at 20 MHz, code 8 (differential out over single-ended or differential in)")
+    for index, (label, _, _) in enumerate(STAGES):
+        print(f"{label:18s}" + "".join(f"{gains[name][index]:>24.3f}" for name in names))
+    print()
+
+    print("Resistor noise in .noise over sqrt(4kTR): rppd, rhigh")
+    for name in names:
+        ratios = resistor_noise(corners[name])
+        print(f"{name:18s}" + "".join(f"{ratio:>10.3f}" for ratio in ratios))
+    print()
+
+    print("Input-referred noise to 1 GHz at code 8 by group of devices (nA rms)")
+    breakdowns = {name: noise_breakdown(corners[name], 8) for name in names}
+    labels = [label for label, _ in breakdowns[names[0]][0]]
+    for index, label in enumerate(labels):
+        print(f"{label:24s}" + "".join(f"{breakdowns[name][0][index][1]:>18.1f}" for name in names))
+    print(f"{'sum of the groups':24s}" + "".join(f"{breakdowns[name][2]:>18.1f}" for name in names))
+    print(f"{'total from ngspice':24s}" + "".join(f"{breakdowns[name][1]:>18.1f}" for name in names))
+    print()
+
+    shipped = trim.load_table()
+    tables = {name: trim_table(corners[name]) for name in ("tt", "ss_cold")}
+    print("Trim table: gain at 20 MHz (dBOhm) and step relative to code 8 (dB)")
+    print(f"{'code':>4s}{'shipped':>10s}" + "".join(f"{name + ' gain':>14s}{name + ' rel':>12s}" for name in tables))
+    worst = 0.0
+    for code in range(16):
+        row = f"{code:4d}{shipped[code] - shipped[8]:10.3f}"
+        for name, table in tables.items():
+            relative = table[code] - table[8]
+            row += f"{table[code]:14.2f}{relative:12.3f}"
+        worst = max(worst, abs((tables["ss_cold"][code] - tables["ss_cold"][8]) - (tables["tt"][code] - tables["tt"][8])))
+        print(row)
+    steps = [tables["tt"][code + 1] - tables["tt"][code] for code in range(15)]
+    print(f"largest difference of ss_cold from tt, relative to code 8: {worst:.3f} dB; "
+          f"half the smallest tt step: {min(steps) / 2:.3f} dB")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except SimError as error:
+        print(f"levels: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,100 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+TESTER_VDD = 1.2
+TESTER_TEMP = 27.0
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def run_folder():
+    folder = Path(_environment("SIGNOFF_DIR"))
+    if not folder.is_dir():
+        raise SimError(f"run folder {folder} does not exist")
+    return folder
+
+
+def header(tester=False):
+    """The corner's header; at the tester condition the process and passives stay and supply and temperature change."""
+    path = Path(_environment("SIGNOFF_HEADER"))
+    if not path.is_file():
+        raise SimError(f"header {path} is missing")
+    text = path.read_text()
+    if tester:
+        text, temps = re.subn(r"(?im)^\.temp\s+\S+", f".temp {TESTER_TEMP:g}", text)
+        text, supplies = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+", f".param vdd={TESTER_VDD:g}", text)
+        if temps != 1 or supplies != 1:
+            raise SimError(f"header {path} does not set .temp and vdd once each")
+    return text
+
+
+def deck(title, body, code, tester=False, enable=1):
+    netlist = Path(_environment("SIGNOFF_NETLIST"))
+    if not netlist.is_file():
+        raise SimError(f"netlist {netlist} is missing")
+    if not (isinstance(code, int) and 0 <= code <= 15):
+        raise SimError(f"trim code {code!r} is outside 0 to 15")
+    return "\n".join([
+        title,
+        header(tester),
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'receiver.spice'}",
+        f".include {ROOT / 'benches' / 'fixture.sp'}",
+        f".param code={code} enable={enable} supply_ramp=0 enable_low=0",
+        body,
+        ".end",
+        "",
+    ])
+
+
+def run(name, text, minutes=20):
+    """Run one deck in the run folder; any ngspice error or missing output stops the bench."""
+    folder = run_folder()
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{name}: ngspice ran past {minutes} minutes") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    fatal = re.search(r"(?im)^.*(error|timestep too small|singular matrix|no such vector).*$", log)
+    if result.returncode or fatal:
+        line = fatal[0].strip() if fatal else f"exit {result.returncode}"
+        raise SimError(f"{name}: ngspice failed ({line}); see {folder / (name + '.log')}")
+    return log
+
+
+def read_columns(name, count):
+    """Columns of a wrdata file: x then the values, each vector written with its own x."""
+    path = run_folder() / name
+    if not path.is_file():
+        raise SimError(f"{path} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimError(f"{path} is garbled: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * count:
+        raise SimError(f"{path} has shape {data.shape}, expected {count} vectors")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
+
+
+def figure(name, value, digits=4):
+    if value is None or not np.isfinite(value):
+        raise SimError(f"{name} has no value")
+    print(f"{name} = {value:.{digits}g}")

@@ -1,0 +1,156 @@
+import argparse
+import math
+import numbers
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+TARGET_DBOHM = 78.0
+CODE_COUNT = 16
+NOMINAL_CODE = 8
+
+AMPLITUDE_LOW_A = 5e-6
+AMPLITUDE_HIGH_A = 10e-6
+RATIO_TOLERANCE = 0.1
+
+TABLE_PATH = Path(__file__).with_name("trim_table.csv")
+TABLE_HEADER = "code,relative_db"
+TABLE_COMMENT = "# written by python3 -m receiver.trim --table"
+
+
+class TrimError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class TrimResult:
+    code: int
+    gain_dbohm: float
+    predicted_dbohm: float
+    reading_low_v: float
+    reading_high_v: float
+
+
+def table_from_law():
+    conductance_main = 1.0
+    conductance_lsb = conductance_main / 15
+    rf = [1 / (conductance_main + (15 - code) * conductance_lsb) for code in range(CODE_COUNT)]
+    return [20 * math.log10(value / rf[NOMINAL_CODE]) for value in rf]
+
+
+def check_table(values, source="table"):
+    values = list(values)
+    if len(values) != CODE_COUNT:
+        raise TrimError(f"{source}: {len(values)} entries, expected {CODE_COUNT} (codes 0 to 15)")
+
+    for code, value in enumerate(values):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise TrimError(f"{source}: entry for code {code} is not a finite number: {value!r}")
+
+    for code in range(1, CODE_COUNT):
+        if values[code] <= values[code - 1]:
+            raise TrimError(
+                f"{source}: not increasing at code {code} "
+                f"({values[code - 1]:.4f} dB then {values[code]:.4f} dB)"
+            )
+    return [float(value) for value in values]
+
+
+def load_table(path=None):
+    path = TABLE_PATH if path is None else Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TrimError(f"cannot read trim table {path}: {error.strerror or error}") from error
+
+    lines = [
+        (number, line.strip())
+        for number, line in enumerate(text.splitlines(), start=1)
+        if line.strip() and not line.lstrip().startswith("#")
+    ]
+    if not lines or lines[0][1].replace(" ", "") != TABLE_HEADER:
+        raise TrimError(f"{path}: the header must be '{TABLE_HEADER}'")
+
+    values = []
+    for number, line in lines[1:]:
+        fields = [field.strip() for field in line.split(",")]
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            code = int(fields[0])
+            value = float(fields[1])
+        except ValueError:
+            raise TrimError(f"{path}, line {number}: cannot parse {line!r} as code,relative_db") from None
+        if code != len(values):
+            raise TrimError(f"{path}, line {number}: code {code} found where code {len(values)} was expected")
+        values.append(value)
+
+    return check_table(values, str(path))
+
+
+def _reading(value, amplitude_a):
+    label = f"reading at {amplitude_a * 1e6:g} uA"
+    if value is None:
+        raise TrimError(f"{label} is missing")
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise TrimError(f"{label} is not a number: {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise TrimError(f"{label} is not finite: {value!r}")
+    if value <= 0:
+        raise TrimError(f"{label} is not positive: {value:g} V")
+    return value
+
+
+def trim(measure, table=None):
+    table = load_table() if table is None else check_table(table)
+
+    low = _reading(measure(AMPLITUDE_LOW_A), AMPLITUDE_LOW_A)
+    high = _reading(measure(AMPLITUDE_HIGH_A), AMPLITUDE_HIGH_A)
+
+    # a unit slip or a clipped output shows up as a ratio away from the drive ratio
+    expected = AMPLITUDE_HIGH_A / AMPLITUDE_LOW_A
+    ratio = high / low
+    if abs(ratio - expected) > RATIO_TOLERANCE:
+        raise TrimError(
+            f"readings of {low:.4g} V and {high:.4g} V have a ratio of {ratio:.3f}, "
+            f"outside {expected:g} +- {RATIO_TOLERANCE:g} (unit slip or clipped output)"
+        )
+
+    gain_ohm = (high - low) / (AMPLITUDE_HIGH_A - AMPLITUDE_LOW_A)
+    gain_dbohm = 20 * math.log10(gain_ohm)
+
+    # span of the table
+    nominal = table[NOMINAL_CODE]
+    lowest = table[0] - nominal - (table[1] - table[0]) / 2
+    highest = table[-1] - nominal + (table[-1] - table[-2]) / 2
+    correction = TARGET_DBOHM - gain_dbohm
+    if not lowest <= correction <= highest:
+        raise TrimError(
+            f"measured gain {gain_dbohm:.2f} dBOhm needs a correction of {correction:+.2f} dB, "
+            f"beyond the table's span of {lowest:+.2f} to {highest:+.2f} dB"
+        )
+
+    predicted = [gain_dbohm + step - nominal for step in table]
+    code = min(range(CODE_COUNT), key=lambda index: abs(predicted[index] - TARGET_DBOHM))
+    return TrimResult(code, gain_dbohm, predicted[code], low, high)
+
+
+def format_table(values):
+    rows = [TABLE_COMMENT, TABLE_HEADER]
+    rows += [f"{code},{value:.4f}" for code, value in enumerate(values)]
+    return "\n".join(rows) + "\n"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m receiver.trim")
+    parser.add_argument("--table", action="store_true", help="print the relative-step table of the trim law as CSV")
+    options = parser.parse_args(arguments)
+    if not options.table:
+        parser.error("nothing to do; use --table")
+    sys.stdout.write(format_table(table_from_law()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,12 @@
+* optical receiver front end
+
+.include input_core.spice
+.include offset_loop.spice
+
+.subckt receiver iin outp outn trim3 trim2 trim1 trim0 en iref vdd vss
+xbias vdd vss iref en vbn vbi vbp vb st stb bias
+xcore iin trim3 trim2 trim1 trim0 vbp vb stb vbn cp cn sp sn vdd vss input_core
+xgain1 sp sn vbn g1p g1n vdd vss gain_cell
+xgain2 g1p g1n vbn outp outn vdd vss gain_cell
+xloop outp outn vbi st stb cp cn vdd vss offset_loop
+.ends receiver

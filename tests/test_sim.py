@@ -1,0 +1,81 @@
+import numpy as np
+import pytest
+
+from receiver import sim
+
+HEADER = """* ss_cold
+.lib /kit/cornerMOSlv.lib mos_ss
+.option seed=1
+.temp 0
+.param vdd=1.14
+"""
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    return tmp_path
+
+
+def test_tester_condition_keeps_the_process_and_moves_supply_and_temperature(run_folder):
+    text = sim.header(tester=True)
+    assert "mos_ss" in text
+    assert ".temp 27" in text and ".temp 0" not in text
+    assert ".param vdd=1.2" in text and "1.14" not in text
+
+
+def test_corner_header_is_left_alone(run_folder):
+    assert sim.header() == HEADER
+
+
+def test_header_without_a_supply_fails(run_folder):
+    (run_folder / "header.spice").write_text(".temp 0\n")
+    with pytest.raises(sim.SimError):
+        sim.header(tester=True)
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(sim.SimError, match="SIGNOFF_HEADER"):
+        sim.header()
+
+
+def test_deck_sets_the_code_and_rejects_a_bad_one(run_folder):
+    text = sim.deck("title", "* body", 11)
+    assert ".param code=11 enable=1" in text
+    assert text.splitlines()[0] == "title"
+    for code in (-1, 16, 8.0, "8"):
+        with pytest.raises(sim.SimError):
+            sim.deck("title", "* body", code)
+
+
+def test_read_columns_splits_wrdata_pairs(run_folder):
+    x = np.linspace(0, 1, 5)
+    np.savetxt(run_folder / "out.txt", np.column_stack([x, 2 * x, x, -x]))
+    time, (first, second) = sim.read_columns("out.txt", 2)
+    assert np.allclose(time, x) and np.allclose(first, 2 * x) and np.allclose(second, -x)
+
+
+def test_read_columns_rejects_missing_and_garbled_files(run_folder):
+    with pytest.raises(sim.SimError, match="not written"):
+        sim.read_columns("absent.txt", 1)
+    (run_folder / "garbled.txt").write_text("0 1\n1 x\n")
+    with pytest.raises(sim.SimError):
+        sim.read_columns("garbled.txt", 1)
+    (run_folder / "short.txt").write_text("0 1 0 2\n1 1 1 2\n")
+    with pytest.raises(sim.SimError, match="expected 1"):
+        sim.read_columns("short.txt", 1)
+
+
+def test_figure_refuses_a_missing_value(capsys):
+    sim.figure("bw_mhz", 879.04)
+    assert capsys.readouterr().out == "bw_mhz = 879\n"
+    for value in (None, float("nan")):
+        with pytest.raises(sim.SimError):
+            sim.figure("bw_mhz", value)
