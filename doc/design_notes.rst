@@ -187,6 +187,11 @@ The TIA is not the largest part of the total. The levels run breaks the input-re
 
 The offset loop contributes as much as RF. Its error amplifier and filter resistors inject noise through the correction pair below the loop's crossover, and the bench integrates from 1 kHz, so that band counts in full. This is the first place to look for noise margin. The levels run also checks that the kit's rppd and rhigh give 4kTR in .noise: the ratio of simulated to expected density is 1.000 for both at every corner.
 
+Junction areas and wire loads
+-----------------------------
+
+Every MOS in the schematics leaves as, ad, ps and pd at 0, and the kit's model then computes them from w, ng and its diffusion lengths. The levels run prints them for the TIA devices: M1 has 8.8 um2 of source and 7.6 um2 of drain area and 7.3 fF of drain junction capacitance at tt, M2 has 39.5 and 38.0 um2. The kit's estimated wire load (cparasitic) sits on every node that leaves a cell: 20 fF on the TIA input, 15 fF on its output, 10 fF on each splitter and gain-cell output and on the error amplifier's outputs, and 5 fF on the splitter's gate, the filter nodes and the bias lines.
+
 Operating levels
 ----------------
 

@@ -75,5 +75,5 @@ Two readings of the plan against the specification found the cases below by hand
    * - 13
      - A start-up figure taken from the differential output alone passes when the bias core stays off, since both outputs then sit at vdd with no difference.
      - hides a dead start
-     - The receiver counts as settled only when vtia, the output common mode, the differential offset and the supply current are within 10 mV, 10 mV, 20 mV and 2% of the operating point, and the bench fails when they never get there.
-     - startup bench; pytest of the settling measurement, whose dead start must fail
+     - The receiver counts as settled only when vtia, the output common mode, the differential offset and the supply current are within 10 mV, 10 mV, 20 mV and 2% of the operating point. A receiver that never gets there reports the whole window (30 us after the supply, 22 us after en), so the row fails.
+     - startup bench; the planted fault that wires the bias core's start-up kick to the wrong node, which leaves the core off and fails the row; pytest of the settling measurement

@@ -123,9 +123,20 @@ def post_offset_loop():
 # and the supply current within this share of it, so a bias core that stays off never settles
 STARTUP_BANDS_V = (0.01, 0.01, 0.02)
 STARTUP_CURRENT_SHARE = 0.02
-# en edges of the fixture with enable_low=1
+# en edges of the fixture with enable_low=1; both windows are longer than the
+# specification's 20 us, so a receiver that never settles fails the row
 ENABLE_FALL = 30e-6
 ENABLE_RISE = 32e-6
+
+
+def settling(time, signals, references, bands, start, end):
+    """Settling time of the slowest signal; a receiver that never settles reports the whole window."""
+    try:
+        return max(measure.settle_time(time, signal, reference, band, start, end)
+                   for signal, reference, band in zip(signals, references, bands)), True
+    except measure.NeverSettles as error:
+        print(f"# {error}")
+        return end - start, False
 
 
 def post_startup():
@@ -136,13 +147,12 @@ def post_startup():
     references = [float(word) for word in words[1:]]
     time, signals = read_columns("startup.txt", 4)
     bands = [*STARTUP_BANDS_V, STARTUP_CURRENT_SHARE * references[3]]
-    windows = [(0.0, ENABLE_FALL), (ENABLE_RISE, time[-1])]
-    settle = [max(measure.settle_time(time, signal, reference, band, start, end)
-                  for signal, reference, band in zip(signals, references, bands))
-              for start, end in windows]
-    figure("settle_supply_us", settle[0] * 1e6)
-    figure("settle_enable_us", settle[1] * 1e6)
-    figure("settle_us", max(settle) * 1e6)
+    after_supply, supply_settled = settling(time, signals, references, bands, 0.0, ENABLE_FALL)
+    after_enable, enable_settled = settling(time, signals, references, bands, ENABLE_RISE, time[-1])
+    figure("settled", int(supply_settled and enable_settled))
+    figure("settle_supply_us", after_supply * 1e6)
+    figure("settle_enable_us", after_enable * 1e6)
+    figure("settle_us", max(after_supply, after_enable) * 1e6)
 
 
 BENCHES = {"trim": bench_trim, "ac": bench_ac, "noise": bench_noise, "eye": bench_eye,

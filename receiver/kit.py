@@ -1,10 +1,11 @@
+import math
 import os
 import re
 import subprocess
 import tomllib
 from pathlib import Path
 
-from receiver.sim import ROOT, SimError
+from receiver.sim import ROOT, SimError, fatal_line
 
 LIMITS = ROOT / "signoff" / "rx.limits.toml"
 CELLS = ["tia", "trim_array", "phase_splitter", "gain_cell", "offset_filter", "error_amp", "bias"]
@@ -53,6 +54,39 @@ def cells(folder):
     return path
 
 
+def tagged_values(log, tag, names):
+    """Values of the log's "TAG NAME VALUE" lines; each of names must be printed once, finite."""
+    values = {}
+    for line in log.splitlines():
+        if not line.startswith(tag):
+            continue
+        match = re.fullmatch(rf"{tag} (\w+) (\S+)", line.strip())
+        if not match:
+            raise SimError(f"garbled {tag} line: {line.strip()!r}")
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise SimError(f"{tag} {name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise SimError(f"{tag} {name} is not finite: {text!r}")
+        if name in values:
+            raise SimError(f"{tag} {name} was printed twice")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimError(f"not printed: {', '.join(missing)}")
+    return values
+
+
+def mismatch_header(header, seed=None):
+    """The header with the MOS library's mismatch section in place of its corner section."""
+    text, count = re.subn(r"(?m)^(\.lib\s+\S*cornerMOSlv\.lib\s+mos_[a-z]+)[ \t]*$", r"\1_mismatch", header)
+    if count != 1 or text.count("_mismatch") != 1:
+        raise SimError(f"the header has {count} plain cornerMOSlv.lib corner sections, expected one")
+    return text if seed is None else text + f".option seed={seed}\n"
+
+
 def prepare(folder):
     folder.mkdir(parents=True, exist_ok=True)
     init = (models() / ".spiceinit").read_text()
@@ -70,7 +104,7 @@ def run(folder, name, text):
                             env=environment, timeout=1200)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    fatal = re.search(r"(?im)^.*(error|timestep too small|singular matrix|no such vector|not available).*$", log)
+    fatal = fatal_line(log)
     if result.returncode or fatal:
-        raise SimError(f"{name}: ngspice failed ({fatal[0].strip() if fatal else result.returncode}); see {folder / name}.log")
+        raise SimError(f"{name}: ngspice failed ({fatal or f'exit {result.returncode}'}); see {folder / name}.log")
     return log

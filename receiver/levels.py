@@ -22,9 +22,11 @@ DEVICES = [
     ("trim switch p", "xdut.xcore.xtrim.x1.xm2", "pmos"),
 ]
 NODES = ["iin", "xdut.xcore.vtia", "xdut.sp", "xdut.sn", "xdut.g1p", "outp", "outn", "xdut.vb", "xdut.vbp", "xdut.cp", "xdut.cn"]
-QUANTITIES = ["vgt", "vds", "vdss", "ids", "gm", "gds", "cgs", "cgsol", "cgdol", "sid"]
+QUANTITIES = ["vgt", "vds", "vdss", "ids", "gm", "gds", "cgs", "cgsol", "cgdol", "sid", "as", "ad", "cjd"]
+# as and ad show the junction areas that the kit's model computes from w and ng
 SMALL_SIGNAL = [("ids", 1e3, "mA"), ("gm", 1e3, "mS"), ("gds", 1e3, "mS"), ("cgs", 1e15, "fF"),
-                ("cgsol", 1e15, "fF"), ("cgdol", 1e15, "fF"), ("sid", 1e24, "1e-24 A2/Hz")]
+                ("cgsol", 1e15, "fF"), ("cgdol", 1e15, "fF"), ("sid", 1e24, "1e-24 A2/Hz"),
+                ("as", 1e12, "um2"), ("ad", 1e12, "um2"), ("cjd", 1e15, "fF")]
 
 
 def probe(path, kind, quantity):

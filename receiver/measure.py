@@ -16,6 +16,10 @@ class MeasureError(ValueError):
     pass
 
 
+class NeverSettles(MeasureError):
+    pass
+
+
 @dataclass(frozen=True)
 class Eye:
     height: float
@@ -345,7 +349,7 @@ def settle_time(t, v, reference, band, t_from, t_to):
     times, values = t[inside], v[inside]
     outside = np.abs(values - reference) > band
     if outside[-1]:
-        raise MeasureError(f"never settles: {values[-1]:.4g} at {t_to:.4g} s is outside {reference:.4g} +- {band:.4g}")
+        raise NeverSettles(f"never settles: {values[-1]:.4g} at {t_to:.4g} s is outside {reference:.4g} +- {band:.4g}")
     if not outside.any():
         return 0.0
     last = int(np.flatnonzero(outside)[-1])

@@ -61,6 +61,15 @@ def deck(title, body, code, tester=False, enable=1):
     ])
 
 
+FATAL = re.compile(r"(?im)^(?!circuit:).*(\berror\b|timestep too small|singular matrix|no such vector|not available).*$")
+
+
+def fatal_line(log):
+    """The first line of an ngspice log that voids the run; the echoed title line never counts."""
+    match = FATAL.search(log)
+    return match[0].strip() if match else None
+
+
 def run(name, text, minutes=20):
     """Run one deck in the run folder; any ngspice error or missing output stops the bench."""
     folder = run_folder()
@@ -73,10 +82,9 @@ def run(name, text, minutes=20):
         raise SimError(f"{name}: ngspice ran past {minutes} minutes") from None
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    fatal = re.search(r"(?im)^.*(error|timestep too small|singular matrix|no such vector).*$", log)
+    fatal = fatal_line(log)
     if result.returncode or fatal:
-        line = fatal[0].strip() if fatal else f"exit {result.returncode}"
-        raise SimError(f"{name}: ngspice failed ({line}); see {folder / (name + '.log')}")
+        raise SimError(f"{name}: ngspice failed ({fatal or f'exit {result.returncode}'}); see {folder / (name + '.log')}")
     return log
 
 

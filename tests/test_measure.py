@@ -5,6 +5,7 @@ import pytest
 
 from receiver.measure import (
     MeasureError,
+    NeverSettles,
     align,
     amplitude,
     bandwidth,
@@ -481,8 +482,9 @@ def test_settle_time_sees_a_late_excursion():
 
 def test_settle_time_of_a_dead_start_fails():
     t = np.linspace(0, 20e-6, 2001)
-    with pytest.raises(MeasureError, match="never settles"):
+    with pytest.raises(NeverSettles, match="never settles"):
         settle_time(t, np.zeros_like(t), 0.5, 0.005, 0.0, 20e-6)
+    assert issubclass(NeverSettles, MeasureError)
 
 
 def test_settle_time_already_settled_is_zero():

@@ -79,3 +79,10 @@ def test_figure_refuses_a_missing_value(capsys):
     for value in (None, float("nan")):
         with pytest.raises(sim.SimError):
             sim.figure("bw_mhz", value)
+
+
+def test_fatal_line_finds_errors_but_not_the_title():
+    assert sim.fatal_line("Circuit: error amplifier gain\nNo. of Data Rows : 1\n") is None
+    assert sim.fatal_line("Circuit: x\nError on line 12 :\n") == "Error on line 12 :"
+    assert sim.fatal_line("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n") is not None
+    assert sim.fatal_line("Warning from checkvalid: vector zmag is not available or has zero length.\n") is not None

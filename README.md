@@ -51,6 +51,13 @@ Every figure below is from the schematic netlists (xschem leaf cells with estima
 
 Rows not yet met or built are listed with their reasons in `signoff/pending`, which CI prints.
 
+Two planted faults show that the benches catch slips in the circuits. Each is a patch in tests/faults that signoff applies to a copy of the project.
+
+| Fault | Slip | Row that fails |
+| --- | --- | --- |
+| trim_bit_order | the trim array's bit buffers take the trim word in reverse order | gain |
+| startup_kick_node | the bias core's start-up kick drives the NMOS gate node instead of the PMOS gate node, so the core stays off | startup |
+
 ## Use
 
 The receiver's main job at typical, PRBS7 data recovered through the whole transistor receiver at tt:
@@ -61,7 +68,7 @@ The tests of the trim procedure, the measurements and the bench support:
 
     make test
 
-`make netlists` writes the leaf netlists from the schematics into build/xschem, `make levels` prints the operating levels, stage gains, noise breakdown and trim tables at every corner (recorded in the design notes), and `make signoff` runs the whole sign-off.
+`make netlists` writes the leaf netlists from the schematics into build/xschem, `make levels` prints the operating levels, stage gains, noise breakdown and trim tables at every corner (recorded in the design notes), `make blocks` runs the block benches of the bias cell and the offset-loop cells (recorded in their notes), and `make signoff` runs the whole sign-off.
 
 ## Sign-off
 
@@ -79,8 +86,8 @@ ngspice 45, xschem, the IHP SG13G2 kit under PDK_ROOT, Python 3.11 with numpy an
 | --- | --- |
 | xschem/ | leaf cells and their symbols |
 | spice/ | hand-written levels above the leaf cells: input_core, offset_loop, receiver |
-| benches/ | ngspice decks and the testbench fixture |
-| receiver/ | trim procedure, measurements, bench support, levels run |
+| benches/ | ngspice decks and the testbench fixture, block benches in benches/blocks |
+| receiver/ | trim procedure, measurements, bench support, levels run and block bench runners |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, with planted faults in tests/faults |
 | doc/ | design notes, design review, design failures, block notes |
