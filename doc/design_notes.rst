@@ -6,7 +6,7 @@ These notes size the feedforward inverter TIA from its small-signal equations an
 Feedforward inverter TIA
 ------------------------
 
-The TIA is an inverter with its feedback resistor RF in the trim array. M1 (NMOS, w = 40 um, l = 0.13 um, 10 fingers) and the feedforward device M3 (NMOS, w = 30 um, l = 0.18 um, 6 fingers) have their gates on the input node and their drains on vtia. M2 (PMOS, w = 200 um, l = 0.13 um, 40 fingers) has its gate coupled to the input through C_p (MIM, 31 by 31 um, 1.44 pF) and biased through R_G (rhigh, 240 kOhm) from vbp, the gate of a 1:25 replica in the bias cell. M2's current is therefore set by the bias cell (2.5 mA at tt), and M1 and M3 take it at their gate-source voltage, which sets the input and output near 0.6 V. M3 carries about half of the current at a longer channel, which is the feedforward device's role in the reference article (Section 3.1): it lets more current flow in the PMOS and raises its transconductance without adding to the NMOS gate area at minimum length.
+The TIA is an inverter with its feedback resistor RF in the trim array. M1 (NMOS, w = 40 um, l = 0.13 um, 10 fingers) and the feedforward device M3 (NMOS, w = 30 um, l = 0.18 um, 6 fingers) have their gates on the input node and their drains on vtia. M2 (PMOS, w = 200 um, l = 0.13 um, 40 fingers) has its gate coupled to the input through C_p (MIM, 31 by 31 um, 1.44 pF) and biased through R_G (rhigh, 240 kOhm) from vbp, the gate of a 1:25 replica in the bias cell. M2's current is therefore set by the bias cell (2.5 mA at tt), and M1 and M3 take it at their gate-source voltage, which sets the input and output near 0.6 V. M3 carries about half of the current, which is the feedforward device's role in the reference article (Section 3.1): the current it takes flows in the PMOS and raises the PMOS transconductance.
 
 The coupling of M2's gate divides its transconductance by
 
@@ -45,7 +45,7 @@ and the open-loop gain of the inverter loaded by RF is A = G_m / (G_ds + 1/RF).
    * - Loop gain at 1 MHz, tia_loop bench
      - 11.2
 
-Z_T is 0.92 RF. A stays between 10 and 12 over the corners, well above the 6 that the architecture asks for.
+Z_T is 0.92 RF. The same equation gives A of 11 to 12.4 over the corners from the levels run, well above the 6 that the Receiver architecture asks for (section Blocks).
 
 Bandwidth
 ~~~~~~~~~
@@ -60,7 +60,7 @@ where C_T is the capacitance at the input node and C_f the capacitance across RF
    :header-rows: 1
 
    * - Term
-     - Plan
+     - Receiver architecture
      - This design (fF)
    * - Photodiode
      - 500
@@ -90,7 +90,7 @@ where C_T is the capacitance at the input node and C_f the capacitance across RF
      - under 60
      - 100
 
-C_f exceeds the plan's 60 fF, mostly because M2 needs 200 um to carry 2.5 mA at 0.18 V of overdrive. The design answers this with a lower RF (1.0 kOhm at code 8 rather than 1.45 kOhm), so RF C_f is 102 ps (a pole at 1.56 GHz) and tau = 1019 Ohm x (728 / 12.9 + 100) fF = 160 ps, a closed-loop bandwidth of 1.0 GHz. The gain that RF gives up is taken by the splitter and the gain cells. The receiver reaches 879 to 918 MHz over the corners at the trimmed code (ac bench, schematic), against the 600 MHz limit. At code 15 RF rises to 1.5 kOhm and the TIA alone drops to about 0.6 GHz, so a part whose tester reading calls for the top codes loses most of the margin. No corner trims above code 8 in the current runs.
+C_f exceeds the 60 fF of the Receiver architecture (section Capacitance at the TIA), mostly because M2 needs 200 um to carry 2.5 mA at 0.18 V of overdrive. The design answers this with a lower RF (1.0 kOhm at code 8 rather than 1.45 kOhm), so RF C_f is 102 ps (a pole at 1.56 GHz) and tau = 1019 Ohm x (728 / 12.9 + 100) fF = 160 ps, a closed-loop bandwidth of 1.0 GHz. The gain that RF gives up is taken by the splitter and the gain cells. The receiver reaches 879 to 918 MHz over the corners at the trimmed code (ac bench, schematic), against the 600 MHz limit. At code 15 RF rises to 1.5 kOhm and the TIA alone drops to about 0.6 GHz, so a part whose tester reading calls for the top codes loses most of the margin. No corner trims above code 8 in the current runs.
 
 Noise
 ~~~~~

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two readings of the plan against the specification found the cases below by hand calculation. Rows 1 to 10 are the findings of the first, which were fixed in the plan before design. Rows 11 to 13 are the cases of the second, which held for the plan and were fixed in the design. Each row gives the case, its severity, how the design answers it and the run that covers it. Figures are from the schematic runs named in the last column.
+Two readings of the Receiver architecture against the specification found the cases below by hand calculation. Rows 1 to 10 are the findings of the first, which were fixed in the architecture before design. Rows 11 to 13 are the cases of the second, which held for the architecture and were fixed in the design. Each row gives the case, its severity, how the design answers it and the run that covers it. Figures are from the schematic runs named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -18,9 +18,9 @@ Two readings of the plan against the specification found the cases below by hand
      - M1 and M3 at l = 0.13 and 0.18 um. M2's gate is coupled through C_p and biased from a replica, so its current comes from the bias cell. The splitter is fed through C_c at vb with a short-channel pair. Every TIA device keeps 0.14 V of overdrive and the splitter tail 0.26 V at ss_cold.
      - ``make levels`` (overdrives and tail voltages at every corner); rows bandwidth and function at ss_cold
    * - 2
-     - The drain-gate overlap across RF sets a pole that no loop gain removes, and the plan's widths gave about 280 MHz.
+     - The drain-gate overlap across RF sets a pole that no loop gain removes, and the first widths gave about 280 MHz.
      - blocks bandwidth
-     - The TIA is sized from a capacitance budget. Its feedback capacitance is 100 fF, over the plan's 60 fF, so RF is 1.0 kOhm at code 8 and RF C_f stays at 102 ps. The design notes give the budget.
+     - The TIA is sized from a capacitance budget. Its feedback capacitance is 100 fF, over the budgeted 60 fF, so RF is 1.0 kOhm at code 8 and RF C_f stays at 102 ps. The design notes give the budget.
      - ac bench (879 to 918 MHz); tia_loop bench over all 16 codes, code 0 included; the extracted feedback capacitance waits for the layout
    * - 3
      - Correction into the splitter's reference node made R_ref and C_ref a second slow pole in the offset loop, 42 degrees of margin.
@@ -58,7 +58,7 @@ Two readings of the plan against the specification found the cases below by hand
      - The offset bench reads the closed loop's operating point and confirms it with a 2 us transient, and every transient sets its maximum step.
      - offset row, 30 samples at tt; CI time in the README
    * - 10
-     - The plan's noise entries added to more than it stated and left out the kT/C of the coupling and reference capacitors.
+     - The noise entries of the first budget added to more than it stated and left out the kT/C of the coupling and reference capacitors.
      - minor
      - The noise is taken from .noise on the whole receiver, and the levels run breaks it down by block. The offset loop turned out to contribute as much as RF.
      - row noise; ``make levels`` noise breakdown; the model's breakdown waits for the model
@@ -68,7 +68,7 @@ Two readings of the plan against the specification found the cases below by hand
      - Each process corner is trimmed once at the tester condition (1.2 V, 27 C), and the trim, ac, noise and eye benches hold that code at the corner's own supply and temperature. The slow part drops 1.3 dB toward 0 C and keeps 0.28 dB of margin.
      - trim, ac, noise and eye benches
    * - 12
-     - With the plan's RF of 1.45 kOhm, 0.9 pF and an open-loop gain of 6, the TIA closes near 0.6 GHz and the chain misses its bandwidth budget.
+     - With the architecture's RF of 1.45 kOhm, 0.9 pF and an open-loop gain of 6, the TIA closes near 0.6 GHz and the chain misses its bandwidth budget.
      - blocks bandwidth margin
      - RF at code 8 is 1.0 kOhm with an open-loop gain of 12, and the splitter and gain cells take the lost gain (2.0, 2.15 and 2.15 at tt).
      - ac bench; ``make levels`` stage gains
@@ -76,4 +76,4 @@ Two readings of the plan against the specification found the cases below by hand
      - A start-up figure taken from the differential output alone passes when the bias core stays off, since both outputs then sit at vdd with no difference.
      - hides a dead start
      - The receiver counts as settled only when vtia, the output common mode, the differential offset and the supply current are within 10 mV, 10 mV, 20 mV and 2% of the operating point. A receiver that never gets there reports the whole window (30 us after the supply, 22 us after en), so the row fails.
-     - startup bench; the planted fault that wires the bias core's start-up kick to the wrong node, which leaves the core off and fails the row; pytest of the settling measurement
+     - startup bench and the project's row startup_settled; the planted fault that wires the bias core's start-up kick to the wrong node, which leaves the core off and fails the row; pytest of the settling measurement

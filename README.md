@@ -46,6 +46,7 @@ Every figure below is from the schematic netlists (xschem leaf cells with estima
 | TIA loop phase margin, worst of 16 codes | 45 deg or more | 103.5 (ss_cold) | 103.5 to 104.6 | tia_loop, schematic |
 | Offset loop phase margin | 60 deg or more | 90.5 (ff_cold) | 90.5 to 92.5 | offset_loop, schematic |
 | Settling after power-up and after enable | 20 us or less | 11.2 (ss_cold) | 5.9 to 11.2 | startup, schematic |
+| Back at the operating point after power-up and after enable (project row) | 1 | 1 | 1 at every corner | startup, schematic |
 | Model noise against transistors | 15% or less | not built | | model |
 | Sensitivity at BER 1e-12 (stretch) | 3 uApp or less | not built | | model |
 
