@@ -19,6 +19,7 @@ C {lab_pin.sym} 80 200 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 120 230 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 120 200 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 200 0 0 {name=M2 l=0.13u w=44u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches M1} 390 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 370 170 0 1 {name=l5 lab=outp}
 C {lab_pin.sym} 330 200 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 370 230 0 1 {name=l7 lab=tail}
@@ -34,11 +35,14 @@ T {231 Ohm, 0.25 V drop, gain near 2.15} 140 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 100 30 0 1 {name=l14 lab=outn}
 C {sg13g2_pr/rppd.sym} 350 0 0 0 {name=R2 w=4e-6 l=3.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {matches R1} 390 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 350 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 350 30 0 1 {name=l16 lab=outp}
 C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+T {output wire} 640 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -30 0 1 {name=l17 lab=outp}
 C {lab_pin.sym} 600 30 0 1 {name=l18 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 750 0 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+T {output wire} 790 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 750 -30 0 1 {name=l19 lab=outn}
 C {lab_pin.sym} 750 30 0 1 {name=l20 lab=vss}

@@ -50,6 +50,7 @@ C {lab_pin.sym} 80 200 0 0 {name=l18 lab=gp}
 C {lab_pin.sym} 120 230 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 120 200 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 200 0 0 {name=M2 l=0.13u w=36u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches M1} 390 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 370 170 0 1 {name=l21 lab=outn}
 C {lab_pin.sym} 330 200 0 0 {name=l22 lab=gn}
 C {lab_pin.sym} 370 230 0 1 {name=l23 lab=tail}
@@ -65,6 +66,7 @@ T {277 Ohm, 0.24 V drop, gain near 2} 140 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 -30 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 100 30 0 1 {name=l30 lab=outp}
 C {sg13g2_pr/rppd.sym} 350 0 0 0 {name=R4 w=4e-6 l=4.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {matches R3} 390 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 350 -30 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 350 30 0 1 {name=l32 lab=outn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M7 l=0.7u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -74,16 +76,20 @@ C {lab_pin.sym} 580 0 0 0 {name=l34 lab=cp}
 C {lab_pin.sym} 620 30 0 1 {name=l35 lab=outp}
 C {lab_pin.sym} 620 0 0 1 {name=l36 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 850 0 0 0 {name=M8 l=0.7u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches M7} 890 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 870 -30 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 830 0 0 0 {name=l38 lab=cn}
 C {lab_pin.sym} 870 30 0 1 {name=l39 lab=outn}
 C {lab_pin.sym} 870 0 0 1 {name=l40 lab=vdd}
 C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+T {wire to gain cell 1} 640 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 270 0 1 {name=l41 lab=outp}
 C {lab_pin.sym} 600 330 0 1 {name=l42 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 750 300 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+T {wire to gain cell 1} 790 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 750 270 0 1 {name=l43 lab=outn}
 C {lab_pin.sym} 750 330 0 1 {name=l44 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 300 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+T {gate wire} 940 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 270 0 1 {name=l45 lab=gp}
 C {lab_pin.sym} 900 330 0 1 {name=l46 lab=vss}

@@ -18,22 +18,25 @@ T {fixed RF, 1.5 kOhm, alone at code 15} -160 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -200 -30 0 1 {name=l1 lab=in}
 C {lab_pin.sym} -200 30 0 1 {name=l2 lab=out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP0a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 0 buffer} 40 440 0 0 0.2 0.2 {}
+T {bit buffer, minimum pmos} 40 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 370 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l4 lab=trim0}
 C {lab_pin.sym} 20 430 0 1 {name=l5 lab=sel0}
 C {lab_pin.sym} 20 400 0 1 {name=l6 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MN0a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum inverter, static} 40 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 470 0 1 {name=l7 lab=sel0}
 C {lab_pin.sym} -20 500 0 0 {name=l8 lab=trim0}
 C {lab_pin.sym} 20 530 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 20 500 0 1 {name=l10 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 400 0 0 {name=MP0b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second inverter gives the pmos gate} 190 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 170 370 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 130 400 0 0 {name=l12 lab=sel0}
 C {lab_pin.sym} 170 430 0 1 {name=l13 lab=selb0}
 C {lab_pin.sym} 170 400 0 1 {name=l14 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 500 0 0 {name=MN0b l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum inverter} 190 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 170 470 0 1 {name=l15 lab=selb0}
 C {lab_pin.sym} 130 500 0 0 {name=l16 lab=sel0}
 C {lab_pin.sym} 170 530 0 1 {name=l17 lab=vss}

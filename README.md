@@ -75,7 +75,7 @@ The tests of the trim procedure, the measurements and the bench support:
 
 The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/rx.toml` runs every bench at every corner and holds each figure to the specification's limits, copied unchanged from the locked files. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. The current verdict is SIGNOFF OPEN, because the Python model and the drawn input core are not built yet.
 
-CI runs `.ci/run`: it installs what it uses, builds every netlist from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. One run of CI took CI_TIME on this machine.
+CI runs `.ci/run`: it installs what it uses, builds every netlist from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. One run of CI took 316 s on this machine (8 cores), most of it in the benches at the four corners, the 30 mismatch samples of the offset bench and the two planted faults.
 
 ## Requirements
 
