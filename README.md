@@ -17,6 +17,8 @@ iin --+-----+----tia-----+-- vtia ---||--+ gp
              bias (iref, en): tails, M2 replica, vb, start-up window
 ```
 
+The receiver has no clocked logic. The trim word and enable are static levels that drive inverters inside trim_array and bias, so there is no RTL, no OpenROAD flow and no logic fault.
+
 ## Ports
 
 | Port | Direction | Level | Description |
