@@ -26,15 +26,15 @@ def models():
     return folder
 
 
-def header(corner, vdd=None, temp=None):
+def header(corner):
     folder = models() / "models"
     return "\n".join([
         f"* {corner['name']}",
         f".lib {folder / 'cornerMOSlv.lib'} mos_{corner['process']}",
         f".lib {folder / 'cornerRES.lib'} res_{corner.get('res', 'typ')}",
         f".lib {folder / 'cornerCAP.lib'} cap_{corner.get('cap', 'typ')}",
-        f".temp {corner['temp'] if temp is None else temp}",
-        f".param vdd={corner['vdd'] if vdd is None else vdd}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
         "",
     ])
 
