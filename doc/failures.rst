@@ -27,3 +27,8 @@ Error amplifier gain below its target
 -------------------------------------
 
 The error amplifier reaches 24 dB of DC gain rather than the 26 dB that the Receiver architecture asks for (section Blocks), because its input sits near 1.0 V while its load nodes sit one PMOS gate voltage below the supply, which leaves the input pair little drain voltage. The loop's DC gain is 7.2 at tt (offset_loop bench), inside its window of 5 to 15, so the cell was kept.
+
+Planted fault no longer applying
+--------------------------------
+
+After size notes were added to the trim array's schematic, the planted fault that reverses its bit order no longer applied, and the faults check failed in CI. The patch carried the old lines as context. It was made again against the current schematic, and a test now dry-runs every planted fault against the tree, so that an edit that breaks one fails the tests before sign-off.

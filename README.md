@@ -81,7 +81,7 @@ CI runs `.ci/run`: it installs what it uses, builds every netlist from source, r
 
 ## Requirements
 
-ngspice 45, xschem, the IHP SG13G2 kit under PDK_ROOT, Python 3.11 with numpy and pytest, GNU make and signoff. CI installs numpy and pytest from PyPI and make from Debian where they are missing.
+ngspice 45, xschem, the IHP SG13G2 kit under PDK_ROOT, Python 3.11 with numpy and pytest, GNU make, patch and signoff. CI installs numpy and pytest from PyPI, and make and patch from Debian where they are missing.
 
 ## Layout of the repository
 
