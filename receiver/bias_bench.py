@@ -65,11 +65,7 @@ SPREAD = [
 
 
 def simulate(run, name, header, names):
-    path = BENCHES / f"bias_{run}.sp"
-    if not path.is_file():
-        raise SimError(f"{path} is missing")
-    title, _, body = path.read_text().partition("\n")
-    log = kit.run(FOLDER, name, "\n".join([title, header, body]))
+    log = kit.run(FOLDER, name, kit.block_deck(BENCHES / f"bias_{run}.sp", header))
     values = kit.tagged_values(log, "figure", names)
     return {name: values[name] for name in names}
 

@@ -87,6 +87,14 @@ def mismatch_header(header, seed=None):
     return text if seed is None else text + f".option seed={seed}\n"
 
 
+def block_deck(path, header, lines=(), title_suffix=""):
+    """A block bench from benches/blocks with the corner's header (and any extra lines) after its title."""
+    if not path.is_file():
+        raise SimError(f"{path} is missing")
+    title, _, body = path.read_text().partition("\n")
+    return "\n".join([title + title_suffix, header, *lines, body])
+
+
 def prepare(folder):
     folder.mkdir(parents=True, exist_ok=True)
     init = (models() / ".spiceinit").read_text()

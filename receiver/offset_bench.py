@@ -14,17 +14,8 @@ COMMON_MODE = {"tt": 0.940, "ss_hot": 0.869, "ss_cold": 0.934, "ff_cold": 0.993}
 
 
 def deck(name, corner, header, extra=()):
-    path = BENCHES / f"offset_{name}.sp"
-    if not path.is_file():
-        raise SimError(f"{path} is missing")
-    title, _, body = path.read_text().partition("\n")
-    return "\n".join([
-        f"{title} ({corner['name']})",
-        header,
-        *extra,
-        f".param vcm={COMMON_MODE[corner['name']]}",
-        body,
-    ])
+    return kit.block_deck(BENCHES / f"offset_{name}.sp", header,
+                          [*extra, f".param vcm={COMMON_MODE[corner['name']]}"], f" ({corner['name']})")
 
 
 def ota(corner):
@@ -83,7 +74,6 @@ ROWS = [
 
 
 def main():
-    FOLDER.mkdir(parents=True, exist_ok=True)
     kit.prepare(FOLDER)
     corners = kit.corners()
     names = list(corners)

@@ -99,3 +99,17 @@ def test_mismatch_header_without_a_seed_is_the_header_with_the_section_renamed()
 def test_mismatch_garbled_header_fails(header):
     with pytest.raises(SimError):
         kit.mismatch_header(header)
+
+
+# block decks
+
+def test_block_deck_puts_the_header_after_the_title(tmp_path):
+    path = tmp_path / "deck.sp"
+    path.write_text("amplifier check\nr1 a 0 1k\n.end\n")
+    text = kit.block_deck(path, "* tt\n.temp 27", [".param vcm=0.94"], " (tt)")
+    assert text == "amplifier check (tt)\n* tt\n.temp 27\n.param vcm=0.94\nr1 a 0 1k\n.end\n"
+
+
+def test_block_deck_missing_file_fails(tmp_path):
+    with pytest.raises(SimError, match="missing"):
+        kit.block_deck(tmp_path / "absent.sp", "* tt")
