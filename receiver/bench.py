@@ -108,8 +108,23 @@ def loop_margin(filename):
     return measure.phase_margin(frequency, real + 1j * imaginary)
 
 
+# closed-loop peaking is set beside the loop's own at both ends of the trim range
+PEAKING_CODES = (0, 15)
+
+
 def post_tia_loop():
-    margins = [loop_margin(f"tia_loop_{code}") for code in range(16)]
+    margins = []
+    for code in range(16):
+        frequency, (tv_real, tv_imag, ti_real, ti_imag, z_real, z_imag) = read_columns(f"tia_loop_{code}", 6)
+        voltage_ratio = tv_real + 1j * tv_imag
+        loop = measure.double_injection(voltage_ratio, ti_real + 1j * ti_imag)
+        margins.append(measure.phase_margin(frequency, loop))
+        if code in PEAKING_CODES:
+            closed = loop / (1 + loop)
+            print(f"# code {code}: margin {margins[-1]:.1f} deg (voltage injection alone "
+                  f"{measure.phase_margin(frequency, voltage_ratio):.1f}), low-frequency loop gain {abs(loop[0]):.2f}, "
+                  f"peaking {measure.peaking_db(frequency, z_real + 1j * z_imag):.2f} dB closed loop, "
+                  f"{measure.peaking_db(frequency, closed):.2f} dB from T/(1+T)")
     margin, code = measure.worst(margins, "min")
     figure("pm_deg", margin)
     figure("pm_code", code)

@@ -222,6 +222,32 @@ def phase_margin(f, loop_gain):
     return float(min(margins))
 
 
+def double_injection(voltage_ratio, current_ratio):
+    """Loop gain T = (Tv Ti - 1) / (Tv + Ti + 2) from one voltage and one current injection at one point.
+
+    Tv = -v_returned / v_forward under the voltage injection, Ti = -i_returned / i_forward under the
+    current injection, with i_forward flowing from the injection node into the loop input and
+    i_returned from the driving side into the node.
+    """
+    tv = _vector(voltage_ratio, "voltage_ratio", complex_values=True)
+    ti = _vector(current_ratio, "current_ratio", complex_values=True)
+    if tv.shape != ti.shape:
+        raise MeasureError(f"voltage_ratio has {tv.size} points and current_ratio {ti.size}")
+    denominator = tv + ti + 2
+    if np.any(denominator == 0):
+        raise MeasureError("Tv + Ti + 2 is zero, the two injections do not describe one loop")
+    return (tv * ti - 1) / denominator
+
+
+def peaking_db(f, h):
+    """Rise of |h| above its level at the lowest frequency, in dB; zero for a response that only falls."""
+    f, h = _frequencies(f, h, "h", complex_values=True)
+    magnitude = np.abs(h)
+    if magnitude[0] == 0:
+        raise MeasureError(f"response is zero at {f[0]:.4g} Hz")
+    return float(max(0.0, 20 * math.log10(magnitude.max() / magnitude[0])))
+
+
 # data pattern
 
 def prbs7(n_bits, seed=0x7F):

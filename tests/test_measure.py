@@ -10,9 +10,11 @@ from receiver.measure import (
     amplitude,
     bandwidth,
     bit_errors,
+    double_injection,
     eye,
     integrated_noise,
     low_cutoff,
+    peaking_db,
     phase_margin,
     prbs7,
     settle_time,
@@ -209,6 +211,68 @@ def test_loop_gain_sign_and_form():
         phase_margin(f, np.abs(loop))
     with pytest.raises(MeasureError, match="never crosses 1"):
         phase_margin(f, loop / 2000.0)
+
+
+def amplifier_into_load(f):
+    # an inverting gain of 12 with a 100 MHz pole, 400 Ohm out, into 1 kOhm with 0.7 pF
+    s = 2j * np.pi * f
+    gain = 12.0 / (1 + s / (2 * np.pi * 1e8))
+    source = 400.0 + 0 * s
+    load = 1e3 / (1 + s * 1e3 * 0.7e-12)
+    true_loop = gain * load / (load + source)
+    voltage_ratio = gain + source / load
+    current_ratio = (1 + gain) * load / source
+    return true_loop, voltage_ratio, current_ratio
+
+
+def test_double_injection_recovers_the_loop():
+    f = np.logspace(3, 11, 321)
+    true_loop, voltage_ratio, current_ratio = amplifier_into_load(f)
+    loop = double_injection(voltage_ratio, current_ratio)
+    assert np.allclose(loop, true_loop, rtol=1e-9)
+    # the voltage injection alone reads 12.4 for 8.57 at low frequency
+    assert abs(voltage_ratio[0]) / abs(true_loop[0]) == pytest.approx(1.4467, rel=1e-3)
+    assert phase_margin(f, loop) != pytest.approx(phase_margin(f, voltage_ratio), abs=1)
+
+
+def test_double_injection_catches_swapped_ratios():
+    f = np.logspace(3, 11, 321)
+    true_loop, voltage_ratio, current_ratio = amplifier_into_load(f)
+    assert not np.allclose(double_injection(voltage_ratio, -current_ratio), true_loop, rtol=0.05)
+    assert not np.allclose(double_injection(voltage_ratio, 1 / current_ratio), true_loop, rtol=0.05)
+
+
+def test_double_injection_inputs():
+    with pytest.raises(MeasureError, match="missing"):
+        double_injection(None, [1 + 0j])
+    with pytest.raises(MeasureError, match="not numeric"):
+        double_injection(["a"], [1 + 0j])
+    with pytest.raises(MeasureError, match="points"):
+        double_injection([1 + 0j, 2 + 0j], [1 + 0j])
+    with pytest.raises(MeasureError, match="zero"):
+        double_injection([-1 + 0j], [-1 + 0j])
+
+
+def test_peaking_of_a_second_order_response():
+    f = np.logspace(6, 10, 4001)
+    damping, natural = 0.3, 1e9
+    x = f / natural
+    h = 1 / (1 - x ** 2 + 2j * damping * x)
+    expected = -20 * math.log10(2 * damping * math.sqrt(1 - damping ** 2))
+    assert expected == pytest.approx(4.85, abs=0.01)
+    assert peaking_db(f, h) == pytest.approx(expected, abs=0.01)
+    assert peaking_db(f, 1 / (1 + 1j * f / 1e9)) == 0.0
+    assert peaking_db(f, 2 * h) == pytest.approx(expected, abs=0.01)
+
+
+def test_peaking_inputs():
+    f = np.logspace(6, 10, 11)
+    with pytest.raises(MeasureError, match="missing"):
+        peaking_db(f, None)
+    with pytest.raises(MeasureError, match="zero"):
+        peaking_db(f, np.zeros(11, dtype=complex))
+    with pytest.raises(MeasureError, match="points"):
+        peaking_db(f, np.ones(10, dtype=complex))
 
 
 # pattern
