@@ -1,11 +1,15 @@
 CELLS := tia trim_array phase_splitter gain_cell offset_filter error_amp bias
+DRAWN := tia trim_array phase_splitter
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists test typical signoff levels blocks clean
+.PHONY: all netlists layout test typical signoff levels blocks crossings clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -20,6 +24,18 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) | build
 
 build/xschem:
 	mkdir -p $@
+
+layout: $(LAYOUTS)
+
+# each script runs in build/layout/raw and writes CELL.gds there. Magic exits 0
+# when a script fails, so a stale GDS is removed first. Magic leaves out the
+# rppd and rhigh marker layers, so finish_gds.py adds them
+build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl) layout/finish_gds.py
+	@mkdir -p build/layout/raw
+	@rm -f build/layout/raw/$*.gds
+	cd build/layout/raw && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
+	@test -s build/layout/raw/$*.gds || { echo "magic wrote no GDS for $*"; exit 1; }
+	$(PYTHON_EXE) layout/finish_gds.py build/layout/raw/$*.gds $@
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -39,6 +55,11 @@ levels: netlists
 blocks: netlists
 	$(PYTHON) -m receiver.bias_bench
 	$(PYTHON) -m receiver.offset_bench
+
+# each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst
+CROSSING_BENCHES := function trim ac noise tia_loop offset_loop startup
+crossings: netlists layout
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) -j 6 --out build/crossings | tee build/crossings.txt
 
 clean:
 	rm -rf build

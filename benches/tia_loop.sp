@@ -19,6 +19,8 @@ xbias vdd 0 iref vdd vbn vbi vbp vb st stb bias
 xtia iin vtia vbp vdd 0 tia
 xtrim iin feedback trim3 trim2 trim1 trim0 vdd 0 trim_array
 xsplit vtia vb stb vbn vdd vdd sp sn vdd 0 phase_splitter
+xwire_in iin 0 cparasitic C=20f
+xwire_tia vtia 0 cparasitic C=15f
 cload_p sp 0 60f
 cload_n sn 0 60f
 .ends

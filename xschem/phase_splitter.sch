@@ -81,15 +81,3 @@ C {lab_pin.sym} 870 -30 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 830 0 0 0 {name=l38 lab=cn}
 C {lab_pin.sym} 870 30 0 1 {name=l39 lab=outn}
 C {lab_pin.sym} 870 0 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-T {wire to gain cell 1} 640 340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 270 0 1 {name=l41 lab=outp}
-C {lab_pin.sym} 600 330 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 750 300 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-T {wire to gain cell 1} 790 340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 750 270 0 1 {name=l43 lab=outn}
-C {lab_pin.sym} 750 330 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 300 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-T {gate wire} 940 340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 270 0 1 {name=l45 lab=gp}
-C {lab_pin.sym} 900 330 0 1 {name=l46 lab=vss}

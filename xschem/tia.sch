@@ -36,11 +36,3 @@ C {sg13g2_pr/rhigh.sym} -250 0 0 0 {name=R1 w=0.5e-6 l=74e-6 model=rhigh body=vs
 T {240 kOhm, corner with C_p near 0.4 MHz} -430 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -250 -30 0 0 {name=l15 lab=vbp}
 C {lab_pin.sym} -250 30 0 0 {name=l16 lab=g2}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-T {input wire} 620 0 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 -30 0 1 {name=l17 lab=in}
-C {lab_pin.sym} 600 30 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 0 0 0 {name=C3 model=cparasitic C=15f spiceprefix=X}
-T {output wire} 740 0 0 0 0.2 0.2 {}
-C {lab_pin.sym} 720 -30 0 1 {name=l19 lab=out}
-C {lab_pin.sym} 720 30 0 1 {name=l20 lab=vss}

@@ -1,0 +1,91 @@
+set trim_array_build 1
+source [file join [file dirname [info script]] trim_unit.tcl]
+
+start_cell trim_array
+
+set first 16.0
+set last [expr {$first + 16 * $trim(pitch)}]
+set fixed [expr {$last + $trim(pitch)}]
+set right [expr {$fixed + 1.2}]
+lassign $trim(out) out_bottom out_top
+lassign $trim(in) in_bottom in_top
+
+# rails and the well under the whole row, in a substrate tie ring whose
+# lower side is the vss rail
+lassign $trim(vss) vss_bottom vss_top
+lassign $trim(vdd) vdd_bottom vdd_top
+ptap_ring -1.1 $vss_bottom [expr {$right + 1.1}] 67.8 [expr {$vss_top - $vss_bottom}]
+ntap_strip 0.3 $vdd_bottom [expr {$right - 0.3}] $vdd_top
+rect nwell 0.0 [lindex $trim(well) 0] $right [lindex $trim(well) 1]
+
+# units x1 to x15 between two dummies, with the bit that switches each
+set branches {0 1 1 2 2 2 2 3 3 3 3 3 3 3 3}
+trim_unit dummy_left $first dummy
+foreach bit $branches unit {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+    trim_unit x$unit [expr {$first + $unit * $trim(pitch)}] $bit
+}
+trim_unit dummy_right $last dummy
+
+# out and in buses
+set end [expr {$first + 15 * $trim(pitch) + 0.5}]
+rect m3 [expr {$first - 1.45}] $out_bottom [expr {$fixed + 0.5}] $out_top
+rect m3 [expr {$first + $trim(pitch) - 0.5}] $in_bottom [expr {$fixed + 0.5}] $in_top
+
+# fixed R1 beyond the right dummy, its lower end down to out on Metal4
+set yr [expr {$in_bottom - 3.5}]
+device rppd R1 $fixed $yr w 1 l 5.6 guard 0 bar 0
+rect m2 [expr {$fixed - 0.43}] [expr {$yr + 2.8}] [expr {$fixed + 0.43}] [expr {$in_top - 0.05}]
+rect via2 [expr {$fixed - 0.2}] [expr {$in_bottom + 0.2}] [expr {$fixed + 0.2}] [expr {$in_top - 0.2}]
+set bottom [expr {$yr - 3.04}]
+stack 2 4 [expr {$fixed - 0.25}] [expr {$bottom - 0.25}] [expr {$fixed + 0.25}] [expr {$bottom + 0.25}]
+rect m4 [expr {$fixed - 0.25}] [expr {$out_bottom + 0.05}] [expr {$fixed + 0.25}] $bottom
+rect via3 [expr {$fixed - 0.2}] [expr {$out_bottom + 0.1}] [expr {$fixed + 0.2}] [expr {$out_top - 0.1}]
+
+# bit buffers: the first inverter of each pair makes sel from the trim bit,
+# the second makes selb from sel
+set yn 7.0
+set yp $trim(pmos)
+foreach bit {0 1 2 3} {
+    set sel [lindex $trim(sel) $bit]
+    set selb [lindex $trim(selb) $bit]
+    set xa [expr {1.0 + 3.2 * $bit}]
+    set xb [expr {$xa + 1.6}]
+    # sources down and up to the rails, gates on Metal1, drains up to Metal4
+    foreach x [list $xa $xb] side {a b} {
+        device sg13_lv_nmos MN$bit$side $x $yn w 0.5 l 0.13 nf 1 guard 0 topc 1 botc 0 viagate 0 viadrn 0
+        device sg13_lv_pmos MP$bit$side $x $yp w 1 l 0.13 nf 1 guard 0 topc 0 botc 1 viagate 0 viadrn 0
+        rect m1 [expr {$x - 0.385}] 0.5 [expr {$x - 0.125}] $yn
+        rect m1 [expr {$x - 0.385}] [expr {$yp + 0.3}] [expr {$x - 0.125}] 20.3
+        rect m1 [expr {$x - 0.13}] [expr {$yn + 0.295}] [expr {$x + 0.13}] [expr {$yp - 0.545}]
+        rect m2 [expr {$x + 0.155}] [expr {$yn - 0.8}] [expr {$x + 0.355}] [expr {$yn + 0.1}]
+        foreach y [list [expr {$yn - 0.4}] [expr {$yp + 0.095}]] {
+            rect m3 [expr {$x + 0.11}] [expr {$y - 0.2}] [expr {$x + 0.51}] [expr {$y + 0.2}]
+            rect via2 [expr {$x + 0.155}] [expr {$y - 0.125}] [expr {$x + 0.355}] [expr {$y + 0.125}]
+            rect via3 [expr {$x + 0.205}] [expr {$y - 0.1}] [expr {$x + 0.405}] [expr {$y + 0.1}]
+        }
+    }
+
+    # sel from the first drain down to its line and across to the second gate,
+    # selb from the second drain up to its line
+    rect m4 [expr {$xa + 0.155}] [expr {$sel - 0.15}] [expr {$xa + 0.455}] [expr {$yp + 0.295}]
+    rect via3 [expr {$xa + 0.205}] [expr {$sel - 0.1}] [expr {$xa + 0.405}] [expr {$sel + 0.1}]
+    rect m4 [expr {$xb + 0.155}] [expr {$yn - 0.6}] [expr {$xb + 0.455}] [expr {$selb + 0.15}]
+    rect via3 [expr {$xb + 0.205}] [expr {$selb - 0.1}] [expr {$xb + 0.405}] [expr {$selb + 0.1}]
+    rect m3 [expr {$xa + 0.155}] 10.35 [expr {$xb + 0.1}] 10.65
+    rect via3 [expr {$xa + 0.205}] 10.4 [expr {$xa + 0.405}] 10.6
+    rect m2 [expr {$xb - 0.13}] 10.22 [expr {$xb + 0.13}] 10.78
+    rect via1 [expr {$xb - 0.1}] 10.4 [expr {$xb + 0.1}] 10.6
+    rect via2 [expr {$xb - 0.1}] 10.4 [expr {$xb + 0.1}] 10.6
+
+    rect m3 [expr {$xa + 0.155}] [expr {$sel - 0.15}] $end [expr {$sel + 0.15}]
+    rect m3 [expr {$xb + 0.155}] [expr {$selb - 0.15}] $end [expr {$selb + 0.15}]
+    pin trim$bit 1 [expr {$xa - 0.13}] 8.0 [expr {$xa + 0.13}] 9.0
+}
+
+pin in 3 [expr {$first + $trim(pitch) - 0.5}] $in_bottom [expr {$first + $trim(pitch) + 0.5}] $in_top
+pin out 3 [expr {$fixed - 0.5}] $out_bottom [expr {$fixed + 0.5}] $out_top
+pin vss 1 0.4 [expr {$vss_bottom + 0.1}] 1.4 [expr {$vss_top - 0.1}]
+pin vdd 1 0.4 [expr {$vdd_bottom + 0.1}] 1.4 [expr {$vdd_top - 0.1}]
+
+finish_cell trim_array
+quit -noprompt
