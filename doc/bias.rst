@@ -1,7 +1,7 @@
 Bias cell
 =========
 
-The bias cell sets every current of the receiver from a constant-gm core built around an rppd resistor, so that the gain of each rppd-loaded stage becomes a ratio of rppd resistors. It also passes the external reference current to the error amplifier, biases the replica of the TIA's PMOS, sets the phase splitter's gate reference and times the start-up window. The cell draws 313 uA from its own vdd pin at tt, 364 uA in all with the 50 uA reference.
+The bias cell sets every current of the receiver from a constant-gm core whose gm-setting devices have the length and current density of the signal pairs, so that each pair's gm times its rppd load holds over temperature and supply after trim. It also passes the external reference current to the error amplifier, biases the replica of the TIA's PMOS, sets the phase splitter's gate reference and times the start-up window. The cell draws 956 uA from its own vdd pin at tt, 1007 uA in all with the 50 uA reference.
 
 Ports
 -----
@@ -25,7 +25,7 @@ The netlist order is ``vdd vss iref en vbn vbi vbp vb st stb``.
      - CMOS static, high enables
    * - vbn
      - output
-     - gate of the NMOS tail unit (w = 10 um, l = 0.5 um, ng = 2), constant-gm current near 100 uA
+     - gate of the NMOS tail unit (w = 10 um, l = 0.5 um, ng = 2), near 100 uA at tt, set so that the pairs' gm times their loads holds
    * - vbi
      - output
      - gate of the error amplifier's tail unit, 50 uA that follows iref
@@ -42,25 +42,95 @@ The netlist order is ``vdd vss iref en vbn vbi vbp vb st stb``.
 Constant-gm core
 ----------------
 
-The core is a beta multiplier. M14 (w = 20 um, l = 1 um, ng = 4) is the diode, M15 is eight times wider with R2 (rppd, w = 1 um, l = 12 um) in its source, and the PMOS pair M16 and M17 (w = 20 um, l = 2 um, ng = 4) mirrors the two branches. Each branch carries 30 uA at tt. M14 runs at a gm/ID near 16, in moderate inversion, where the core current goes roughly as T/R. For a pair in weak or moderate inversion, whose gm goes roughly as I/T, this keeps gm times the rppd load nearly constant. The factor K = 8 makes the voltage across R2 large against the drain-induced shift of M15, whose drain follows vdd. The tail unit current still rises by about 5% from 1.14 to 1.26 V.
+The core is a beta multiplier. M14 (w = 14.4 um, l = 0.13 um, ng = 12) is the diode and carries 325 uA at tt, which is 22 uA/um at a gm/ID near 9.7, the length and current density of the splitter and gain-cell pairs. M15 is eight times wider with R2 in its source, and the PMOS pair M16 and M17 (w = 240 um, l = 2 um, ng = 48) mirrors the two branches. The core runs at six times the current that the outputs take so that M14's area holds down the mismatch of a short device. A core at a sixth of the size gave a vbn tail unit current sigma of 11.9 uA over the 30 samples of the ``mc`` run, and this one gives 7.2 uA, against 2.5 uA for the former long-channel core.
 
-Two PMOS mirrors of twice the branch width take the core current to the outputs. M24 feeds M25, a half tail unit (w = 5 um, l = 0.5 um), whose gate is vbn. A tail unit on vbn at 0.25 V of drain-source voltage carries 1.8 times the 60 uA of M25 at tt. M27 (w = 8.2 um, l = 0.5 um, ng = 2) on vbn sinks 100 uA at tt from the replica M28, which is the TIA's PMOS at 1/25 of its width. vbp is M28's gate and drain, so the TIA's gate resistor sees a source of about 1 kOhm.
+The kit draws one length and threshold mismatch per instance, so six parallel instances of M14 and of M15 brought that sigma down further, to 4.1 uA. They are not used, because with them the receiver's operating point failed to converge (``Transient op failed, timestep too small`` after gmin and source stepping) in 6 of 35 runs of the 16-code trim table over the process corners and the ends of the ranges. With one instance each, none of the 35 failed.
 
-M30 feeds the splitter reference. Its current passes through R3 (rppd, w = 1 um, l = 15.7 um) into the diode M31 (w = 1.25 um, l = 0.13 um), which runs near the current density of a 10 um device at 400 uA. At tt M31 sits 65 mV above that device, mostly because it is narrow, so R3 drops 0.24 V instead of 0.3 V. vb takes the constant-gm current, so the shift and the VGS follow the splitter pair, which runs from a vbn tail. A shift fed from iref would follow the rppd corner alone. The output resistance at vb is 3.7 to 6.1 kOhm, so the 8 pF of the splitter's start-up load settles within 0.3 us.
+The core sets gm14 R2 by the ratio K alone to first order, and a pair at the same length, current density and drain voltage has the same gm per unit width. In the receiver the gain-cell pairs' gm follows M14's. The core's own gm14 R2 still falls by about 2.5% from 27 to 85 C, because the short devices are not square-law, so R2 is rppd (w = 6 um, l = 9.95 um) in parallel with R5 (rhigh, w = 6 um, l = 5.23 um), which takes a quarter of its conductance. The negative TC of rhigh raises the core current toward hot by what the pairs' gm lacks. In a variant with rppd alone, which is not kept, the 20 MHz transimpedance at tt fell by 0.8 to 1.0 dB from the tester condition to 85 C. The rhigh share also narrows the spread of the untrimmed gain over the passive corners, from 3.9 dB to 0.9 dB at code 8.
+
+M15's drain would follow vdd, and at l = 0.13 um its drain-induced shift would move the core current by several percent over the supply range. M44 (w = 120 um, l = 1 um, ng = 24), a cascode with its gate on vcn, holds that drain at 0.13 V, which is at the edge of saturation (vdsat 0.14 V at tt).
+
+Tail reference
+--------------
+
+M24 (w = 40 um, l = 2 um, ng = 8) takes 1/6 of the core current, 54 uA at tt, to M25, a half tail unit (w = 5 um, l = 0.5 um), whose gate is vbn. A diode-connected M25 would sit at a fixed drain voltage while the gain cells' tails sit one pair VGS below their inputs, which are one load drop below vdd. Their drain voltage rises with the supply, and their current with it. M25's drain nt is therefore held one pair VGS below vc by M45 (w = 2.2 um, l = 0.13 um, the pairs' density), with vbn on its drain. vc sits 0.2 V below vdd, the drop of R4 (rppd, w = 1 um, l = 12 um) with the current of M46, 1/6 of M14. vbn then falls as the supply rises by about what a gain cell's tail gains from its drain. The splitter's tail sits one pair VGS below vb, which does not follow the supply, so its current falls by about 2% over the supply range. The gain cells are two of the three stages, and the net gain holds (see the drift table below).
+
+M27 (w = 8.5 um, l = 0.5 um, ng = 2) on vbn sinks 100 uA at tt from the replica M28, which is the TIA's PMOS at 1/25 of its width. vbp is M28's gate and drain, so the TIA's gate resistor sees a source of about 1 kOhm.
+
+M30 (w = 40 um, l = 2 um, ng = 8) feeds the splitter reference. Its current passes through R3 (rppd, w = 1 um, l = 18.2 um) into the diode M31 (w = 1.25 um, l = 0.13 um), which runs near the current density of a 10 um device at 400 uA. At tt M31 sits 53 mV above that device, mostly because it is narrow, so R3 drops 0.25 V instead of 0.3 V. vb takes the core current, so the shift and the VGS follow the splitter pair, which runs from a vbn tail. A shift fed from iref would follow the rppd corner alone. The output resistance at vb is 3.5 to 7.0 kOhm, so the 8 pF of the splitter's start-up load settles within 0.4 us.
+
+Gain drift after trim
+---------------------
+
+A part is trimmed once at the tester condition (1.2 V, 27 C) and keeps its code over 1.14 to 1.26 V and 0 to 85 C. ``python3 -m receiver.drift`` takes the receiver's 20 MHz transimpedance at code 8 at the tester condition and at the four ends of the ranges, for every process corner with the passives it is judged with, and fails on a drift beyond 0.8 dB or on a missing value. The figures below are from the schematic netlists.
+
+.. list-table:: Drift of the 20 MHz transimpedance at code 8 from the tester condition, dB (receiver.drift, schematic)
+   :header-rows: 1
+
+   * - Process, passives
+     - At 1.2 V, 27 C (dBOhm)
+     - 1.14 V, 0 C
+     - 1.26 V, 0 C
+     - 1.14 V, 85 C
+     - 1.26 V, 85 C
+   * - tt, typ
+     - 77.90
+     - +0.036
+     - +0.074
+     - -0.010
+     - +0.018
+   * - ss, wcs
+     - 78.01
+     - +0.058
+     - -0.007
+     - +0.110
+     - +0.072
+   * - ss, bcs
+     - 78.77
+     - +0.017
+     - +0.054
+     - +0.242
+     - -0.015
+   * - ff, wcs
+     - 78.38
+     - -0.106
+     - +0.182
+     - -0.122
+     - +0.126
+   * - ff, bcs
+     - 78.66
+     - +0.015
+     - +0.181
+     - -0.244
+     - -0.122
+   * - sf, typ
+     - 78.14
+     - +0.021
+     - +0.046
+     - +0.065
+     - +0.034
+   * - fs, typ
+     - 77.99
+     - +0.022
+     - +0.126
+     - -0.102
+     - +0.014
+
+The former core, with M14 and M15 at l = 1 um near a gm/ID of 16 and a diode-connected M25, drifted by up to 1.40 dB in the same command (-1.37 dB for ss with wcs passives at 1.14 V and 0 C, +1.40 dB at 1.26 V and 85 C), about half of it from the supply, through the core and the gain cells' tails.
 
 Reference input and enable
 --------------------------
 
 iref flows through R1 (rppd, w = 1 um, l = 9.7 um) and the switch M5 into M6, a tail unit whose gate is the iref pin. R1 drops 0.13 V, which holds M6's drain near the 0.25 V of the error amplifier's tail, so the tail copies iref within 4%. The pass switch M8 takes the gate voltage to vbi. M10, one finger of M6, draws 29 uA at tt from the PMOS diode M12 (25 fingers of w = 1 um, l = 2 um), which feeds the start-up detector and the window timer at about 1.2 uA a finger.
 
-The en input is buffered into enb and eni by two minimum inverters. With en low, M7 pulls the iref pin to vdd and M5 opens M6's drain, so a reference current pushed from vdd returns to vdd and no current flows to vss. The clamps M9, M13, M18, M19, M22, M26 and M29 turn off the core and its mirrors and drive vbn and vbi to vss and vbp to vdd. M11 opens the iref mirror, and M34 discharges the window capacitor. vb then floats down through R3 and M31. No static current is left, and the supply delivers under 0.25 uA at every corner.
+The en input is buffered into enb and eni by two minimum inverters. With en low, M7 pulls the iref pin to vdd and M5 opens M6's drain, so a reference current pushed from vdd returns to vdd and no current flows to vss. The clamps M9, M13, M18, M19, M22, M26 and M29 turn off the core, its cascode, M46 and the mirrors, and drive vbn and vbi to vss and vbp to vdd. M11 opens the iref mirror, and M34 discharges the window capacitor. vb then floats down through R3 and M31. No static current is left, and the supply delivers under 0.3 uA at every corner.
 
 Start-up
 --------
 
-M20 (four fingers of M12, about 5 uA) pulls the node sx up, and M21, half of M14, pulls it down. While the core current is below about a third of its operating value, sx is high and M23 pulls the PMOS gate node of the core low, which starts both branches. Once the core runs, sx falls to 20 to 25 mV and M23 is off. The detector needs no clock and acts from iref alone, so the zero-current state cannot persist with en high.
+M20 (four fingers of M12, about 5 uA) pulls the node sx up, and M21, 1/24 of M14, pulls it down. While the core current is below about a third of its operating value, sx is high and M23 pulls the PMOS gate node of the core low, which starts both branches. Once the core runs, sx falls to 40 to 65 mV and M23 is off. The detector needs no clock and acts from iref alone, so the zero-current state cannot persist with en high.
 
-In a scratch variant of the ``tran`` run with M23's gate on enb instead of sx, which is not kept, the cell still started at every corner, because the supply ramp starts the core without the kick and M23 held vpg low against M19 while en was low, drawing 0.17 to 0.38 mA.
+With the former long-channel core, in a scratch variant of the ``tran`` run with M23's gate on enb instead of sx, which is not kept, the cell still started at every corner, because the supply ramp starts the core without the kick and M23 held vpg low against M19 while en was low, drawing 0.17 to 0.38 mA.
 
 Start-up window
 ---------------
@@ -70,9 +140,9 @@ C1 (MIM, 35 by 35 um) is charged by M32 and M33, two fingers of M12 in series. T
 Simulated figures
 -----------------
 
-All figures come from the xschem netlist of the cell (schematic, with its estimated wire loads) on the PDK's models, at tt (1.2 V, 27 C, mos_tt, res_typ, cap_typ), ss_hot (1.14 V, 85 C, mos_ss, res_wcs, cap_wcs), ss_cold (1.14 V, 0 C, same libraries) and ff_cold (1.26 V, 0 C, mos_ff, res_bcs, cap_bcs). ``make blocks`` runs the three testbenches below at every corner, the mismatch run at tt only, and prints the tables. Their decks are bias_tran.sp, bias_op.sp and bias_mc.sp in benches/blocks.
+All figures come from the xschem netlist of the cell (schematic, with its estimated wire loads) on the PDK's models, at tt (1.2 V, 27 C, mos_tt, res_typ, cap_typ), ss_hot (1.14 V, 85 C, mos_ss, res_wcs, cap_wcs), ss_cold (1.14 V, 0 C, mos_ss, res_bcs, cap_bcs), ff_cold (1.26 V, 0 C, mos_ff, res_bcs, cap_bcs) and ff_hot (1.14 V, 85 C, mos_ff, res_wcs, cap_wcs). ``make blocks`` runs the three testbenches below at every corner, the mismatch run at tt only, and prints the tables. The figures below are from its bias part, ``python3 -m receiver.bias_bench``, on the netlist of this core. Their decks are bias_tran.sp, bias_op.sp and bias_mc.sp in benches/blocks.
 
-The testbenches model iref as an ideal 50 uA source from vdd in parallel with 1 MOhm and drive en through 1 kOhm. They load vbn with 1.5 pF, vbi with 50 fF, vb with 8 pF, vbp with 200 kOhm to 1.5 pF and st and stb with 50 fF. A tail unit at 0.25 V of drain-source voltage probes vbn and vbi, a replica PMOS whose drain is forced to vbp probes vbp, and a diode-connected sg13_lv_nmos (w = 10 um, l = 0.13 um) at 400 uA gives the reference for vb. The probes run from their own supply, so the supply currents are those of the cell and the reference source, and they carry no mismatch (mm_ok = 0).
+The testbenches model iref as an ideal 50 uA source from vdd in parallel with 1 MOhm and drive en through 1 kOhm. They load vbn with 1.5 pF, vbi with 50 fF, vb with 8 pF, vbp with 200 kOhm to 1.5 pF and st and stb with 50 fF. A tail unit at 0.25 V of drain-source voltage probes vbn and vbi, a second tail unit with its drain 0.85 V below vdd probes vbn as a gain cell's tail sees it, a replica PMOS whose drain is forced to vbp probes vbp, and a diode-connected sg13_lv_nmos (w = 10 um, l = 0.13 um) at 400 uA gives the reference for vb. The probes run from their own supply, so the supply currents are those of the cell and the reference source, and they carry no mismatch (mm_ok = 0).
 
 ``tran``
    Transient of 20 us with a 5 ns maximum step and Gear integration. vdd ramps from 0 to its corner value in 1 us, en follows vdd, falls at 7 us and rises again at 11 us with 10 ns edges. Steady figures are averages over 19.5 to 20 us, and the same average over 6.5 to 7 us gives the state after the supply ramp. The en-low figures are averages over 10.5 to 10.99 us. A window runs from en crossing half the supply, or from the supply reaching 90%, to st falling through half the supply. Settling runs from the en crossing to the last point outside 2 mV of the final value.
@@ -91,116 +161,143 @@ The testbenches model iref as an ideal 50 uA source from vdd in parallel with 1 
      - ss_hot
      - ss_cold
      - ff_cold
+     - ff_hot
      - Run
    * - vbn tail unit current (uA)
-     - 108.8
-     - 109.6
-     - 80.8
-     - 119.1
+     - 105.4
+     - 98.1
+     - 127.0
+     - 126.7
+     - 101.7
      - tran, schematic
    * - vbn (V)
-     - 0.459
-     - 0.499
-     - 0.488
-     - 0.425
+     - 0.456
+     - 0.486
+     - 0.532
+     - 0.432
+     - 0.389
      - tran, schematic
    * - vbi tail unit current (uA)
      - 50.9
      - 50.6
-     - 49.4
+     - 48.6
      - 51.8
+     - 54.8
      - tran, schematic
    * - vbp replica current (uA)
-     - 100.5
-     - 97.6
-     - 71.9
-     - 114.0
+     - 101.7
+     - 91.4
+     - 114.9
+     - 125.8
+     - 99.4
      - tran, schematic
    * - vbp (V)
-     - 0.605
-     - 0.505
-     - 0.497
-     - 0.704
+     - 0.604
+     - 0.512
+     - 0.453
+     - 0.694
+     - 0.641
      - tran, schematic
    * - vb (V)
-     - 0.933
-     - 0.959
-     - 0.924
-     - 0.894
+     - 0.932
+     - 0.936
+     - 0.979
+     - 0.936
+     - 0.861
      - tran, schematic
    * - VGS of w = 10 um, l = 0.13 um at 400 uA, plus 0.3 V (V)
      - 0.930
      - 0.960
      - 0.991
      - 0.888
+     - 0.852
      - tran, schematic
    * - vb output resistance (kOhm)
-     - 5.6
-     - 3.7
-     - 6.1
-     - 5.5
+     - 6.4
+     - 5.4
+     - 3.5
+     - 5.9
+     - 7.0
      - op, schematic
    * - vbp output resistance (kOhm)
      - 0.98
-     - 1.09
-     - 1.15
-     - 0.86
+     - 1.13
+     - 0.88
+     - 0.81
+     - 1.04
      - op, schematic
    * - vb settling after en rises, 8 pF (us)
-     - 0.28
+     - 0.35
+     - 0.35
      - 0.24
-     - 0.29
-     - 0.25
+     - 0.31
+     - 0.39
      - tran, schematic
    * - vbp settling after en rises (us)
      - 0.15
-     - 0.22
-     - 0.22
-     - 0.06
+     - 0.23
+     - 0.18
+     - 0.08
+     - 0.12
      - tran, schematic
    * - st window after en rises (us)
      - 1.67
      - 1.89
-     - 1.98
+     - 1.65
      - 1.44
+     - 1.59
      - tran, schematic
    * - st window after the supply reaches 90% (us)
      - 1.34
      - 1.59
-     - 1.71
+     - 1.37
      - 1.07
+     - 1.22
      - tran, schematic
    * - Supply current, en high, in all (uA)
-     - 363.7
-     - 356.3
-     - 289.3
-     - 394.6
+     - 1006.7
+     - 911.6
+     - 1119.0
+     - 1212.8
+     - 972.0
      - tran, schematic
    * - Supply current, en high, vdd pin (uA)
-     - 312.9
-     - 305.6
-     - 238.6
-     - 343.7
+     - 955.9
+     - 860.9
+     - 1068.3
+     - 1161.9
+     - 921.2
      - tran, schematic
    * - Supply current, en low, in all (nA)
-     - 85
-     - 244
-     - 5
-     - 108
+     - 11
+     - 19
+     - 2
+     - 28
+     - 293
      - tran, schematic
    * - iref pin above vdd, en low (mV)
      - 25
      - 32
      - 30
      - 18
+     - 22
      - tran, schematic
    * - vbn tail unit current rise, vdd 1.14 to 1.26 V (%)
-     - 4.7
-     - 5.0
+     - -2.3
+     - -2.8
+     - -3.5
+     - -1.8
+     - -0.5
+     - op, schematic
+   * - vbn tail unit current rise, drain 0.85 V below vdd (%)
+     - 3.6
+     - 3.0
+     - 2.2
+     - 4.0
      - 5.4
-     - 4.3
      - op, schematic
    * - vbn tail unit current spread over the three starts (nA)
+     - 0.000
      - 0.000
      - 0.000
      - 0.000
@@ -217,53 +314,90 @@ The testbenches model iref as an ideal 50 uA source from vdd in parallel with 1 
      - ss_hot
      - ss_cold
      - ff_cold
+     - ff_hot
      - Run
    * - Core branch current, M14 (uA)
-     - 30.3
-     - 30.9
-     - 23.1
-     - 32.7
+     - 324.6
+     - 292.7
+     - 367.8
+     - 395.8
+     - 310.7
      - op, schematic
    * - M14 gm/ID (1/V)
-     - 15.8
-     - 13.1
-     - 18.6
-     - 17.0
+     - 9.7
+     - 9.5
+     - 9.7
+     - 9.4
+     - 9.3
+     - op, schematic
+   * - M15 drain-source voltage (V)
+     - 0.129
+     - 0.129
+     - 0.136
+     - 0.122
+     - 0.108
+     - op, schematic
+   * - M15 saturation voltage (V)
+     - 0.143
+     - 0.150
+     - 0.129
+     - 0.142
+     - 0.164
+     - op, schematic
+   * - R4 drop (V)
+     - 0.203
+     - 0.197
+     - 0.192
+     - 0.225
+     - 0.221
+     - op, schematic
+   * - M25 drain, nt (V)
+     - 0.305
+     - 0.252
+     - 0.212
+     - 0.333
+     - 0.287
      - op, schematic
    * - M24 and M25 current (uA)
-     - 60.3
-     - 61.6
-     - 45.9
-     - 65.1
+     - 54.4
+     - 49.1
+     - 61.8
+     - 66.3
+     - 52.0
      - op, schematic
    * - M30 current (uA)
-     - 58.0
-     - 52.8
-     - 43.8
-     - 63.6
+     - 52.5
+     - 45.2
+     - 53.6
+     - 64.4
+     - 50.3
      - op, schematic
    * - M30 source-drain voltage (V)
-     - 0.267
-     - 0.181
-     - 0.216
-     - 0.366
+     - 0.268
+     - 0.204
+     - 0.161
+     - 0.324
+     - 0.279
      - op, schematic
    * - R3 drop (V)
+     - 0.249
      - 0.238
-     - 0.241
-     - 0.197
-     - 0.234
+     - 0.228
+     - 0.275
+     - 0.265
      - op, schematic
    * - R1 drop (V)
      - 0.130
      - 0.144
-     - 0.142
      - 0.117
+     - 0.117
+     - 0.144
      - op, schematic
    * - M10 current (uA)
      - 29.0
      - 27.4
-     - 26.6
+     - 26.2
+     - 31.0
      - 31.0
      - op, schematic
    * - M20 current (uA)
@@ -271,12 +405,14 @@ The testbenches model iref as an ideal 50 uA source from vdd in parallel with 1 
      - 4.4
      - 4.3
      - 5.1
+     - 5.0
      - op, schematic
    * - sx (mV)
-     - 22
-     - 23
-     - 25
-     - 20
+     - 53
+     - 63
+     - 41
+     - 42
+     - 60
      - op, schematic
 
 .. list-table:: Mismatch at tt, 30 samples (schematic, make blocks)
@@ -289,10 +425,10 @@ The testbenches model iref as an ideal 50 uA source from vdd in parallel with 1 
      - sigma
      - Run
    * - vbn tail unit current (uA)
-     - 104.1
-     - 108.1
-     - 112.5
-     - 2.5
+     - 91.1
+     - 107.0
+     - 122.6
+     - 7.2
      - mc, schematic
    * - vbi tail unit current (uA)
      - 49.0
@@ -301,28 +437,28 @@ The testbenches model iref as an ideal 50 uA source from vdd in parallel with 1 
      - 1.0
      - mc, schematic
    * - vbp replica current (uA)
-     - 91.5
-     - 99.4
-     - 109.0
-     - 4.4
+     - 89.6
+     - 103.4
+     - 123.6
+     - 7.5
      - mc, schematic
    * - vb (V)
-     - 0.918
-     - 0.933
-     - 0.950
-     - 0.008
+     - 0.895
+     - 0.932
+     - 0.979
+     - 0.019
      - mc, schematic
    * - st window after en rises (us)
-     - 1.53
+     - 1.56
      - 1.68
-     - 1.91
-     - 0.07
+     - 1.93
+     - 0.08
      - mc, schematic
    * - Supply current, en high, in all (uA)
-     - 353.4
-     - 363.1
-     - 371.2
-     - 4.1
+     - 878.9
+     - 1014.1
+     - 1134.6
+     - 51.8
      - mc, schematic
    * - vbn tail unit current, supply ramp against en edge (nA)
      - 0.000
@@ -331,13 +467,13 @@ The testbenches model iref as an ideal 50 uA source from vdd in parallel with 1 
      - 0.000
      - mc, schematic
 
-The core reaches the same operating point after the supply ramp, after the en edge and from the overdriven start at every corner, and the vbn tail unit currents of the three starts agree to better than 1 pA. sx then sits at 20 to 25 mV, so the start-up path is off at the operating point. In ``mc`` every sample starts after both events.
+The core reaches the same operating point after the supply ramp, after the en edge and from the overdriven start at every corner, and the vbn tail unit currents of the three starts agree to better than 1 pA. sx then sits at 40 to 65 mV, so the start-up path is off at the operating point. In ``mc`` every sample starts after both events.
 
 Corner margins
 --------------
 
-The vbn tail unit current at ss_cold, 80.8 uA, is at the bottom of the expected 80 to 130 uA. The core current falls there with the temperature, the 10% higher rppd and the lower supply together.
+The core current is highest at the low-resistance corners, where rhigh is 25% and rppd 10% below typical. The vbn tail unit carries 127 uA at ss_cold and ff_cold, at the top of the expected 80 to 130 uA, and the vbp replica 126 uA at ff_cold. At ss_hot, with high-resistance passives at 1.14 V and 85 C, the tail unit carries 98 uA against 110 uA with the former core. The receiver's tails keep 62 mV or more above their saturation voltage at every corner in the levels run of the receiver (python3 -m receiver.levels), the least being the first gain cell's tail at ss_cold, and 67 mV at ss_hot.
 
-M30 keeps only 0.18 V across it at ss_hot, at the edge of saturation, and carries 53 uA against 62 uA in M24. vb is 0.959 V there, still inside the 0.8 to 1.0 V range and 1 mV below the VGS of the reference device at 400 uA plus 0.3 V.
+M30 keeps only 0.16 V across it at ss_cold and 0.20 V at ss_hot, at the edge of saturation, and carries 54 uA against 62 uA in M24 at ss_cold. vb is 0.979 V at ss_cold, 12 mV below the VGS of the reference device at 400 uA plus 0.3 V, and 0.936 V at ss_hot, 24 mV below it.
 
-vb at ss_cold is 67 mV below the VGS of the reference device at 400 uA plus 0.3 V, because the reference current in vb follows the core. The splitter pair's own VGS falls with its tail current in the same way.
+M15 runs at the edge of saturation at every corner (0.11 to 0.14 V against a vdsat of 0.13 to 0.16 V). The drift table above includes this, and a longer cascode would move the core's TC and call for a new rhigh share.

@@ -15,7 +15,8 @@ SETTLE_LIMIT = 8e-6
 TRAN = ["unit_n", "unit_n_ramp", "vbn", "unit_i", "replica", "vbp", "vb", "target", "supply_on", "pin",
         "supply_off", "iref_above", "window_ramp", "window_en", "vb_settle", "vbp_settle"]
 OP = ["branch", "gm_over_id", "diode", "mirror", "pullup", "split_out", "split_vds", "kick", "r1_drop", "r3_drop",
-      "rout_vb", "rout_vbp", "supply_rise", "unit_overdriven"]
+      "rout_vb", "rout_vbp", "supply_rise", "supply_rise_track", "unit_overdriven", "cascoded_vds", "cascoded_vdsat",
+      "tail_level", "r4_drop"]
 MC = ["unit_n", "unit_n_ramp", "unit_i", "replica", "vb", "supply_on", "window_en"]
 
 FIGURES = [
@@ -37,12 +38,17 @@ FIGURES = [
     ("Supply current, en low, in all (nA)", "supply_off", 1e9, 0),
     ("iref pin above vdd, en low (mV)", "iref_above", 1e3, 0),
     ("vbn tail unit current rise, vdd 1.14 to 1.26 V (%)", "supply_rise", 100, 1),
+    ("vbn tail unit current rise, drain 0.85 V below vdd (%)", "supply_rise_track", 100, 1),
     ("vbn tail unit current spread over the three starts (nA)", "start_spread", 1e9, 3),
 ]
 
 OPERATING_POINT = [
     ("Core branch current, M14 (uA)", "branch", 1e6, 1),
     ("M14 gm/ID (1/V)", "gm_over_id", 1, 1),
+    ("M15 drain-source voltage (V)", "cascoded_vds", 1, 3),
+    ("M15 saturation voltage (V)", "cascoded_vdsat", 1, 3),
+    ("R4 drop (V)", "r4_drop", 1, 3),
+    ("M25 drain, nt (V)", "tail_level", 1, 3),
     ("M24 and M25 current (uA)", "diode", 1e6, 1),
     ("M30 current (uA)", "split_out", 1e6, 1),
     ("M30 source-drain voltage (V)", "split_vds", 1, 3),

@@ -99,29 +99,29 @@ C {lab_pin.sym} 600 1500 0 0 {name=l52 lab=eni}
 C {lab_pin.sym} 640 1470 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 640 1500 0 1 {name=l54 lab=vdd}
 T {constant-gm core} 1120 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 60 0 0 {name=M14 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gm/ID near 16, current goes as T/R} 1310 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 60 0 0 {name=M14 l=0.13u w=14.4u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pairs' length and density, 22 uA/um, six times the outputs' current for matching} 1310 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 30 0 1 {name=l55 lab=vcn}
 C {lab_pin.sym} 1160 60 0 0 {name=l56 lab=vcn}
 C {lab_pin.sym} 1200 90 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 1200 60 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 220 0 0 {name=M15 l=1u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {K = 8 dilutes the DIBL error} 1310 210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 190 0 1 {name=l59 lab=vpg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 220 0 0 {name=M15 l=0.13u w=115.2u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {K = 8} 1310 210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 190 0 1 {name=l59 lab=vpd}
 C {lab_pin.sym} 1160 220 0 0 {name=l60 lab=vcn}
 C {lab_pin.sym} 1200 250 0 1 {name=l61 lab=ns}
 C {lab_pin.sym} 1200 220 0 1 {name=l62 lab=vss}
-C {sg13g2_pr/rppd.sym} 1180 380 0 0 {name=R2 w=1u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {sets gm, rppd like the loads} 1310 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1180 380 0 0 {name=R2 w=6u l=9.95u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {sets gm, 3/4 of its conductance in rppd like the loads} 1310 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 350 0 1 {name=l63 lab=ns}
 C {lab_pin.sym} 1180 410 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 540 0 0 {name=M16 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 540 0 0 {name=M16 l=2u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {long L for output resistance} 1310 530 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 570 0 1 {name=l65 lab=vpg}
 C {lab_pin.sym} 1160 540 0 0 {name=l66 lab=vpg}
 C {lab_pin.sym} 1200 510 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 1200 540 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 700 0 0 {name=M17 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 700 0 0 {name=M17 l=2u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matches M16} 1310 690 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 730 0 1 {name=l69 lab=vcn}
 C {lab_pin.sym} 1160 700 0 0 {name=l70 lab=vpg}
@@ -139,6 +139,16 @@ C {lab_pin.sym} 1200 1050 0 1 {name=l77 lab=vpg}
 C {lab_pin.sym} 1160 1020 0 0 {name=l78 lab=eni}
 C {lab_pin.sym} 1200 990 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 1200 1020 0 1 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 1180 0 0 {name=M44 l=1u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, holds M15's drain off the supply} 1310 1170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 1150 0 1 {name=l201 lab=vpg}
+C {lab_pin.sym} 1160 1180 0 0 {name=l202 lab=vcn}
+C {lab_pin.sym} 1200 1210 0 1 {name=l203 lab=vpd}
+C {lab_pin.sym} 1200 1180 0 1 {name=l204 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1180 1340 0 0 {name=R5 w=6u l=5.23u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {1/4 of R2's conductance, its negative TC raises the current toward hot} 1310 1330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1180 1310 0 1 {name=l205 lab=ns}
+C {lab_pin.sym} 1180 1370 0 1 {name=l206 lab=vss}
 T {start-up} 1680 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1740 60 0 0 {name=M20 l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {four M12 fingers, 5 uA} 1870 50 0 0 0.2 0.2 {}
@@ -146,8 +156,8 @@ C {lab_pin.sym} 1760 90 0 1 {name=l81 lab=sx}
 C {lab_pin.sym} 1720 60 0 0 {name=l82 lab=vpi}
 C {lab_pin.sym} 1760 30 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1760 60 0 1 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1740 220 0 0 {name=M21 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {outweighs M20 above a third of the core current} 1870 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 220 0 0 {name=M21 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1/24 of M14, outweighs M20 above a third of the core current} 1870 210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1760 190 0 1 {name=l85 lab=sx}
 C {lab_pin.sym} 1720 220 0 0 {name=l86 lab=vcn}
 C {lab_pin.sym} 1760 250 0 1 {name=l87 lab=vss}
@@ -166,14 +176,14 @@ C {lab_pin.sym} 1760 570 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1760 540 0 1 {name=l96 lab=vss}
 T {tail and replica outputs} 2240 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 60 0 0 {name=M24 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {twice the core branch} 2430 50 0 0 0.2 0.2 {}
+T {1/6 of the core branch} 2430 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2320 90 0 1 {name=l97 lab=vbn}
 C {lab_pin.sym} 2280 60 0 0 {name=l98 lab=vpg}
 C {lab_pin.sym} 2320 30 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 2320 60 0 1 {name=l100 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 220 0 0 {name=M25 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half tail unit} 2430 210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2320 190 0 1 {name=l101 lab=vbn}
+T {half tail unit, drain at a gain cell's tail level} 2430 210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2320 190 0 1 {name=l101 lab=nt}
 C {lab_pin.sym} 2280 220 0 0 {name=l102 lab=vbn}
 C {lab_pin.sym} 2320 250 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 2320 220 0 1 {name=l104 lab=vss}
@@ -183,7 +193,7 @@ C {lab_pin.sym} 2320 350 0 1 {name=l105 lab=vbn}
 C {lab_pin.sym} 2280 380 0 0 {name=l106 lab=enb}
 C {lab_pin.sym} 2320 410 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 2320 380 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 540 0 0 {name=M27 l=0.5u w=8.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 540 0 0 {name=M27 l=0.5u w=8.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {100 uA at the replica's drain level} 2430 530 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2320 510 0 1 {name=l109 lab=vbp}
 C {lab_pin.sym} 2280 540 0 0 {name=l110 lab=vbn}
@@ -201,14 +211,30 @@ C {lab_pin.sym} 2320 890 0 1 {name=l117 lab=vbp}
 C {lab_pin.sym} 2280 860 0 0 {name=l118 lab=eni}
 C {lab_pin.sym} 2320 830 0 1 {name=l119 lab=vdd}
 C {lab_pin.sym} 2320 860 0 1 {name=l120 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1020 0 0 {name=M45 l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair replica, its source follows vc as a pair's tail follows its inputs} 2430 1010 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2320 990 0 1 {name=l207 lab=vbn}
+C {lab_pin.sym} 2280 1020 0 0 {name=l208 lab=vc}
+C {lab_pin.sym} 2320 1050 0 1 {name=l209 lab=nt}
+C {lab_pin.sym} 2320 1020 0 1 {name=l210 lab=vss}
+C {sg13g2_pr/rppd.sym} 2300 1180 0 0 {name=R4 w=1u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load drop of the stage ahead, about 0.2 V} 2430 1170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2300 1150 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 2300 1210 0 1 {name=l212 lab=vc}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1340 0 0 {name=M46 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1/6 of M14} 2430 1330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2320 1310 0 1 {name=l213 lab=vc}
+C {lab_pin.sym} 2280 1340 0 0 {name=l214 lab=vcn}
+C {lab_pin.sym} 2320 1370 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 2320 1340 0 1 {name=l216 lab=vss}
 T {splitter reference} 2800 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2860 60 0 0 {name=M30 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {twice the core branch, wide for headroom} 2990 50 0 0 0.2 0.2 {}
+T {1/6 of the core branch} 2990 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2880 90 0 1 {name=l121 lab=vb}
 C {lab_pin.sym} 2840 60 0 0 {name=l122 lab=vpg}
 C {lab_pin.sym} 2880 30 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 2880 60 0 1 {name=l124 lab=vdd}
-C {sg13g2_pr/rppd.sym} 2860 220 0 0 {name=R3 w=1u l=15.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2860 220 0 0 {name=R3 w=1u l=18.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {0.3 V less the narrow-width shift of M31} 2990 210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2860 190 0 1 {name=l125 lab=vb}
 C {lab_pin.sym} 2860 250 0 1 {name=l126 lab=vbd}
