@@ -1,5 +1,5 @@
 CELLS := tia trim_array phase_splitter gain_cell offset_filter error_amp bias
-DRAWN := tia trim_array phase_splitter
+DRAWN := tia trim_array phase_splitter bias
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
@@ -49,6 +49,7 @@ signoff: netlists
 # doc/levels.txt is the record that the design notes include
 levels: netlists
 	$(PYTHON) -m receiver.levels > build/levels.txt
+	$(PYTHON) -m receiver.drift >> build/levels.txt
 	cp build/levels.txt doc/levels.txt
 	cat doc/levels.txt
 

@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 
@@ -33,18 +34,24 @@ def probe(path, kind, quantity):
     return f"@n.{path}.nsg13_lv_{kind}[{quantity}]"
 
 
-def operating_point(corner):
-    lines = [f"print {probe(path, kind, quantity)}" for _, path, kind in DEVICES for quantity in QUANTITIES]
-    lines += [f"print v({node})" for node in NODES] + ["print -i(vdd)"]
-    text = "\n".join([
-        f"receiver levels at {corner['name']}",
+def receiver_deck(title, corner, code, source, control):
+    """The whole receiver on the testbench fixture at one corner and code, with its control lines."""
+    return "\n".join([
+        f"{title} at {corner['name']}",
         kit.header(corner),
         f".include {FOLDER / 'cells.spice'}",
         f".include {ROOT / 'spice' / 'receiver.spice'}",
         f".include {ROOT / 'benches' / 'fixture.sp'}",
-        "ipd cathode iin dc 12u",
-        ".param code=8 enable=1 supply_ramp=0 enable_low=0",
-        ".control", "op", *lines, ".endc", ".end", ""])
+        source,
+        f".param code={code} enable=1 supply_ramp=0 enable_low=0",
+        ".control", *control, ".endc", ".end", ""])
+
+
+def operating_point(corner):
+    lines = [f"print {probe(path, kind, quantity)}" for _, path, kind in DEVICES for quantity in QUANTITIES]
+    lines += [f"print v({node})" for node in NODES] + ["print -i(vdd)"]
+    text = receiver_deck("receiver levels", corner, 8, "ipd cathode iin dc 12u", [
+        "op", *lines])
     log = kit.run(FOLDER, f"levels_{corner['name']}", text)
     values = {}
     for name, value in re.findall(r"(?m)^(\S+)\s*=\s*(\S+)\s*$", log):
@@ -53,23 +60,14 @@ def operating_point(corner):
 
 
 def trim_table(corner):
-    text = "\n".join([
-        f"trim table at {corner['name']}",
-        kit.header(corner),
-        f".include {FOLDER / 'cells.spice'}",
-        f".include {ROOT / 'spice' / 'receiver.spice'}",
-        f".include {ROOT / 'benches' / 'fixture.sp'}",
-        "ipd cathode iin dc 12u ac 1",
-        ".param code=0 enable=1 supply_ramp=0 enable_low=0",
-        ".control",
+    text = receiver_deck("trim table", corner, 0, "ipd cathode iin dc 12u ac 1", [
         "foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15",
         "  alterparam code = $code",
         "  reset",
         "  ac lin 1 20meg 20meg",
         "  let zdb = db(v(outp) - v(outn))",
         "  echo \"table $code $&zdb\"",
-        "end",
-        ".endc", ".end", ""])
+        "end"])
     log = kit.run(FOLDER, f"table_{corner['name']}", text)
     rows = {int(code): float(value) for code, value in re.findall(r"(?m)^table (\d+) (\S+)\s*$", log)}
     if sorted(rows) != list(range(16)):
@@ -88,15 +86,8 @@ STAGES = [
 def stage_gains(corner):
     lines = [f"let stage{index} = mag(({output})/({input}))" for index, (_, output, input) in enumerate(STAGES)]
     lines += [f"echo \"stage {index} $&stage{index}\"" for index in range(len(STAGES))]
-    text = "\n".join([
-        f"stage gains at {corner['name']}",
-        kit.header(corner),
-        f".include {FOLDER / 'cells.spice'}",
-        f".include {ROOT / 'spice' / 'receiver.spice'}",
-        f".include {ROOT / 'benches' / 'fixture.sp'}",
-        "ipd cathode iin dc 12u ac 1",
-        ".param code=8 enable=1 supply_ramp=0 enable_low=0",
-        ".control", "ac lin 1 20meg 20meg", *lines, ".endc", ".end", ""])
+    text = receiver_deck("stage gains", corner, 8, "ipd cathode iin dc 12u ac 1", [
+        "ac lin 1 20meg 20meg", *lines])
     log = kit.run(FOLDER, f"stages_{corner['name']}", text)
     gains = {int(index): float(gain) for index, gain in re.findall(r"(?m)^stage (\d+) (\S+)\s*$", log)}
     if sorted(gains) != list(range(len(STAGES))):
@@ -152,22 +143,13 @@ NOISE_GROUPS = [
 
 def noise_breakdown(corner, code):
     """Input-referred noise to 1 GHz of each group of devices, over the 20 MHz transimpedance."""
-    text = "\n".join([
-        f"noise breakdown at {corner['name']}",
-        kit.header(corner),
-        f".include {FOLDER / 'cells.spice'}",
-        f".include {ROOT / 'spice' / 'receiver.spice'}",
-        f".include {ROOT / 'benches' / 'fixture.sp'}",
-        "ipd cathode iin dc 12u ac 1",
-        f".param code={code} enable=1 supply_ramp=0 enable_low=0",
-        ".control",
+    text = receiver_deck("noise breakdown", corner, code, "ipd cathode iin dc 12u ac 1", [
         "ac lin 1 20meg 20meg",
         "let zmag = mag(v(outp) - v(outn))",
         "echo \"gain $&zmag\"",
         "noise v(outp, outn) ipd dec 20 1k 1g 100000",
         "setplot noise2",
-        "print all",
-        ".endc", ".end", ""])
+        "print all"])
     log = kit.run(FOLDER, f"noise_{corner['name']}", text)
     gain = re.search(r"(?m)^gain (\S+)\s*$", log)
     total = re.search(r"(?m)^onoise_total = (\S+)\s*$", log)
@@ -182,6 +164,40 @@ def noise_breakdown(corner, code):
     scale = 1e9 / float(gain[1])
     rows = [(label, square ** 0.5 * scale) for label, square in squares.items()]
     return rows, float(total[1]) * scale, sum(squares.values()) ** 0.5 * scale
+
+
+LOOP_BANDS = [("1 kHz to 1 MHz", "1k", "1meg"), ("1 MHz to 1 GHz", "1meg", "1g")]
+
+
+def loop_noise(corner, code):
+    """Input-referred noise of each offset-loop device in two bands, over the 20 MHz transimpedance."""
+    lines = []
+    for index, (_, start, stop) in enumerate(LOOP_BANDS):
+        lines += [f"noise v(outp, outn) ipd dec 20 {start} {stop} 100000", f"echo \"band {index}\"",
+                  f"setplot noise{2 * index + 2}", "print all"]
+    text = receiver_deck("offset loop noise", corner, code, "ipd cathode iin dc 12u ac 1", [
+        "ac lin 1 20meg 20meg",
+        "let zmag = mag(v(outp) - v(outn))",
+        "echo \"gain $&zmag\"",
+        *lines])
+    log = kit.run(FOLDER, f"loop_noise_{corner['name']}", text)
+    gain = re.search(r"(?m)^gain (\S+)\s*$", log)
+    parts = re.split(r"(?m)^band \d\s*$", log)
+    if not gain or len(parts) != len(LOOP_BANDS) + 1:
+        raise SimError(f"offset loop noise at {corner['name']} was not printed")
+    scale = 1e9 / float(gain[1])
+    table = {}
+    for index, part in enumerate(parts[1:]):
+        devices = re.findall(r"(?m)^onoise_total_n\.xdut\.xloop\.(\S+)\.n(?:sg13_lv_[np]mos|r\d+) = (\S+)\s*$", part)
+        if not devices:
+            raise SimError(f"offset loop noise at {corner['name']}: no loop device in band {index}")
+        for path, rms in devices:
+            table.setdefault(path, [0.0] * len(LOOP_BANDS))[index] = float(rms) * scale
+    # the correction pair sits in the splitter but belongs to the loop
+    for index, part in enumerate(parts[1:]):
+        for path, rms in re.findall(r"(?m)^onoise_total_n\.xdut\.xcore\.xsplit\.(xm[78])\.nsg13_lv_pmos = (\S+)\s*$", part):
+            table.setdefault(f"correction {path}", [0.0] * len(LOOP_BANDS))[index] = float(rms) * scale
+    return table
 
 
 def value(values, key):
@@ -211,6 +227,15 @@ def main():
             vdss = abs(value(values, probe(path, kind, "vdss")))
             cells.append(f"{vgt:+.3f} {vds:.3f}/{vdss:.3f}")
         print(f"{label:18s}" + "".join(f"{cell:>24s}" for cell in cells))
+    print()
+    print("Tail drain-source voltage above vdss (mV), at least 50 at every corner")
+    for label, path, kind in DEVICES:
+        if not label.endswith("tail"):
+            continue
+        margins = [(abs(value(points[name], probe(path, kind, "vds"))) - abs(value(points[name], probe(path, kind, "vdss"))))
+                   * 1e3 for name in names]
+        print(f"{label:18s}" + "".join(f"{margin:>24.0f}" for margin in margins) +
+              ("" if min(margins) >= 50 else "  below 50"))
     print()
     print("TIA small-signal parameters, code 8, 12 uA")
     for label, path, kind in DEVICES[:3]:
@@ -243,6 +268,19 @@ def main():
         print(f"{label:24s}" + "".join(f"{breakdowns[name][0][index][1]:>18.1f}" for name in names))
     print(f"{'sum of the groups':24s}" + "".join(f"{breakdowns[name][2]:>18.1f}" for name in names))
     print(f"{'total from ngspice':24s}" + "".join(f"{breakdowns[name][1]:>18.1f}" for name in names))
+    print()
+
+    print("Offset loop noise by device and band at code 8, input-referred (nA rms)")
+    tables = {name: loop_noise(corners[name], 8) for name in names}
+    devices = sorted(tables[names[0]], key=lambda path: -sum(x * x for x in tables[names[0]][path]))
+    print(f"{'device':28s}" + "".join(f"{name:>22s}" for name in names))
+    print(f"{'':28s}" + "".join(f"{'<1 MHz':>11s}{'>1 MHz':>11s}" for name in names))
+    for path in devices:
+        print(f"{path:28s}" + "".join("".join(f"{band:11.1f}" for band in tables[name].get(path, [math.nan] * 2))
+                                      for name in names))
+    print(f"{'loop in all':28s}" + "".join("".join(
+        f"{math.sqrt(sum(row[index] ** 2 for row in tables[name].values())):11.1f}" for index in range(2))
+        for name in names))
     print()
 
     shipped = trim.load_table()

@@ -61,7 +61,8 @@ def deck(title, body, code, tester=False, enable=1):
     ])
 
 
-FATAL = re.compile(r"(?im)^(?!circuit:).*(\berror\b|timestep too small|singular matrix|no such vector|not available).*$")
+FATAL = re.compile(r"(?im)^(?!circuit:).*(\berror\b|timestep too small|singular matrix|no such vector|not available"
+                   r"|operating point failed).*$")
 
 
 def fatal_line(log):

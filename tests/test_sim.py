@@ -86,3 +86,5 @@ def test_fatal_line_finds_errors_but_not_the_title():
     assert sim.fatal_line("Circuit: x\nError on line 12 :\n") == "Error on line 12 :"
     assert sim.fatal_line("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n") is not None
     assert sim.fatal_line("Warning from checkvalid: vector zmag is not available or has zero length.\n") is not None
+    # an ac run whose operating point failed goes on and prints the last code's values again
+    assert sim.fatal_line("Circuit: trim table\nAC operating point failed -\n") == "AC operating point failed -"
