@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] common.tcl]
+
 # device sizes, MOS w per finger
 set cap_side 36.5        ;# C1, C2
 set bias_w 0.5           ;# R1, R2
@@ -13,219 +15,13 @@ set tail_l 0.5
 set tail_nf 32
 set load_w 4.0           ;# R3, R4
 set load_l 4.0
-set correction_w 5.0     ;# M7, M8
+set correction_w 10.0    ;# M7, M8
 set correction_l 0.7
 set correction_nf 20
 
 set cell phase_splitter
 
-# drawing
-proc snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc via {level x1 y1 x2 y2} {
-    set upper [expr {$level == 5 ? 0.35 : 0.1}]
-    rect m$level [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    rect m[expr {$level + 1}] [expr {$x1 - $upper}] [expr {$y1 - $upper}] \
-        [expr {$x2 + $upper}] [expr {$y2 + $upper}]
-    rect via$level $x1 $y1 $x2 $y2
-}
-
-# vias from metal bottom to metal top centred on x y, nx by ny cuts each
-proc stack {x y bottom top {nx 1} {ny 1}} {
-    for {set level $bottom} {$level < $top} {incr level} {
-        if {$level == 5} {
-            set hx [expr {(0.42 * $nx + 0.42 * ($nx - 1)) / 2 + 0.1}]
-            set hy [expr {(0.42 * $ny + 0.42 * ($ny - 1)) / 2 + 0.1}]
-        } else {
-            set hx [expr {(0.19 * $nx + 0.22 * ($nx - 1)) / 2 + 0.005}]
-            set hy [expr {(0.19 * $ny + 0.22 * ($ny - 1)) / 2 + 0.005}]
-        }
-        via $level [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-    }
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    label $name c $layer
-    port make
-}
-
-proc tap {kind x1 y1 x2 y2} {
-    rect ${kind}sd $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-    rect ${kind}sc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-}
-
-# kit devices, placed by their own origin
-proc place {device x y} {
-    box values [snap $x] [snap $y] [snap $x] [snap $y]
-    getcell $device child 0 0
-}
-
-proc mos {type w l nf args} {
-    return [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf $nf \
-        guard 0 viagate 0 topc 1 botc 1 {*}$args]
-}
-
-# finger geometry of the MOS generator
-proc finger_pitch {l} {
-    return [expr {$l + 0.38}]
-}
-
-proc diffusion_x {k nf l} {
-    return [expr {($k - $nf / 2.0) * [finger_pitch $l]}]
-}
-
-proc gate_x {j nf l} {
-    return [expr {($j + 0.5 - $nf / 2.0) * [finger_pitch $l]}]
-}
-
-proc pad_half {l} {
-    return [expr {max(0.13, $l / 2.0 - 0.02)}]
-}
-
-# Nets of the diffusions and gates of two devices A and B of n fingers each,
-# which share their source S, with a dummy D at each end.  An even n is drawn
-# in two-finger units around a drain, ordered ABBA.  An odd n cannot end on a
-# source, so the drains of A and B alternate and each end is a drain.
-proc pair_pattern {n} {
-    set diffusions {}
-    for {set k 0} {$k <= 2 * $n} {incr k} {
-        if {$n % 2 == 1} {
-            set source [expr {$k % 2 == 1}]
-            set device [expr {($k / 2) % 2 == 0 ? "A" : "B"}]
-        } else {
-            set source [expr {$k % 2 == 0}]
-            set device [expr {(($k - 1) / 2) % 4 in {0 3} ? "A" : "B"}]
-        }
-        lappend diffusions [expr {$source ? "S" : $device}]
-    }
-    set diffusions [list [lindex $diffusions 0] {*}$diffusions [lindex $diffusions end]]
-    set gates [list D]
-    for {set j 1} {$j <= 2 * $n} {incr j} {
-        set left [lindex $diffusions $j]
-        lappend gates [expr {$left eq "S" ? [lindex $diffusions [expr {$j + 1}]] : $left}]
-    }
-    lappend gates D
-    return [list $diffusions $gates]
-}
-
-# m3 bands across the stripes, as name, lower and upper y from the origin;
-# a height of 0 fills the stripes
-proc bands {w names {height 0}} {
-    set top [expr {$w / 2.0 - 0.08}]
-    set count [llength $names]
-    if {$height == 0} {
-        set gap 0.3
-        set height [expr {(2 * $top - $gap * ($count - 1)) / $count}]
-    } else {
-        set gap [expr {(2 * $top - $height * $count) / ($count - 1)}]
-    }
-    set result {}
-    set y [expr {-$top}]
-    foreach name $names {
-        lappend result $name $y [expr {$y + $height}]
-        set y [expr {$y + $height + $gap}]
-    }
-    return $result
-}
-
-proc band {band_list name} {
-    foreach {key lower upper} $band_list {
-        if {$key eq $name} {
-            return [list $lower $upper]
-        }
-    }
-    error "no band $name"
-}
-
-proc band_y {y0 band_list name} {
-    lassign [band $band_list $name] lower upper
-    return [expr {$y0 + ($lower + $upper) / 2.0}]
-}
-
-# each diffusion's Metal2 stripe to the band of its net
-proc join_stripes {x0 y0 l nf nets band_list} {
-    set x1 [expr {$x0 + [diffusion_x 0 $nf $l] - 0.3}]
-    set x2 [expr {$x0 + [diffusion_x $nf $nf $l] + 0.3}]
-    foreach {name lower upper} $band_list {
-        rect m3 $x1 [expr {$y0 + $lower}] $x2 [expr {$y0 + $upper}]
-    }
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x [expr {$x0 + [diffusion_x $k $nf $l]}]
-        lassign [band $band_list [lindex $nets $k]] lower upper
-        rect via2 [expr {$x - 0.1}] [expr {$y0 + $lower + 0.05}] \
-            [expr {$x + 0.1}] [expr {$y0 + $upper - 0.05}]
-    }
-}
-
-# Gate pads to an m1 bus above and one below.  Every pad grows outward to
-# the minimum Metal1 area, and those listed reach their side's bus.  Returns
-# the lower and upper y of the bottom bus, then of the top bus.
-proc gate_buses {x0 y0 w l nf top_gates bottom_gates} {
-    set pad [expr {$w / 2.0 + 0.22}]
-    set half [pad_half $l]
-    set inner [expr {$pad + 0.48}]
-    set outer [expr {$inner + 0.4}]
-    set x1 [expr {$x0 + [gate_x 0 $nf $l] - $half}]
-    set x2 [expr {$x0 + [gate_x [expr {$nf - 1}] $nf $l] + $half}]
-    rect m1 $x1 [expr {$y0 + $inner}] $x2 [expr {$y0 + $outer}]
-    rect m1 $x1 [expr {$y0 - $inner}] $x2 [expr {$y0 - $outer}]
-    for {set j 0} {$j < $nf} {incr j} {
-        set x [expr {$x0 + [gate_x $j $nf $l]}]
-        foreach side {1 -1} gates [list $top_gates $bottom_gates] {
-            set reach [expr {$j in $gates ? $inner : $pad + 0.28}]
-            rect m1 [expr {$x - $half}] [expr {$y0 + $side * ($pad - 0.08)}] \
-                [expr {$x + $half}] [expr {$y0 + $side * $reach}]
-        }
-    }
-    return [list [expr {$y0 - $outer}] [expr {$y0 - $inner}] \
-        [expr {$y0 + $inner}] [expr {$y0 + $outer}]]
-}
-
-# a dummy's top pad to the stripe of diffusion k beside it
-proc tie_dummy {x0 y0 w l nf j k} {
-    set xd [expr {$x0 + [diffusion_x $k $nf $l]}]
-    set xg [expr {$x0 + [gate_x $j $nf $l]}]
-    set reach [expr {max(0.15, abs($xg - $xd) - [pad_half $l] + 0.05)}]
-    set sign [expr {$xg > $xd ? 1 : -1}]
-    rect m1 [expr {$xd - $sign * 0.15}] [expr {$y0 + $w / 2.0 - 0.2}] \
-        [expr {$xd + $sign * $reach}] [expr {$y0 + $w / 2.0 + 0.5}]
-}
-
-# interdigitated pair with bands A, S and B; returns the buses and the bands
-proc draw_pair {type x0 y0 w l n} {
-    lassign [pair_pattern $n] diffusions gates
-    set nf [expr {2 * $n + 2}]
-    place [mos $type $w $l $nf] $x0 $y0
-    set band_list [bands $w {A S B} 0.8]
-    join_stripes $x0 $y0 $l $nf $diffusions $band_list
-    set top {}
-    set bottom {}
-    for {set j 1} {$j <= 2 * $n} {incr j} {
-        if {[lindex $gates $j] eq "A"} {
-            lappend top $j
-        } else {
-            lappend bottom $j
-        }
-    }
-    set buses [gate_buses $x0 $y0 $w $l $nf $top $bottom]
-    tie_dummy $x0 $y0 $w $l $nf 0 0
-    tie_dummy $x0 $y0 $w $l $nf [expr {$nf - 1}] $nf
-    return [list $buses $band_list]
-}
-
-file delete -force $cell.gds
-cellname rename (UNNAMED) $cell
-load $cell
+start_cell $cell
 
 # stack of transistors between the capacitors
 set correction_fingers [expr {2 * $correction_nf + 2}]
@@ -250,7 +46,7 @@ place $cap $cap_x $cap_y
 # The segments are spaced 0.7 um rather than the generator's 0.48 um, so that
 # the EXTBlock added around each head keeps its 0.31 um space (EXTB.b).  With
 # no vias of their own the heads take the parent's vias and meet M2.d.
-set segment [snap [expr {$bias_l / $bias_segments}]]
+set segment [on_grid [expr {$bias_l / $bias_segments}]]
 set bias_space 0.7
 set bias [magic::gencell_makecell sg13g2::rhigh w $bias_w l $segment nx $bias_segments \
     bar 0 guard 0 vias 0 res_spacing $bias_space]
@@ -278,29 +74,29 @@ set gate_wire_y [expr {$bias_ends_y + 0.85}]
 set vb_y [expr {$bias_ends_y - 1.0}]
 
 # gp
-stack [expr {-$bias_inner_x}] $bias_ends_y 1 4
+via_stack [expr {-$bias_inner_x}] $bias_ends_y 1 4
 rect m4 [expr {-$bias_inner_x - 0.3}] $bias_ends_y [expr {-$bias_inner_x + 0.3}] $gate_wire_y
 rect m4 [expr {-$bias_inner_x - 0.3}] [expr {$gate_wire_y - 0.3}] \
     [expr {-$riser_x + 0.3}] [expr {$gate_wire_y + 0.3}]
 rect m5 [expr {-$cap_inner - 0.4}] [expr {$gate_wire_y - 0.5}] \
     [expr {-$cap_inner + 1.1}] [expr {$gate_wire_y + 0.5}]
-stack [expr {-$cap_inner + 0.7}] $gate_wire_y 4 5 2 2
+via_stack [expr {-$cap_inner + 0.7}] $gate_wire_y 4 5 2 2
 
 # gn
 set via_x [expr {$cap_inner - 1.05}]
-stack $bias_inner_x $bias_ends_y 1 4
+via_stack $bias_inner_x $bias_ends_y 1 4
 rect m4 [expr {$bias_inner_x - 0.3}] $bias_ends_y [expr {$bias_inner_x + 0.3}] $gate_wire_y
 rect m4 [expr {$riser_x - 0.3}] [expr {$gate_wire_y - 0.3}] \
     [expr {$bias_inner_x + 0.3}] [expr {$gate_wire_y + 0.3}]
 rect m6 [expr {$via_x - 0.7}] [expr {$gate_wire_y - 0.9}] \
     [expr {$cap_inner + 2.5}] [expr {$gate_wire_y + 0.9}]
-stack $via_x $gate_wire_y 4 6
+via_stack $via_x $gate_wire_y 4 6
 
 # vb
 foreach side {-1 1} {
     set x [expr {$side * $bias_outer_x}]
     rect m1 [expr {$x - 0.23}] [expr {$vb_y - 0.2}] [expr {$x + 0.23}] $bias_ends_y
-    stack $x $vb_y 1 2
+    via_stack $x $vb_y 1 2
 }
 rect m2 [expr {-$bias_outer_x - 0.2}] [expr {$vb_y - 0.2}] \
     [expr {$bias_outer_x + 0.2}] [expr {$vb_y + 0.2}]
@@ -317,7 +113,7 @@ foreach side {-1 1} {
     rect via2 [expr {$x - 0.1}] [expr {$switch_y - 0.3}] [expr {$x + 0.1}] [expr {$switch_y + 0.3}]
     rect m3 [expr {$x - $side * 0.15}] [expr {$switch_y - 0.35}] \
         [expr {$side * ($riser_x + 0.3)}] [expr {$switch_y + 0.35}]
-    stack [expr {$side * $riser_x}] $switch_y 3 4
+    via_stack [expr {$side * $riser_x}] $switch_y 3 4
 }
 set switch_pad [expr {$switch_y + $switch_w / 2.0 + 0.22}]
 rect m1 -1.6 [expr {$switch_pad - 0.08}] 0.3 [expr {$switch_pad + 0.08}]
@@ -352,19 +148,19 @@ lassign $pair_buses pair_bottom1 pair_bottom2 pair_top1 pair_top2
 set y [expr {($pair_top1 + $pair_top2) / 2.0}]
 rect m4 [expr {-$riser_x - 0.3}] [expr {$gate_wire_y - 0.3}] [expr {-$riser_x + 0.3}] $y
 rect m1 [expr {-$riser_x - 0.3}] $pair_top1 0 $pair_top2
-stack [expr {-$riser_x}] $y 1 4
+via_stack [expr {-$riser_x}] $y 1 4
 set y [expr {($pair_bottom1 + $pair_bottom2) / 2.0}]
 rect m4 [expr {$riser_x - 0.3}] [expr {$gate_wire_y - 0.3}] [expr {$riser_x + 0.3}] $y
 rect m1 0 $pair_bottom1 [expr {$riser_x + 0.3}] $pair_bottom2
-stack $riser_x $y 1 4
+via_stack $riser_x $y 1 4
 
 # tail
 set y1 [band_y $pair_y $pair_bands S]
 set y2 [band_y $tail_y $tail_bands D]
 foreach x {-1.5 -0.5 0.5 1.5} {
     rect m4 [expr {$x - 0.25}] $y2 [expr {$x + 0.25}] $y1
-    stack $x $y1 3 4
-    stack $x $y2 3 4
+    via_stack $x $y1 3 4
+    via_stack $x $y2 3 4
 }
 
 # R3 and R4
@@ -390,9 +186,9 @@ foreach side {-1 1} name {outp outn} net {A B} {
     set y1 [band_y $pair_y $pair_bands $net]
     set y2 [band_y $correction_y $correction_bands $net]
     rect m4 [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] $y2
-    stack $x $y1 3 4 2 1
-    stack $x $y2 3 4 2 1
-    stack $x [expr {$load_y - $load_end}] 1 4 2 1
+    via_stack $x $y1 3 4 2 1
+    via_stack $x $y2 3 4 2 1
+    via_stack $x [expr {$load_y - $load_end}] 1 4 2 1
     port_label $name m4 [expr {$x - 0.4}] [expr {$load_y - 0.4}] [expr {$x + 0.4}] [expr {$load_y + 0.4}]
 }
 
@@ -402,8 +198,8 @@ foreach side {-1 1} {
     foreach offset [list [expr {0.7 - $load_w / 2.0}] [expr {$load_w / 2.0 - 0.7}]] {
         set x [expr {$side * $load_x + $offset}]
         set y1 [expr {$load_y + $load_end}]
-        stack $x $y1 1 4
-        stack $x $y2 3 4
+        via_stack $x $y1 1 4
+        via_stack $x $y2 3 4
         rect m4 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
     }
 }
@@ -414,7 +210,7 @@ rect nwell [expr {-$correction_half}] [expr {$correction_y - $correction_w / 2.0
     $correction_half [expr {$rail + 0.9}]
 rect m3 [expr {-$reach}] $rail $reach [expr {$rail + 0.6}]
 for {set x [expr {-$correction_half + 1.0}]} {$x < $correction_half - 0.9} {set x [expr {$x + 4.0}]} {
-    stack $x [expr {$rail + 0.3}] 1 3
+    via_stack $x [expr {$rail + 0.3}] 1 3
 }
 lassign [band $correction_bands S] lower upper
 rect m3 [expr {-$reach}] [expr {$correction_y + $lower}] $reach [expr {$correction_y + $upper}]
@@ -426,8 +222,8 @@ port_label vdd m3 -1 $rail 1 [expr {$rail + 0.6}]
 
 # vdd down to the switches' well on m5
 rect m5 -0.5 $switch_tap_y 0.5 [expr {$rail + 0.3}]
-stack 0 $switch_tap_y 1 5
-stack 0 [expr {$rail + 0.3}] 3 5
+via_stack 0 $switch_tap_y 1 5
+via_stack 0 [expr {$rail + 0.3}] 3 5
 
 # substrate ring
 set ring_x [expr {$cap_outer + 1.5}]
@@ -445,19 +241,19 @@ port_label vss m1 [expr {-$ring_x - 0.8}] [expr {$ring_bottom - 0.8}] [expr {-$r
 # vss
 rect m5 [expr {$cap_outer - 0.4}] [expr {$cap_top - 4}] [expr {$ring_x + 0.8}] [expr {$cap_top - 2}]
 foreach offset {-3.7 -3.0 -2.3} {
-    stack [expr {$ring_x + 0.4}] [expr {$cap_top + $offset}] 1 5
+    via_stack [expr {$ring_x + 0.4}] [expr {$cap_top + $offset}] 1 5
 }
 lassign [band $tail_bands S] lower upper
 set y [band_y $tail_y $tail_bands S]
 rect m3 [expr {-$tie_x - 0.4}] [expr {$tail_y + $lower}] [expr {$ring_x + 0.8}] [expr {$tail_y + $upper}]
-stack [expr {$ring_x + 0.4}] $y 1 3
+via_stack [expr {$ring_x + 0.4}] $y 1 3
 
 # substrate ties within 20 um of the tail and the pair (LU.b)
 foreach side {-1 1} {
     set x [expr {$side * $tie_x}]
     tap p [expr {$x - 0.4}] [expr {$tail_y - $tail_w / 2.0 + 0.3}] \
         [expr {$x + 0.4}] [expr {$pair_y + $pair_w / 2.0}]
-    stack $x $y 1 3
+    via_stack $x $y 1 3
 }
 
 # vtia

@@ -9,4 +9,12 @@ xcore iin trim3 trim2 trim1 trim0 vbp vb stb vbn cp cn sp sn vdd vss input_core
 xgain1 sp sn vbn g1p g1n vdd vss gain_cell
 xgain2 g1p g1n vbn outp outn vdd vss gain_cell
 xloop outp outn vbi st stb cp cn vdd vss offset_loop
+
+* bias lines run between drawn cells, so their wires stay estimated
+xwire_vbn vbn vss cparasitic C=5f
+xwire_vbi vbi vss cparasitic C=5f
+xwire_vbp vbp vss cparasitic C=5f
+xwire_vb vb vss cparasitic C=5f
+xwire_st st vss cparasitic C=5f
+xwire_stb stb vss cparasitic C=5f
 .ends receiver

@@ -322,44 +322,3 @@ C {lab_pin.sym} 4000 1150 0 1 {name=l177 lab=stb}
 C {lab_pin.sym} 3960 1180 0 0 {name=l178 lab=st}
 C {lab_pin.sym} 4000 1210 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 4000 1180 0 1 {name=l180 lab=vss}
-T {wire loads} 4480 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 4540 60 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-T {wire estimate} 4670 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4540 30 0 1 {name=l181 lab=vbn}
-C {lab_pin.sym} 4540 90 0 1 {name=l182 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4540 220 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-T {wire estimate} 4670 210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4540 190 0 1 {name=l183 lab=vbi}
-C {lab_pin.sym} 4540 250 0 1 {name=l184 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4540 380 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-T {wire estimate} 4670 370 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4540 350 0 1 {name=l185 lab=vbp}
-C {lab_pin.sym} 4540 410 0 1 {name=l186 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4540 540 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-T {wire estimate} 4670 530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4540 510 0 1 {name=l187 lab=vb}
-C {lab_pin.sym} 4540 570 0 1 {name=l188 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4540 700 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-T {wire estimate} 4670 690 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4540 670 0 1 {name=l189 lab=st}
-C {lab_pin.sym} 4540 730 0 1 {name=l190 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4540 860 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-T {wire estimate} 4670 850 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4540 830 0 1 {name=l191 lab=stb}
-C {lab_pin.sym} 4540 890 0 1 {name=l192 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4540 1020 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-T {wire estimate} 4670 1010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4540 990 0 1 {name=l193 lab=vpg}
-C {lab_pin.sym} 4540 1050 0 1 {name=l194 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4540 1180 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-T {wire estimate} 4670 1170 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4540 1150 0 1 {name=l195 lab=vpi}
-C {lab_pin.sym} 4540 1210 0 1 {name=l196 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4540 1340 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-T {wire estimate} 4670 1330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4540 1310 0 1 {name=l197 lab=eni}
-C {lab_pin.sym} 4540 1370 0 1 {name=l198 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4540 1500 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
-T {wire estimate} 4670 1490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4540 1470 0 1 {name=l199 lab=enb}
-C {lab_pin.sym} 4540 1530 0 1 {name=l200 lab=vss}
