@@ -103,11 +103,6 @@ def post_function():
     figure("bits_compared", count)
 
 
-def loop_margin(filename):
-    frequency, (real, imaginary) = read_columns(filename, 2)
-    return measure.phase_margin(frequency, real + 1j * imaginary)
-
-
 # closed-loop peaking is set beside the loop's own at both ends of the trim range
 PEAKING_CODES = (0, 15)
 
@@ -131,7 +126,10 @@ def post_tia_loop():
 
 
 def post_offset_loop():
-    figure("pm_deg", loop_margin("offset_loop.txt"))
+    frequency, (real, imaginary) = read_columns("offset_loop.txt", 2)
+    loop = real + 1j * imaginary
+    print(f"# loop gain {abs(loop[0]):.2f} at {frequency[0]:g} Hz")
+    figure("pm_deg", measure.phase_margin(frequency, loop))
 
 
 # settled means vtia, output common mode and offset within these volts of the operating point,

@@ -69,13 +69,13 @@ C {sg13g2_pr/rppd.sym} 350 0 0 0 {name=R4 w=4e-6 l=4.0e-6 model=rppd body=vss sp
 T {matches R3} 390 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 350 -30 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 350 30 0 1 {name=l32 lab=outn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M7 l=0.7u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {offset correction, a 1:1 mirror of the error amplifier load, 50 uA} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M7 l=0.7u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {offset correction, twice the error amplifier load, 100 uA for the correction range} 640 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l34 lab=cp}
 C {lab_pin.sym} 620 30 0 1 {name=l35 lab=outp}
 C {lab_pin.sym} 620 0 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 0 0 0 {name=M8 l=0.7u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 0 0 0 {name=M8 l=0.7u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matches M7} 890 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 870 -30 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 830 0 0 0 {name=l38 lab=cn}
