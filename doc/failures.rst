@@ -32,3 +32,23 @@ Planted fault no longer applying
 --------------------------------
 
 After size notes were added to the trim array's schematic, the planted fault that reverses its bit order no longer applied, and the faults check failed in CI. The patch carried the old lines as context. It was made again against the current schematic, and a test now dry-runs every planted fault against the tree, so that an edit that breaks one fails the tests before sign-off.
+
+Gain drift after trim
+---------------------
+
+The slow part lost 1.4 dB from the tester condition (1.2 V, 27 C) toward 0 C and 1.14 V, which left the gain row 0.06 dB of margin at ss_cold with low-resistance passives. The bias core ran at l = 1 um near gm/ID 16 and its current fell at cold, while the short-channel pairs' gm did not follow. M25, diode-connected, also ignored the gain cells' tail drain voltage, which rises with the supply. The core now runs at the pairs' length and current density, a quarter of its resistor's conductance is rhigh, and the tail reference follows the gain cells' tail level. The drift at code 8 is at most 0.24 dB (``python3 -m receiver.drift``, schematic).
+
+Offset correction of one sign only
+----------------------------------
+
+An operating-point sweep of a DC offset placed between the splitter and gain cell 1 showed that the loop corrected a positive offset at full loop gain but lost control of a negative one beyond 13 mV, 2 sigma of the splitter's offset. M7, on the amplifier's high-impedance output, carries the loop's action, and M8 on the diode side is nearly a fixed current, so in one sign the correction ends when M7 turns off at its 50 uA. The correction pair went to twice the amplifier's load (100 uA a device), which holds the loop to 25 mV, and the filter resistors went from 663 kOhm to 2 MOhm so that the loop gain near 30 keeps its crossover and the low cutoff. A pair of three times the load reached 40 mV but put the offset loop's noise at 156 nA and the receiver over 250 nA at ff_cold, so it was not kept.
+
+Bias core with parallel instances
+---------------------------------
+
+Six parallel instances of the core's M14 and M15 would have cut the tail current's mismatch sigma from 7.2 to 4.1 uA, because the kit draws one length mismatch per instance. With them, the receiver's operating point failed to converge in 6 of 35 runs of the 16-code trim table over the process corners and the ends of the ranges, and with one instance each none failed. One instance each is kept.
+
+Layout scripts
+--------------
+
+Magic reloaded a ``tia.mag`` left from an earlier run and drew over it, so every script now deletes its cell's .mag and .gds when it starts, and the make rule removes a stale GDS before Magic runs, because Magic exits 0 when a script fails. The first dummy transistors had their gates on the rails and LVS counted 24 devices against 23, because signoff drops a dummy only when its drain, gate and source share one net. The generator's Metal2 on every source and drain strip raised the TIA's out wiring from 54 to 94 fF, so the devices are generated without it and Metal2 sits only at the vias. rhigh segments at the generator's 0.48 um spacing broke EXTB.b once the marker layer was added around each head, and they are spaced 0.7 um. The generator's via pads on rhigh broke M2.d and are left out. The splitter first failed LU.b with no substrate tie within 20 um of the pair and the tail. Magic's cap_cmim generator clamps w and l at 30 um unless its limits are raised, and a one-finger PMOS of w = 0.15 um from the generator breaks M1.b and M1.d, so the bias script draws that gate contact itself.

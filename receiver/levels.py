@@ -200,6 +200,43 @@ def loop_noise(corner, code):
     return table
 
 
+OFFSETS_MV = [-40, -30, -20, -10, 0, 10, 20, 30, 40]
+
+
+def correction_range(corner):
+    """Residual output offset against a DC offset placed between the splitter and gain cell 1."""
+    receiver = (ROOT / "spice" / "receiver.spice").read_text()
+    stage = "xgain1 sp sn vbn g1p g1n vdd vss gain_cell"
+    if receiver.count(stage) != 1:
+        raise SimError("correction range: gain cell 1 is not found once in receiver.spice")
+    path = FOLDER / "receiver_offset.spice"
+    path.write_text(receiver.replace(".include input_core.spice", f".include {ROOT / 'spice' / 'input_core.spice'}")
+                    .replace(".include offset_loop.spice", f".include {ROOT / 'spice' / 'offset_loop.spice'}")
+                    .replace(stage, "voffset sp spo dc {offset}\nxgain1 spo sn vbn g1p g1n vdd vss gain_cell"))
+    text = "\n".join([
+        f"correction range at {corner['name']}",
+        kit.header(corner),
+        f".include {FOLDER / 'cells.spice'}",
+        f".include {path}",
+        f".include {ROOT / 'benches' / 'fixture.sp'}",
+        "ipd cathode iin dc 12u",
+        ".param code=8 enable=1 supply_ramp=0 enable_low=0 offset=0",
+        ".control",
+        f"foreach millivolts {' '.join(str(offset) for offset in OFFSETS_MV)}",
+        "  alterparam offset = $millivolts*1e-3",
+        "  reset",
+        "  op",
+        "  let residual = 1000*(v(outp) - v(outn))",
+        "  echo \"residual $millivolts $&residual\"",
+        "end",
+        ".endc", ".end", ""])
+    log = kit.run(FOLDER, f"range_{corner['name']}", text)
+    rows = {int(offset): float(residual) for offset, residual in re.findall(r"(?m)^residual (-?\d+) (\S+)\s*$", log)}
+    if sorted(rows) != sorted(OFFSETS_MV):
+        raise SimError(f"correction range at {corner['name']}: {len(rows)} of {len(OFFSETS_MV)} offsets were printed")
+    return [rows[offset] for offset in OFFSETS_MV]
+
+
 def value(values, key):
     if key not in values:
         raise SimError(f"{key} was not printed")
@@ -281,6 +318,13 @@ def main():
     print(f"{'loop in all':28s}" + "".join("".join(
         f"{math.sqrt(sum(row[index] ** 2 for row in tables[name].values())):11.1f}" for index in range(2))
         for name in names))
+    print()
+
+    print("Residual output offset (mV) against an offset placed at the splitter output (mV), code 8")
+    print(f"{'offset':>8s}" + "".join(f"{name:>12s}" for name in names))
+    ranges = {name: correction_range(corners[name]) for name in names}
+    for index, offset in enumerate(OFFSETS_MV):
+        print(f"{offset:8d}" + "".join(f"{ranges[name][index]:12.2f}" for name in names))
     print()
 
     shipped = trim.load_table()
