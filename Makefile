@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layout test typical signoff levels blocks crossings clean
+.PHONY: all netlists layout plots test typical signoff levels blocks crossings clean
 
 all: netlists layout
 
@@ -36,6 +36,10 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl) layout/finish_gds.py
 	cd build/layout/raw && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
 	@test -s build/layout/raw/$*.gds || { echo "magic wrote no GDS for $*"; exit 1; }
 	$(PYTHON_EXE) layout/finish_gds.py build/layout/raw/$*.gds $@
+
+# doc/input_core.png is generated from the drawn cells
+plots: layout
+	$(PYTHON_EXE) layout/render.py doc/input_core.png $(LAYOUTS)
 
 test:
 	$(PYTHON) -m pytest -q tests

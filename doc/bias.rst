@@ -1,7 +1,7 @@
 Bias cell
 =========
 
-The bias cell sets every current of the receiver from a constant-gm core whose gm-setting devices have the length and current density of the signal pairs, so that each pair's gm times its rppd load holds over temperature and supply after trim. It also passes the external reference current to the error amplifier, biases the replica of the TIA's PMOS, sets the phase splitter's gate reference and times the start-up window. The cell draws 956 uA from its own vdd pin at tt, 1007 uA in all with the 50 uA reference.
+The bias cell sets every current of the receiver from a constant-gm core whose gm-setting devices have the length of the signal pairs and the current density of the splitter's pair, so that each pair's gm times its rppd load holds over temperature and supply after trim. It also passes the external reference current to the error amplifier, biases the replica of the TIA's PMOS, sets the phase splitter's gate reference and times the start-up window. The cell draws 956 uA from its own vdd pin at tt, 1007 uA in all with the 50 uA reference.
 
 Ports
 -----
@@ -42,18 +42,18 @@ The netlist order is ``vdd vss iref en vbn vbi vbp vb st stb``.
 Constant-gm core
 ----------------
 
-The core is a beta multiplier. M14 (w = 14.4 um, l = 0.13 um, ng = 12) is the diode and carries 325 uA at tt, which is 22 uA/um at a gm/ID near 9.7, the length and current density of the splitter and gain-cell pairs. M15 is eight times wider with R2 in its source, and the PMOS pair M16 and M17 (w = 240 um, l = 2 um, ng = 48) mirrors the two branches. The core runs at six times the current that the outputs take so that M14's area holds down the mismatch of a short device. A core at a sixth of the size gave a vbn tail unit current sigma of 11.9 uA over the 30 samples of the ``mc`` run, and this one gives 7.2 uA, against 2.5 uA for the former long-channel core.
+The core is a beta multiplier. M14 (w = 14.4 um, l = 0.13 um, ng = 12) is the diode and carries 325 uA at tt, which is 22 uA/um at a gm/ID near 9.7, the length of the signal pairs and near the 25 uA/um of the splitter's pair. The gain-cell pairs, widened for their tails' headroom, run at 12.5 uA/um, so their gm follows the core's as a ratio that moves slightly with temperature, and the drift table below includes it. M15 is eight times wider with R2 in its source, and the PMOS pair M16 and M17 (w = 240 um, l = 2 um, ng = 48) mirrors the two branches. The core runs at six times the current that the outputs take so that M14's area holds down the mismatch of a short device. A core at a sixth of the size gave a vbn tail unit current sigma of 11.9 uA over the 30 samples of the ``mc`` run, and this one gives 7.2 uA, against 2.5 uA for the former long-channel core.
 
 The kit draws one length and threshold mismatch per instance, so six parallel instances of M14 and of M15 brought that sigma down further, to 4.1 uA. They are not used, because with them the receiver's operating point failed to converge (``Transient op failed, timestep too small`` after gmin and source stepping) in 6 of 35 runs of the 16-code trim table over the process corners and the ends of the ranges. With one instance each, none of the 35 failed.
 
-The core sets gm14 R2 by the ratio K alone to first order, and a pair at the same length, current density and drain voltage has the same gm per unit width. In the receiver the gain-cell pairs' gm follows M14's. The core's own gm14 R2 still falls by about 2.5% from 27 to 85 C, because the short devices are not square-law, so R2 is rppd (w = 6 um, l = 9.95 um) in parallel with R5 (rhigh, w = 6 um, l = 5.23 um), which takes a quarter of its conductance. The negative TC of rhigh raises the core current toward hot by what the pairs' gm lacks. In a variant with rppd alone, which is not kept, the 20 MHz transimpedance at tt fell by 0.8 to 1.0 dB from the tester condition to 85 C. The rhigh share also narrows the spread of the untrimmed gain over the passive corners, from 3.9 dB to 0.9 dB at code 8.
+The core sets gm14 R2 by the ratio K alone to first order, and a pair at the same length, current density and drain voltage has the same gm per unit width. In the receiver the splitter pair's gm follows M14's, and the gain-cell pairs' follows it at a lower density. The core's own gm14 R2 still falls by about 2.5% from 27 to 85 C, because the short devices are not square-law, so R2 is rppd (w = 6 um, l = 9.95 um) in parallel with R5 (rhigh, w = 6 um, l = 5.23 um), which takes a quarter of its conductance. The negative TC of rhigh raises the core current toward hot by what the pairs' gm lacks. In a variant with rppd alone, which is not kept, the 20 MHz transimpedance at tt fell by 0.8 to 1.0 dB from the tester condition to 85 C. The rhigh share also narrows the spread of the untrimmed gain over the passive corners, from 3.9 dB to 0.9 dB at code 8.
 
 M15's drain would follow vdd, and at l = 0.13 um its drain-induced shift would move the core current by several percent over the supply range. M44 (w = 120 um, l = 1 um, ng = 24), a cascode with its gate on vcn, holds that drain at 0.13 V, which is at the edge of saturation (vdsat 0.14 V at tt).
 
 Tail reference
 --------------
 
-M24 (w = 40 um, l = 2 um, ng = 8) takes 1/6 of the core current, 54 uA at tt, to M25, a half tail unit (w = 5 um, l = 0.5 um), whose gate is vbn. A diode-connected M25 would sit at a fixed drain voltage while the gain cells' tails sit one pair VGS below their inputs, which are one load drop below vdd. Their drain voltage rises with the supply, and their current with it. M25's drain nt is therefore held one pair VGS below vc by M45 (w = 2.2 um, l = 0.13 um, the pairs' density), with vbn on its drain. vc sits 0.2 V below vdd, the drop of R4 (rppd, w = 1 um, l = 12 um) with the current of M46, 1/6 of M14. vbn then falls as the supply rises by about what a gain cell's tail gains from its drain. The splitter's tail sits one pair VGS below vb, which does not follow the supply, so its current falls by about 2% over the supply range. The gain cells are two of the three stages, and the net gain holds (see the drift table below).
+M24 (w = 40 um, l = 2 um, ng = 8) takes 1/6 of the core current, 54 uA at tt, to M25, a half tail unit (w = 5 um, l = 0.5 um), whose gate is vbn. A diode-connected M25 would sit at a fixed drain voltage while the gain cells' tails sit one pair VGS below their inputs, which are one load drop below vdd. Their drain voltage rises with the supply, and their current with it. M25's drain nt is therefore held one pair VGS below vc by M45 (w = 2.2 um, l = 0.13 um, at M14's density), with vbn on its drain. vc sits 0.2 V below vdd, the drop of R4 (rppd, w = 1 um, l = 12 um) with the current of M46, 1/6 of M14. vbn then falls as the supply rises by about what a gain cell's tail gains from its drain. The splitter's tail sits one pair VGS below vb, which does not follow the supply, so its current falls by about 2% over the supply range. The gain cells are two of the three stages, and the net gain holds (see the drift table below).
 
 M27 (w = 8.5 um, l = 0.5 um, ng = 2) on vbn sinks 100 uA at tt from the replica M28, which is the TIA's PMOS at 1/25 of its width. vbp is M28's gate and drain, so the TIA's gate resistor sees a source of about 1 kOhm.
 
@@ -74,47 +74,47 @@ A part is trimmed once at the tester condition (1.2 V, 27 C) and keeps its code 
      - 1.14 V, 85 C
      - 1.26 V, 85 C
    * - tt, typ
-     - 77.90
-     - +0.036
-     - +0.074
-     - -0.010
-     - +0.018
+     - 78.88
+     - +0.042
+     - +0.066
+     - -0.004
+     - +0.011
    * - ss, wcs
-     - 78.01
-     - +0.058
-     - -0.007
-     - +0.110
-     - +0.072
+     - 78.99
+     - +0.064
+     - -0.024
+     - +0.127
+     - +0.073
    * - ss, bcs
-     - 78.77
-     - +0.017
-     - +0.054
-     - +0.242
-     - -0.015
+     - 79.79
+     - +0.020
+     - +0.048
+     - +0.240
+     - -0.019
    * - ff, wcs
-     - 78.38
-     - -0.106
-     - +0.182
-     - -0.122
-     - +0.126
+     - 79.31
+     - -0.098
+     - +0.171
+     - -0.113
+     - +0.118
    * - ff, bcs
-     - 78.66
-     - +0.015
-     - +0.181
-     - -0.244
-     - -0.122
-   * - sf, typ
-     - 78.14
+     - 79.63
      - +0.021
-     - +0.046
-     - +0.065
-     - +0.034
+     - +0.174
+     - -0.239
+     - -0.130
+   * - sf, typ
+     - 79.14
+     - +0.026
+     - +0.037
+     - +0.072
+     - +0.029
    * - fs, typ
-     - 77.99
-     - +0.022
-     - +0.126
-     - -0.102
-     - +0.014
+     - 78.96
+     - +0.029
+     - +0.117
+     - -0.096
+     - +0.006
 
 The former core, with M14 and M15 at l = 1 um near a gm/ID of 16 and a diode-connected M25, drifted by up to 1.40 dB in the same command (-1.37 dB for ss with wcs passives at 1.14 V and 0 C, +1.40 dB at 1.26 V and 85 C), about half of it from the supply, through the core and the gain cells' tails.
 

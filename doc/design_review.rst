@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two readings of the Receiver architecture against the specification found the cases below by hand calculation. Rows 1 to 10 are the findings of the first, which were fixed in the architecture before design. Rows 11 to 13 are the cases of the second, which held for the architecture and were fixed in the design. Each row gives the case, its severity, how the design answers it and the run that covers it. Figures are from the schematic runs named in the last column.
+Two readings of the receiver's plan against the specification found the cases below by hand calculation. Rows 1 to 10 are the findings of the first, which were fixed in the plan before design. Rows 11 to 13 are the cases of the second, which held for the plan and were fixed in the design. Rows 14 to 18 are the findings of a review of the landed receiver, each shown by a run or by reading the netlists. Rows 19 to 26 are the cases that one fresh reader, given only the specification and the changed description of the correction path and the bias core, worked out by hand against those two changes. Each row gives the case, its severity, how the design answers it and the run that covers it. Figures are from the schematic runs named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,68 @@ Two readings of the Receiver architecture against the specification found the ca
      - hides a dead start
      - The receiver counts as settled only when vtia, the output common mode, the differential offset and the supply current are within 10 mV, 10 mV, 20 mV and 2% of the operating point. A receiver that never gets there reports the whole window (30 us after the supply, 22 us after en), so the row fails.
      - startup bench and the project's row startup_settled; the planted fault that wires the bias core's start-up kick to the wrong node, which leaves the core off and fails the row; pytest of the settling measurement
+   * - 14
+     - Noise had no margin at the hot, fast, high-resistance end (235.9 nA at ss_hot, 255.8 nA at ff_hot at code 1). The error amplifier's mirror load M3 and M4 formed a 1:1 mirror with the correction pair, so its drain noise reached the splitter's loads at full bandwidth, 84 nA each above 1 MHz at ff_hot.
+     - blocks noise at ff_hot
+     - An rhigh and MIM low-pass (about 100 kOhm and 1 pF to vdd) sits between each amplifier output and its correction gate, so the loop acts through the mirror only up to about 1 MHz. Above 1 MHz the amplifier's M3 and M4 now give 15 to 23 nA each at code 8. The receiver reads 201 to 219 nA at the five corners on the extracted core.
+     - row noise at every corner; ``make levels`` offset-loop noise by device and band; row offset_loop_phase_margin
+   * - 15
+     - A slow part trimmed at 1.2 V and 27 C lost 1.4 dB toward 0 C and 1.14 V, which left the gain row 0.06 dB at ss_cold on low-resistance passives. The bias core's devices ran at l = 1 um near gm/ID 16, so the pairs' gm did not follow its current.
+     - blocks gain at ss_cold
+     - The core's gm-setting devices run at the pairs' length and density, a quarter of the core resistor's conductance is rhigh, and the tail reference follows the gain cells' tail level (Bias cell, section Constant-gm core). The drift at code 8 is at most 0.24 dB for tt, ss, ff, sf and fs with their passives.
+     - ``python3 -m receiver.drift`` in ``make levels``; row gain at every corner (77.97 to 78.27 dBOhm)
+   * - 16
+     - The TIA loop was taken by a lone voltage injection between the inverter's output and the trim array, where the inverter's output resistance (about 400 Ohm) is not small against RF. The margin read 103 to 105 degrees.
+     - hides a margin
+     - The tia_loop bench takes a voltage and a current injection at the same point in two copies of the core and forms T = (Tv Ti - 1)/(Tv + Ti + 2). The margin is 71 to 74 degrees, worst at code 0, against 108 degrees from the voltage injection alone at tt, and a third copy gives the closed-loop peaking at codes 0 and 15.
+     - row tia_phase_margin on the extracted core (input_core.toml and rx.toml); pytest of the double injection on a known amplifier and load
+   * - 17
+     - At ss_hot gain cell 2's tail had 0.217 V against a vdsat of 0.229 V, and the error amplifier's 0.167 V against 0.185 V.
+     - costs function margin
+     - The gain-cell pairs are 80 um wide at 1 mA a side from 18 tail units, so their gate-source voltage falls and their loads drop 0.22 V. The error amplifier's input pair is 16 um by 2 um. Every tail keeps 67 mV or more above its vdsat at the five corners.
+     - ``make levels`` tail margins
+   * - 18
+     - The residual offset was 18.9 mV at 3 sigma over 30 samples, above the 15 mV of the plan, with the error amplifier's input pair at 4 um by 2 um.
+     - costs offset margin
+     - The input pair is 16 um by 2 um (offset sigma 1.2 mV), and the loop's DC gain is 28 to 47 with the correction pair of row 19.
+     - row offset, 30 samples at tt
+   * - 19
+     - The correction device on the amplifier's high-impedance output carries the loop's action and M8 on the diode side is nearly a fixed current, so a splitter offset of one sign is corrected only until M7 turns off at 50 uA, about 2 sigma. Beyond it the residual grows with the open-loop gain.
+     - costs offset yield
+     - The correction pair carries twice the amplifier's load, 100 uA a device, and the filter resistors went to 2 MOhm to keep the crossover. An offset of -30 mV at the splitter output (about 4 sigma) leaves 8.6 to 32.7 mV, and -20 mV leaves 3.7 to 4.6 mV. A pair of three times the load held -40 mV to 7 mV but put the receiver over 250 nA of noise, so 5 sigma at ss_cold is not reached.
+     - ``make levels`` residual offset against a placed offset; row offset
+   * - 20
+     - With the upper figures of the changed description (a loop gain near 12 and a crossover of 0.3 MHz) the new low-pass leaves 54 degrees of offset-loop margin.
+     - blocks offset-loop margin if it held
+     - The loop gain is 28 to 47 with a filter pole of 3.3 to 5.6 kHz, and the low-pass is placed by the margin bench. The margin is 70 to 80 degrees at the five corners.
+     - row offset_loop_phase_margin; the offset_loop bench prints the loop's DC gain
+   * - 21
+     - A loop gain well above 12 raises the low cutoff, (1 + T0) f_p plus the coupling corner, toward 540 kHz with low MIM and hot R_b.
+     - blocks low cutoff if it held
+     - The filter pole moved down with the loop gain. The low cutoff is 99 to 204 kHz at the five corners.
+     - row low_cutoff at every corner and at the crossings
+   * - 22
+     - The core's current mismatch is set by the offset of M14 and M15 over about 48 mV across the core resistor, 7.3% sigma by hand (7.2 uA of 105 uA simulated), so the untrimmed gain moves about +3.0 and -3.7 dB at 3 sigma.
+     - costs trim range
+     - Not fixed. The trim covers -2.8 to +3.4 dB about code 8, and the corners trim to codes 4 to 6. Parallel core instances halved the spread but broke convergence of the operating point (Design failures, section Bias core with parallel instances).
+     - bias mismatch run of ``make blocks`` (30 samples at tt)
+   * - 23
+     - M15 sits at 0.11 to 0.14 V against a vdsat of 0.13 to 0.16 V, so its DIBL sets part of the core current, and the kit's corners do not move DIBL.
+     - costs margin
+     - Not fixed. The corner and crossing runs hold the rows, and the drift holds at 0.24 dB, but a DIBL spread beyond the kit's corners is not simulated.
+     - bias op run of ``make blocks`` (M15 drain-source and saturation voltages)
+   * - 24
+     - The error amplifier's wider input pair lowered its drain-source voltage, which might leave it in triode at fs and 0 C.
+     - costs loop gain if it held
+     - The input pair keeps 0.255 to 0.321 V against 0.186 to 0.240 V of vdsat at the five corners, and the loop's phase margin and low cutoff hold at the crossings, sf and fs included.
+     - offset block bench of ``make blocks``; crossings runs
+   * - 25
+     - The splitter's tail is referred to vb, not to vdd, while vbn now falls with the supply, so the splitter's current falls 2 to 5% over the supply range.
+     - minor
+     - Kept. The gain cells gain what the splitter loses, and the drift table holds within 0.24 dB.
+     - ``python3 -m receiver.drift``
+   * - 26
+     - The bias description claimed the pairs' current density for the gain cells, which run at 12.5 uA/um against the core's 22 uA/um.
+     - minor
+     - The Bias cell notes state the density of each stage, and the drift table shows the tracking that results.
+     - ``python3 -m receiver.drift``

@@ -10,7 +10,7 @@ SEEDS = range(1, 31)
 
 # the amplifier is judged at the receiver's output common mode, which make levels
 # prints; these follow it and must be updated when the output stage moves
-COMMON_MODE = {"tt": 0.940, "ss_hot": 0.869, "ss_cold": 0.934, "ff_cold": 0.993}
+COMMON_MODE = {"tt": 0.974, "ss_hot": 0.915, "ss_cold": 0.908, "ff_cold": 1.008, "ff_hot": 0.899}
 
 
 def deck(name, corner, header, extra=()):

@@ -18,8 +18,8 @@ xfilter outp outn fp fn st stb vdd 0 offset_filter
 ibias vdd vbi 50u
 xdiode vbi vbi 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 xamp fp fn eo ed vbi vdd 0 error_amp
-xcorrect_p drain_p eo vdd vdd sg13_lv_pmos w=100u l=0.7u ng=20
-xcorrect_n drain_n ed vdd vdd sg13_lv_pmos w=100u l=0.7u ng=20
+xcorrect_p drain_p eo vdd vdd sg13_lv_pmos w=200u l=0.7u ng=20
+xcorrect_n drain_n ed vdd vdd sg13_lv_pmos w=200u l=0.7u ng=20
 vdrain_p drain_p 0 1.0
 vdrain_n drain_n 0 1.0
 

@@ -8,8 +8,8 @@ ibias vdd vbi 50u
 xdiode vbi vbi 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 
 * the splitter's correction pair on eo and ed, drains held at 1.0 V
-xcorrect_p drain_p eo vdd vdd sg13_lv_pmos w=100u l=0.7u ng=20
-xcorrect_n drain_n ed vdd vdd sg13_lv_pmos w=100u l=0.7u ng=20
+xcorrect_p drain_p eo vdd vdd sg13_lv_pmos w=200u l=0.7u ng=20
+xcorrect_n drain_n ed vdd vdd sg13_lv_pmos w=200u l=0.7u ng=20
 vdrain_p drain_p 0 1.0
 vdrain_n drain_n 0 1.0
 
