@@ -49,11 +49,25 @@ def at_frequency(frequency, h, target):
     return float(magnitude)
 
 
+def tester_table():
+    """The 20 MHz transimpedance of all 16 codes at the tester condition, in dBOhm."""
+    log = run("trim_table", deck("trim table at the tester condition", body("trim_table.cir"), trim.NOMINAL_CODE,
+                                 tester=True))
+    rows = {int(code): float(value) for code, value in re.findall(r"(?m)^table (\d+) (\S+)\s*$", log)}
+    if sorted(rows) != list(range(trim.CODE_COUNT)):
+        raise SimError(f"trim table: {len(rows)} of {trim.CODE_COUNT} codes were printed")
+    return [rows[code] for code in range(trim.CODE_COUNT)]
+
+
 def bench_trim():
     code = trimmed_code()
     frequency, h = response(code)
     figure("code", code)
     figure("gain_dbohm", 20 * math.log10(at_frequency(frequency, h, F_TESTER)))
+    # the procedure predicts every code from the shipped steps, so the array must follow them
+    error, worst_code = trim.table_error_db(tester_table())
+    print(f"# trim table: largest difference from the shipped steps {error:+.3f} dB at code {worst_code}")
+    figure("table_error_db", abs(error))
 
 
 def bench_ac():

@@ -88,6 +88,26 @@ def load_table(path=None):
     return check_table(values, str(path))
 
 
+def table_error_db(measured_dbohm, table=None):
+    """Largest difference of a measured 16-code gain table, taken relative to code 8, from the shipped steps.
+
+    Returns the difference in dB, signed, and its code.
+    """
+    table = load_table() if table is None else check_table(table, "table argument")
+    if measured_dbohm is None:
+        raise TrimError("the measured table is missing")
+    measured = list(measured_dbohm)
+    if len(measured) != CODE_COUNT:
+        raise TrimError(f"the measured table has {len(measured)} entries, expected {CODE_COUNT}")
+    for code, value in enumerate(measured):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise TrimError(f"the measured gain at code {code} is not a finite number: {value!r}")
+    errors = [(measured[code] - measured[NOMINAL_CODE]) - (table[code] - table[NOMINAL_CODE])
+              for code in range(CODE_COUNT)]
+    code = max(range(CODE_COUNT), key=lambda index: abs(errors[index]))
+    return errors[code], code
+
+
 def _reading(value, amplitude_a):
     label = f"reading at {amplitude_a * 1e6:g} uA"
     if value is None:

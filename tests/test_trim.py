@@ -9,6 +9,7 @@ from receiver.trim import (
     TARGET_DBOHM,
     TrimError,
     load_table,
+    table_error_db,
     table_from_law,
     trim,
 )
@@ -205,3 +206,55 @@ def test_correction_beyond_the_span_raises(gain_dbohm):
 
 def test_trim_error_is_a_value_error():
     assert issubclass(TrimError, ValueError)
+
+
+# measured table against the shipped steps
+
+def bits_reversed(code):
+    return int(f"{code:04b}"[::-1], 2)
+
+
+def test_table_error_of_a_part_on_the_law_is_zero():
+    error, _ = table_error_db([78.0 + value for value in LAW], LAW)
+    assert error == pytest.approx(0.0, abs=1e-12)
+
+
+def test_table_error_finds_one_code_off():
+    measured = [78.0 + value for value in LAW]
+    measured[3] += 0.3
+    assert table_error_db(measured, LAW) == (pytest.approx(0.3), 3)
+
+
+def test_table_error_is_relative_to_code_8():
+    measured = [78.0 + value for value in LAW]
+    measured[8] += 0.3
+    error, code = table_error_db(measured, LAW)
+    assert error == pytest.approx(-0.3)
+    assert code != 8
+
+
+@pytest.mark.parametrize("first, second", [((3, 0.2), (12, -0.4)), ((3, -0.4), (12, 0.2))])
+def test_table_error_picks_the_largest_of_either_sign(first, second):
+    measured = [78.0 + value for value in LAW]
+    for code, offset in (first, second):
+        measured[code] += offset
+    error, code = table_error_db(measured, LAW)
+    assert abs(error) == pytest.approx(0.4)
+    assert code == (first[0] if abs(first[1]) > abs(second[1]) else second[0])
+
+
+def test_table_error_of_a_part_with_its_bits_reversed():
+    measured = [78.0 + LAW[bits_reversed(code)] for code in range(16)]
+    error, _ = table_error_db(measured, LAW)
+    assert abs(error) > 2.0
+
+
+@pytest.mark.parametrize("measured, message", [
+    (None, "missing"),
+    ([78.0] * 15, "15 entries"),
+    ([78.0] * 15 + ["x"], "not a finite number"),
+    ([78.0] * 15 + [math.nan], "not a finite number"),
+])
+def test_table_error_rejects_a_bad_measurement(measured, message):
+    with pytest.raises(TrimError, match=message):
+        table_error_db(measured, LAW)
