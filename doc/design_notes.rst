@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes size the feedforward inverter TIA from its small-signal equations and record the operating levels of the whole receiver. Every figure below is from the schematic netlists (xschem, with estimated wire loads) on the kit's models. The run is named with each figure: ``make levels`` is the levels run of ``receiver/levels.py``, and the bench names are those of ``signoff/rx.toml``.
+These notes size the feedforward inverter TIA from its small-signal equations and record the operating levels, noise and stability of the whole receiver. Figures marked schematic are from the xschem netlists with estimated wire loads, in the levels run (``make levels``, receiver/levels.py and receiver/drift.py). Figures marked extracted are from the sign-off benches of signoff/rx.toml (run ``signoff run signoff/rx.toml``), where the tia, trim_array, phase_splitter and bias cells are simulated from their extracted layouts and the gain cells and the offset loop from their schematics. The budgets compared against are those of the receiver's plan, repeated here where they are used.
 
 Feedforward inverter TIA
 ------------------------
@@ -23,29 +23,29 @@ Equation 1 of the reference article, with gm2 replaced by gm2' and no load resis
 
 and the open-loop gain of the inverter loaded by RF is A = G_m / (G_ds + 1/RF).
 
-.. list-table:: TIA at tt, code 8 (make levels, schematic)
+.. list-table:: TIA at tt, code 8
    :header-rows: 1
 
    * - Quantity
      - Value
-   * - gm1, gm3, gm2 (mS)
-     - 10.9, 9.7, 23.0
+   * - gm1, gm3, gm2 (mS, make levels, schematic)
+     - 11.0, 9.8, 23.2
    * - G_m with gm2' (mS)
-     - 41.5
+     - 41.7
    * - G_ds (mS)
-     - 2.51
+     - 2.53
    * - RF at code 8 (Ohm)
      - 1019
    * - Z_T from equation 1 (Ohm)
      - 938
-   * - Z_T simulated at 20 MHz (Ohm)
+   * - Z_T simulated at 20 MHz (Ohm, make levels, schematic)
      - 914
    * - A from the equation
      - 11.9
-   * - Loop gain at 1 MHz, tia_loop bench
-     - 11.2
+   * - Loop gain at 20 MHz by double injection (tia_loop bench, extracted)
+     - 10.9
 
-Z_T is 0.92 RF. The same equation gives A of 11 to 12.4 over the corners from the levels run, well above the 6 that the Receiver architecture asks for (section Blocks).
+Z_T is 0.90 RF. The same equation gives A of 11 to 12.4 over the corners, against the plan's open-loop gain of 6 or more.
 
 Bandwidth
 ~~~~~~~~~
@@ -56,44 +56,61 @@ The closed loop has the time constant
 
 where C_T is the capacitance at the input node and C_f the capacitance across RF. M2's drain-gate overlap reaches the input through C_p, so it counts in C_f with the factor k.
 
-.. list-table:: Capacitance budget at tt (make levels, schematic)
+.. list-table:: Capacitance budget at tt, fF (make levels, schematic; signoff extract, extracted)
    :header-rows: 1
 
    * - Term
-     - Receiver architecture
-     - This design (fF)
+     - Plan
+     - Schematic
+     - Extracted
    * - Photodiode
      - 500
      - 500
-   * - Input wire (estimate)
+     - 500
+   * - Input wiring
      -
-     - 20
+     - 20 (estimate)
+     - 20 between cells (estimate), 28 in the TIA and the array
    * - C_gs + C_gsol of M1 and M3
      -
      - 69
-   * - M2's gate through C_p
+     - 69
+   * - M2's gate through C_p, with 42 fF of g2 wiring when extracted
      -
      - 139
+     - 172
    * - Inverter input capacitance
      - under 350
      - 208
+     - 241
    * - C_T
      - about 900
      - 728
+     - 789
    * - C_gdol of M1 and M3
      -
+     - 30
      - 30
    * - k C_gdol of M2
      -
      - 70
+     - 68
+   * - Wiring between in and out, with k times g2 to out
+     -
+     -
+     - 7
    * - C_f
      - under 60
      - 100
+     - 105
 
-C_f exceeds the 60 fF of the Receiver architecture (section Capacitance at the TIA), mostly because M2 needs 200 um to carry 2.5 mA at 0.18 V of overdrive. The design answers this with a lower RF (1.0 kOhm at code 8 rather than 1.45 kOhm), so RF C_f is 102 ps (a pole at 1.56 GHz) and tau = 1019 Ohm x (728 / 12.9 + 100) fF = 160 ps, a closed-loop bandwidth of 1.0 GHz. The gain that RF gives up is taken by the splitter and the gain cells. The receiver reaches 879 to 918 MHz over the corners at the trimmed code (ac bench, schematic), against the 600 MHz limit. At code 15 RF rises to 1.5 kOhm and the TIA alone drops to about 0.6 GHz, so a part whose tester reading calls for the top codes loses most of the margin. No corner trims above code 8 in the current runs.
+C_f exceeds the plan's 60 fF, mostly because M2 needs 200 um to carry 2.5 mA at 0.18 V of overdrive. The design answers this with a lower RF (1.0 kOhm at code 8 rather than 1.45 kOhm), so RF C_f is about 107 ps (a pole near 1.5 GHz) and tau = 1019 Ohm x (789 / 12.9 + 105) fF = 169 ps with the extracted capacitances, a closed-loop bandwidth near 0.94 GHz for the TIA alone. The gain that RF gives up is taken by the splitter and the gain cells, whose loads are sized so that the corners trim to codes 4 to 6. The receiver reaches 706 to 908 MHz over the five corners at the trimmed code (ac bench, extracted), against the 600 MHz limit, and misses the 750 MHz target at ss_hot (706 MHz) and ff_hot (720 MHz).
+
+RF rises with the code, and the bandwidth falls by about 40 MHz a code. A scratch ac run on the extracted core at tt, with the earlier gain-cell loads of 205 Ohm and not kept, gave 857 MHz at code 5 and 688 MHz at code 9. Each unit of the trim array also couples 4.7 fF from its mid node to out, and an open unit sees that coupling in series with its rppd from in, so the high codes add feedback capacitance. Three changes were run against the target. Raising the gain-cell loads from 205 to 220 Ohm moved the corners three codes down and took ff_hot from 655 to 756 MHz and tt from 686 to 804 MHz (ac bench, extracted). Doubling the correction pair for the offset loop's range then added about 50 fF of drain capacitance to each splitter output and cost 38 MHz at tt and 36 MHz at ff_hot. A correction pair of half the width at l = 0.35 um would have taken half that capacitance back, but its mirror ratio fell and the loop's range with it (residual 37 mV for a -30 mV offset at the splitter output at tt, against 13 mV), so it was not kept. Splitter loads 14% lower with gain-cell loads of 241 Ohm, which raise the splitter's output pole and keep the total gain, gave 753 MHz against 749 MHz at ss_hot in a scratch ac run on the schematic netlists (not kept), at 3 nA more noise and 17 mV less headroom for gain cell 2's tail at ss_cold. The 750 MHz target is therefore missed at ss_hot and ff_hot after these three runs, with 706 MHz as the best extracted figure. The bandwidth row holds at every corner with 106 MHz of margin.
 
 Noise
 ~~~~~
+
 
 Equation 2 of the reference article adds the three devices' noise as 1/gm1 + 1/gm2 + 1/gm3, which is the sum for devices in series. M1, M2 and M3 are in parallel at vtia, so their drain noise currents add and the equivalent input voltage noise is
 
@@ -119,10 +136,10 @@ and equation 3 integrates it with the noise bandwidths BW_n1 = 1.11 BW and BW_n2
      -
    * - RF, integrated to 1 GHz (nA rms)
      - 126
-     - 124
+     - 120
    * - TIA devices, integrated to 1 GHz (nA rms)
      - 58
-     - 63
+     - 59
 
 The TIA is not the largest part of the total. The levels run breaks the input-referred noise down by block.
 
@@ -134,68 +151,206 @@ The TIA is not the largest part of the total. The levels run breaks the input-re
      - ss_hot
      - ss_cold
      - ff_cold
+     - ff_hot
    * - RF (trim array)
-     - 124
-     - 126
-     - 112
-     - 126
-   * - Offset loop
-     - 124
-     - 112
-     - 124
-     - 130
+     - 120
+     - 122
+     - 122
+     - 122
+     - 120
    * - Splitter pair and loads
-     - 85
-     - 85
-     - 80
-     - 86
+     - 87
+     - 90
+     - 84
+     - 84
+     - 89
+   * - Offset loop
+     - 70
+     - 64
+     - 70
+     - 73
+     - 67
    * - TIA devices
-     - 63
-     - 69
-     - 63
      - 59
+     - 66
+     - 60
+     - 55
+     - 61
    * - Splitter R_b and R_ref
-     - 38
-     - 37
-     - 32
-     - 42
-   * - Gain cell 1
-     - 36
-     - 37
-     - 35
-     - 36
+     - 47
+     - 46
+     - 52
+     - 51
+     - 45
    * - TIA gate resistor R_G
-     - 30
-     - 29
-     - 25
+     - 35
      - 33
+     - 38
+     - 39
+     - 34
+   * - Gain cell 1
+     - 33
+     - 36
+     - 31
+     - 30
+     - 34
    * - Bias
-     - 24
-     - 24
-     - 22
-     - 25
+     - 29
+     - 31
+     - 32
+     - 29
+     - 28
    * - Gain cell 2
+     - 15
      - 17
-     - 17
-     - 18
+     - 13
+     - 13
      - 16
    * - Total
-     - 215
-     - 212
-     - 205
-     - 221
+     - 189
+     - 193
+     - 192
+     - 190
+     - 190
 
-The offset loop contributes as much as RF. Its error amplifier and filter resistors inject noise through the correction pair below the loop's crossover, and the bench integrates from 1 kHz, so that band counts in full. This is the first place to look for noise margin. The levels run also checks that the kit's rppd and rhigh give 4kTR in .noise: the ratio of simulated to expected density is 1.000 for both at every corner.
+
+The receiver reads 201 to 219 nA at the trimmed codes 4 to 6 over the five corners (noise bench, extracted), against the 250 nA limit and a 220 nA target. A lower code means a lower RF and more of its noise, so ss_cold and ff_cold at code 4 are the worst. The levels run also checks that the kit's rppd and rhigh give 4kTR in .noise: the ratio of simulated to expected density is 1.000 for both at every corner.
+
+Offset loop noise and correction range
+--------------------------------------
+
+The error amplifier drives the correction pair in the splitter. The pair carries the loop's action up to its crossover, near 0.1 to 0.2 MHz, and the amplifier's noise reached the splitter's loads through it at full bandwidth. An rhigh of 37 um (about 100 kOhm) and a 1 pF MIM to vdd now sit between each amplifier output and its correction gate, so the mirror's noise is cut above about 1 MHz. The table gives each device's share in two bands.
+
+.. list-table:: Offset-loop noise by device, input-referred nA rms below / above 1 MHz, code 8 (make levels, schematic)
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Amplifier load M3, M4, each
+     - 37.1 / 18.2
+     - 34.8 / 15.2
+     - 35.3 / 21.5
+     - 36.7 / 22.7
+     - 36.7 / 16.2
+   * - Amplifier input pair M1, M2, each
+     - 21.1 / 10.3
+     - 19.2 / 8.4
+     - 20.3 / 12.2
+     - 21.1 / 12.9
+     - 20.2 / 9.0
+   * - Correction pair M7, M8, each
+     - 1.2 / 23.7
+     - 1.2 / 24.2
+     - 1.0 / 21.6
+     - 1.1 / 22.5
+     - 1.2 / 24.6
+   * - Filter resistors, each
+     - 9.4 / 0.8
+     - 8.4 / 0.5
+     - 9.0 / 1.2
+     - 9.6 / 1.4
+     - 8.9 / 0.6
+   * - Low-pass resistors, each
+     - 7.7 / 5.2
+     - 7.3 / 4.5
+     - 6.6 / 5.3
+     - 7.3 / 5.8
+     - 7.8 / 4.8
+   * - Loop in all
+     - 62.8 / 45.3
+     - 58.5 / 42.7
+     - 59.8 / 47.1
+     - 62.3 / 49.5
+     - 61.6 / 44.1
+
+
+Below 1 MHz the amplifier's own noise appears at the output as it would at its input, because the loop holds the filtered outputs to it, so only the input pair's area and the mirror's flicker noise reduce it. Above 1 MHz the low-pass leaves the correction pair's own drain noise as the largest term.
+
+The correction device M7, on the amplifier's high-impedance output, carries the loop's action, and M8 on the diode side is nearly a fixed current. An offset of the sign that turns M7 off is corrected only while M7 conducts. The pair carries twice the amplifier's load (100 uA a device) so that this range reaches about -25 mV at the splitter output, against -13 mV with a 1:1 mirror. The splitter's offset is about 6.5 mV sigma at its output by hand, so the range holds about 4 sigma of the weak sign at tt and 3.5 sigma at ss_cold.
+
+.. list-table:: Residual output offset (mV) against an offset placed at the splitter output, code 8 (make levels, schematic)
+   :header-rows: 1
+
+   * - Placed offset (mV)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - -40
+     - 46.53
+     - 43.13
+     - 69.40
+     - 53.91
+     - 33.32
+   * - -30
+     - 13.39
+     - 11.24
+     - 32.74
+     - 18.58
+     - 8.59
+   * - -20
+     - 3.79
+     - 4.29
+     - 4.63
+     - 3.73
+     - 3.89
+   * - -10
+     - 1.54
+     - 1.82
+     - 1.66
+     - 1.46
+     - 1.64
+   * - 10
+     - -1.28
+     - -1.63
+     - -1.31
+     - -1.16
+     - -1.38
+   * - 20
+     - -2.47
+     - -3.29
+     - -2.50
+     - -2.16
+     - -2.64
+   * - 30
+     - -3.66
+     - -5.18
+     - -3.70
+     - -3.07
+     - -3.88
+   * - 40
+     - -4.99
+     - -7.47
+     - -5.05
+     - -3.93
+     - -5.20
+
+
+The offset row holds 4.2 mV at 3 sigma over 30 samples (offset bench, tt). The loop's DC gain is 28 to 45 (offset_loop bench), its filter pole 3.3 to 5.6 kHz (``make blocks``), its phase margin 70 to 80 degrees and the low cutoff 99 to 204 kHz (offset_loop and ac benches).
+
+TIA loop stability
+------------------
+
+The tia_loop bench breaks the loop between the inverter's output and the trim array. The inverter's output resistance (1/G_ds, about 400 Ohm) is not small against RF, so a voltage injection alone leaves out RF's loading of vtia. The bench holds two copies of the core, one with a voltage injection (Tv = -v_return / v_forward) and one with a current injection at the same point (Ti = -i_return / i_forward), and forms T = (Tv Ti - 1)/(Tv + Ti + 2). Below 100 MHz the two readings agree (10.9 and 11.0 at 20 MHz at tt, code 8). Above it they part: at code 0 the voltage injection alone reads 105 degrees of margin and the double injection 71 to 74 degrees (tia_loop bench, extracted).
+
+A third copy gives the TIA's closed-loop response to the photocurrent. At code 0 it peaks by 0.51 to 0.74 dB and at code 15 by 0.36 to 0.47 dB over the corners, against 0.24 to 0.38 dB and 0.23 to 0.34 dB for T/(1 + T) from the double injection. The closed loop's own transimpedance has the zero of RF and C_f and the input pole besides, so the two need not match, but both show a small peaking that fits a margin near 70 degrees rather than over 100. The worst margin over the 16 codes is 71.0 degrees at ss_hot (rx and input_core runs, extracted), against the 45 degree limit.
 
 Junction areas and wire loads
 -----------------------------
 
-Every MOS in the schematics leaves as, ad, ps and pd at 0, and the kit's model then computes them from w, ng and its diffusion lengths. The levels run prints them for the TIA devices: M1 has 8.8 um2 of source and 7.6 um2 of drain area and 7.3 fF of drain junction capacitance at tt, M2 has 39.5 and 38.0 um2. The kit's estimated wire load (cparasitic) sits on every node that leaves a cell: 20 fF on the TIA input, 15 fF on its output, 10 fF on each splitter and gain-cell output and on the error amplifier's outputs, and 5 fF on the splitter's gate, the filter nodes and the bias lines.
+Every MOS in the schematics leaves as, ad, ps and pd at 0, and the kit's model then computes them from w, ng and its diffusion lengths. The levels run prints them for the TIA devices: M1 has 8.8 um2 of source and 7.6 um2 of drain area and 7.3 fF of drain junction capacitance at tt, M2 has 39.5 and 38.0 um2. The extracted netlists carry the drawn areas instead.
+
+The drawn cells (tia, trim_array, phase_splitter, bias) carry no estimated wire load of their own. The wires between cells are not drawn, so the hand-written levels keep the kit's estimated wire load (cparasitic) on each of them: 20 fF on the TIA input, 15 fF on vtia, 10 fF on each splitter output and 5 fF on each bias line. The schematic cells that are not drawn keep theirs: 10 fF on each gain-cell output and on the error amplifier's outputs, and 5 fF on the filter nodes. Input core layout gives the extracted capacitances.
 
 Operating levels
 ----------------
 
-The levels run prints each TIA device's overdrive (vgt) and every tail's drain-source voltage against its saturation voltage at the four corners, with 12 uA of photocurrent at code 8. The tables below repeat its main lines.
+The levels run prints each TIA device's overdrive (vgt) and every tail's drain-source voltage against its saturation voltage at the five corners, with 12 uA of photocurrent at code 8. The tables below repeat its main lines.
 
 .. list-table:: Overdrive and tail headroom, V (make levels, schematic)
    :header-rows: 1
@@ -205,48 +360,93 @@ The levels run prints each TIA device's overdrive (vgt) and every tail's drain-s
      - ss_hot
      - ss_cold
      - ff_cold
+     - ff_hot
    * - TIA M1 overdrive
-     - 0.182
-     - 0.179
-     - 0.144
-     - 0.203
-   * - TIA M3 overdrive
-     - 0.242
-     - 0.245
-     - 0.199
-     - 0.258
-   * - TIA M2 overdrive
-     - 0.182
-     - 0.189
-     - 0.144
+     - 0.183
+     - 0.172
+     - 0.188
+     - 0.213
      - 0.190
-   * - Splitter tail vds / vdsat
-     - 0.302 / 0.197
-     - 0.295 / 0.229
-     - 0.262 / 0.168
-     - 0.300 / 0.187
-   * - Gain cell 1 tail vds / vdsat
-     - 0.326 / 0.197
-     - 0.228 / 0.229
-     - 0.288 / 0.168
-     - 0.408 / 0.187
-   * - Gain cell 2 tail vds / vdsat
-     - 0.302 / 0.197
-     - 0.217 / 0.229
-     - 0.266 / 0.168
-     - 0.376 / 0.187
+   * - TIA M3 overdrive
+     - 0.243
+     - 0.238
+     - 0.242
+     - 0.269
+     - 0.256
+   * - TIA M2 overdrive
+     - 0.183
+     - 0.182
+     - 0.186
+     - 0.199
+     - 0.187
    * - Error amplifier tail vds / vdsat
-     - 0.280 / 0.160
-     - 0.167 / 0.185
-     - 0.249 / 0.147
-     - 0.369 / 0.149
+     - 0.486 / 0.160
+     - 0.403 / 0.185
+     - 0.395 / 0.146
+     - 0.551 / 0.149
+     - 0.456 / 0.188
+   * - Splitter tail vds / vdsat
+     - 0.305 / 0.195
+     - 0.289 / 0.222
+     - 0.269 / 0.193
+     - 0.330 / 0.191
+     - 0.317 / 0.222
+   * - Gain cell 1 tail vds / vdsat
+     - 0.405 / 0.195
+     - 0.335 / 0.222
+     - 0.264 / 0.193
+     - 0.458 / 0.191
+     - 0.418 / 0.222
+   * - Gain cell 2 tail vds / vdsat
+     - 0.391 / 0.195
+     - 0.324 / 0.222
+     - 0.264 / 0.193
+     - 0.443 / 0.191
+     - 0.401 / 0.222
    * - Output common mode
-     - 0.940
-     - 0.869
-     - 0.934
-     - 0.993
+     - 0.974
+     - 0.915
+     - 0.908
+     - 1.008
+     - 0.899
 
-Every TIA device keeps 0.14 V or more of overdrive at ss_cold, and the splitter's tail keeps 0.26 V there. The weak corner is ss_hot, where the constant-gm current is highest and the rppd loads are high: the gain-cell tails and the error amplifier's tail sit at the edge of saturation and the output common mode falls to 0.87 V. The receiver still meets every row there, but this is the corner to watch when the loads or currents move.
+
+.. list-table:: Tail drain-source voltage above vdsat, mV (make levels, schematic)
+   :header-rows: 1
+
+   * - Tail
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Splitter tail
+     - 110
+     - 67
+     - 77
+     - 139
+     - 95
+   * - Gain cell 1 tail
+     - 210
+     - 113
+     - 71
+     - 267
+     - 196
+   * - Gain cell 2 tail
+     - 196
+     - 103
+     - 71
+     - 252
+     - 179
+   * - Error amplifier tail
+     - 327
+     - 218
+     - 248
+     - 403
+     - 268
+
+
+Every tail keeps 67 mV or more above its vdsat at every corner, against 50 mV asked. The gain-cell pairs are 80 um wide at 1 mA a side, so their gate-source voltage leaves the next tail its headroom at ss_hot, and their loads drop 0.22 V. The error amplifier's input pair (16 um by 2 um) sits low enough on its gate voltage to leave its tail 218 mV. The output common mode is 0.90 to 1.01 V.
 
 .. list-table:: Gain of each stage at 20 MHz, code 8 (make levels, schematic)
    :header-rows: 1
@@ -256,36 +456,41 @@ Every TIA device keeps 0.14 V or more of overdrive at ss_cold, and the splitter'
      - ss_hot
      - ss_cold
      - ff_cold
+     - ff_hot
    * - TIA (Ohm)
      - 914
      - 1014
-     - 1015
-     - 820
+     - 824
+     - 821
+     - 1007
    * - Phase splitter
-     - 1.96
-     - 2.00
-     - 1.85
-     - 1.96
+     - 1.90
+     - 1.87
+     - 2.02
+     - 2.02
+     - 1.89
    * - Gain cell 1
-     - 2.16
-     - 2.15
-     - 2.05
-     - 2.20
+     - 2.25
+     - 2.19
+     - 2.43
+     - 2.43
+     - 2.19
    * - Gain cell 2
-     - 2.15
-     - 2.14
-     - 2.04
-     - 2.20
+     - 2.25
+     - 2.18
+     - 2.43
+     - 2.42
+     - 2.19
 
 Trim table at ss_cold against tt
 --------------------------------
 
-The levels run also takes the 20 MHz transimpedance of all 16 codes at tt and at ss_cold. Relative to code 8, the two tables differ by 0.127 dB at most (at code 15), against half the smallest step at tt, 0.154 dB. The unit switch (PMOS w = 20 um, NMOS w = 6 um) is 2.2% of its unit at tt and 5.1% at ss_cold. The shipped table, from the array's law, lies within 0.15 dB of the tt table at every code.
+The levels run also takes the 20 MHz transimpedance of all 16 codes at tt and at ss_cold. Relative to code 8, the two tables differ by 0.044 dB at most, against half the smallest step at tt, 0.154 dB. The shipped table, from the array's law, lies within 0.15 dB of the tt table at every code.
 
 Temperature drift after trim
 ----------------------------
 
-A part is trimmed once at the tester condition (1.2 V, 27 C) and keeps its code over supply and temperature. The trim bench does the same at each process corner. The slow part reads 79.18 dBOhm at code 8 on the tester, takes code 5, and then gives 78.25 dBOhm at ss_hot and 76.78 dBOhm at ss_cold (trim bench, schematic). The 1.3 dB drop toward cold comes from the gain cells and splitter, whose tail currents follow the bias core's current. That current falls at cold (the tail unit carries 81 uA at ss_cold against 109 uA at tt), while the pairs' transconductance does not fully track it. The gain row holds with 0.28 dB to spare at ss_cold, the smallest margin of the receiver.
+A part is trimmed once at the tester condition (1.2 V, 27 C) and keeps its code over supply and temperature, and the trim bench does the same at each process corner. The bias core's gm-setting devices run at the pairs' length and the splitter pair's current density, a quarter of the core resistor's conductance is rhigh, and the tail reference follows the gain cells' tail level (Bias cell, section Constant-gm core). At code 8 the 20 MHz transimpedance drifts by at most 0.24 dB from the tester condition to the ends of the ranges, for tt, ss, ff, sf and fs with their passives (receiver.drift in the levels run, schematic), against 1.40 dB with the former core. After trim the gain reads 77.97 to 78.27 dBOhm over the five corners (trim bench, extracted).
 
 Levels run output
 -----------------

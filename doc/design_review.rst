@@ -3,6 +3,42 @@ Design review
 
 Two readings of the receiver's plan against the specification found the cases below by hand calculation. Rows 1 to 10 are the findings of the first, which were fixed in the plan before design. Rows 11 to 13 are the cases of the second, which held for the plan and were fixed in the design. Rows 14 to 18 are the findings of a review of the landed receiver, each shown by a run or by reading the netlists. Rows 19 to 26 are the cases that one fresh reader, given only the specification and the changed description of the correction path and the bias core, worked out by hand against those two changes. Each row gives the case, its severity, how the design answers it and the run that covers it. Figures are from the schematic runs named in the last column.
 
+Before the repairs of rows 14 to 18, every bench of signoff/rx.toml was run at the two corners that the five locked corners added or changed (``signoff sim signoff/rx.toml BENCH --corner ff_hot`` and ``--corner ss_cold``, on the landed schematics). The noise row missed at ff_hot, where the part trims to code 1, and the gain row held with 0.06 dB to spare at ss_cold.
+
+.. list-table:: The landed receiver at ff_hot and ss_cold (signoff sim, schematic)
+   :header-rows: 1
+
+   * - Bench, figure
+     - ff_hot
+     - ss_cold
+   * - trim: code, gain (dBOhm)
+     - 1, 78.30
+     - 11, 76.56
+   * - ac: bandwidth (MHz), low cutoff (kHz)
+     - 964.9, 167.6
+     - 782.8, 225.7
+   * - noise (nA)
+     - 255.8
+     - 203.2
+   * - eye: height (mV), width (UI)
+     - 163.1, 0.98
+     - 132.4, 0.95
+   * - function: bits in error of 254
+     - 0
+     - 0
+   * - power (mW)
+     - 11.83
+     - 9.32
+   * - tia_loop, voltage injection alone (deg)
+     - 103.9
+     - 104.8
+   * - offset_loop (deg)
+     - 91.6
+     - 92.6
+   * - startup (us)
+     - 13.5
+     - 2.9
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 12 30 24

@@ -23,8 +23,8 @@ The receiver has no clocked logic. The trim word and enable are static levels th
 
 | Port | Direction | Level | Description |
 | --- | --- | --- | --- |
-| iin | input | 0.6 to 0.65 V DC | photodiode anode, photocurrent flows into the pin |
-| outp, outn | output | common mode 0.87 to 0.99 V | differential output, outp rises with light |
+| iin | input | 0.55 to 0.69 V DC | photodiode anode, photocurrent flows into the pin |
+| outp, outn | output | common mode 0.90 to 1.01 V | differential output, outp rises with light |
 | trim3 to trim0 | input | CMOS static | gain trim, trim3 is the MSB, a higher code gives more gain |
 | en | input | CMOS static | high enables |
 | iref | input | 50 uA into the pin | reference current |
@@ -32,34 +32,38 @@ The receiver has no clocked logic. The trim word and enable are static levels th
 
 ## Results
 
-Every figure below is from the schematic netlists (xschem leaf cells with estimated wire loads, hand-written SPICE above them) at the corners tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, 0 C) and ff_cold (1.26 V, 0 C), in the run `signoff run signoff/rx.toml`. The bench that made each figure is named. The after-trim benches trim each process corner once at the tester condition (1.2 V, 27 C) and hold that code at the corner's own supply and temperature. No layout is drawn yet, so no figure is from an extracted netlist, and the Python model is not built yet.
+The figures below are from the run `signoff run signoff/rx.toml` at the five locked corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, high-resistance passives), ss_cold (1.14 V, 0 C, low-resistance passives), ff_cold (1.26 V, 0 C, low-resistance passives) and ff_hot (1.14 V, 85 C, high-resistance passives). The input core (tia, trim_array, phase_splitter) and the bias cell are simulated from their extracted layouts, and the gain cells and the offset loop from their schematics with estimated wire loads, so a row marked mixed holds both. The after-trim benches trim each process corner once at the tester condition (1.2 V, 27 C) and hold that code at the corner's own supply and temperature. The Python model is not built yet, so no figure is from the model.
 
-| Row | Limit | Worst (corner) | Range over corners | Bench, netlist |
-| --- | --- | --- | --- | --- |
-| PRBS7 bits in error, code 8 | 0 | 0 | 0 over 254 bits at every corner | function, schematic |
-| Transimpedance after trim | 76.5 to 79.5 dBOhm | 76.78 (ss_cold) | 76.78 to 78.25 | trim, schematic |
-| -3 dB bandwidth after trim | 600 MHz or more | 879 (tt) | 879 to 918 | ac, schematic |
-| Input-referred noise to 1 GHz | 250 nA or less | 235.9 (ss_hot) | 220.7 to 235.9 | noise, schematic |
-| Low cutoff | 500 kHz or less | 281.6 (ff_cold) | 134.8 to 281.6 | ac, schematic |
-| Residual offset, 3 sigma of 30 samples | within 30 mV | 18.9 (tt) | samples from -16.7 to 18.9 | offset, schematic |
-| Eye height at 20 uApp | 100 mV or more | 136.7 (ss_cold) | 136.7 to 162.1 | eye, schematic |
-| Eye width at 20 uApp | 0.6 UI or more | 0.96 (tt) | 0.96 to 0.97 | eye, schematic |
-| Supply power | 16 mW or less at tt | 11.14 (tt) | | power, schematic |
-| TIA loop phase margin, worst of 16 codes | 45 deg or more | 103.5 (ss_cold) | 103.5 to 104.6 | tia_loop, schematic |
-| Offset loop phase margin | 60 deg or more | 90.5 (ff_cold) | 90.5 to 92.5 | offset_loop, schematic |
-| Settling after power-up and after enable | 20 us or less | 11.2 (ss_cold) | 5.9 to 11.2 | startup, schematic |
-| Back at the operating point after power-up and after enable (project row) | 1 | 1 | 1 at every corner | startup, schematic |
-| Model noise against transistors | 15% or less | not built | | model |
-| Sensitivity at BER 1e-12 (stretch) | 3 uApp or less | not built | | model |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench, netlist |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| PRBS7 bits in error, code 8 (of 254) | 0 | 0 | 0 | 0 | 0 | 0 | function, mixed |
+| Trim code chosen on the tester | | 6 | 6 | 4 | 4 | 5 | trim, mixed |
+| Transimpedance after trim (dBOhm) | 76.5 to 79.5 | 78.02 | 78.27 | 78.23 | 78.19 | 77.97 | trim, mixed |
+| -3 dB bandwidth after trim (MHz) | 600 or more | 765.7 | 706.2 | 908.1 | 900.4 | 720.0 | ac, mixed |
+| Input-referred noise to 1 GHz (nA) | 250 or less | 201.2 | 204.6 | 219.0 | 216.8 | 208.4 | noise, mixed |
+| Low cutoff (kHz) | 500 or less | 133.1 | 99.1 | 192.9 | 204.3 | 105.9 | ac, mixed |
+| Residual offset, 3 sigma of 30 samples (mV) | within 30 | 4.2 | | | | | offset, mixed |
+| Eye height at 20 uApp (mV) | 100 or more | 154.0 | 158.5 | 161.3 | 160.1 | 153.4 | eye, mixed |
+| Eye width at 20 uApp (UI) | 0.6 or more | 0.97 | 0.97 | 0.98 | 0.98 | 0.97 | eye, mixed |
+| Supply power (mW) | 16 or less at tt | 11.41 | | | | | power, mixed |
+| TIA loop phase margin, worst of 16 codes (deg) | 45 or more | 72.2 | 71.0 | 71.9 | 74.0 | 73.8 | tia_loop, extracted |
+| Offset loop phase margin (deg) | 60 or more | 76.1 | 80.5 | 72.6 | 70.5 | 78.5 | offset_loop, mixed |
+| Settling after power-up and after enable (us) | 20 or less | 8.7 | 12.7 | 5.3 | 6.5 | 11.6 | startup, mixed |
+| Back at the operating point after power-up and after enable (project row) | 1 | 1 | 1 | 1 | 1 | 1 | startup, mixed |
+| Model noise against transistors | 15% or less | not built | | | | | model |
+| Sensitivity at BER 1e-12 (stretch) | 3 uApp or less | not built | | | | | model |
+
+`signoff run signoff/input_core.toml` judges the drawn cells: zero DRC errors and an LVS match for tia, trim_array, phase_splitter and bias, and the TIA loop's phase margin on their extracted netlists (71.0 to 74.0 degrees, worst at ss_hot). `signoff run signoff/crossings.toml` holds the rows of each block's shortest bench at six crossings of the ranges that the locked corners leave out (doc/crossings.rst).
 
 Rows not yet met or built are listed with their reasons in `signoff/pending`, which CI prints.
 
-Two planted faults show that the benches catch slips in the circuits. Each is a patch in tests/faults that signoff applies to a copy of the project.
+Three planted faults show that the checks catch slips in the circuits and the layout. Each is a patch in tests/faults that signoff applies to a copy of the project.
 
-| Fault | Slip | Row that fails |
+| Fault | Slip | Check that fails |
 | --- | --- | --- |
-| trim_bit_order | the trim array's bit buffers take the trim word in reverse order | gain |
-| startup_kick_node | the bias core's start-up kick drives the NMOS gate node instead of the PMOS gate node, so the core stays off | startup |
+| trim_bit_order | the trim array's bit buffers take the trim word in reverse order | row gain (rx) |
+| startup_kick_node | the bias core's start-up kick drives the NMOS gate node instead of the PMOS gate node, so the core stays off | row startup (rx) |
+| trim_unit_select | one unit of the four-unit trim branch is drawn on the bit 3 select lines | LVS of trim_array (input_core) |
 
 ## Use
 
@@ -71,17 +75,17 @@ The tests of the trim procedure, the measurements and the bench support:
 
     make test
 
-`make netlists` writes the leaf netlists from the schematics into build/xschem, `make levels` prints the operating levels, stage gains, noise breakdown and trim tables at every corner (recorded in the design notes), `make blocks` runs the block benches of the bias cell and the offset-loop cells (recorded in their notes), and `make signoff` runs the whole sign-off.
+`make netlists` writes the leaf netlists from the schematics into build/xschem, and `make layout` runs the Magic scripts in layout/ into build/layout. `make levels` prints the operating levels, tail margins, stage gains, noise breakdown, the offset loop's noise by device and its correction range, the trim tables and the gain drift after trim at every corner (recorded in the design notes), `make blocks` runs the block benches of the bias cell and the offset-loop cells (recorded in their notes), `make crossings` runs each block's shortest bench at the crossings of the ranges (recorded in doc/crossings.rst), `make plots` renders the drawn cells into doc/input_core.png, and `make signoff` runs the whole sign-off of rx.toml.
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/rx.toml` runs every bench at every corner and holds each figure to the specification's limits, copied unchanged from the locked files. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. The current verdict is SIGNOFF OPEN, because the Python model and the drawn input core are not built yet.
+The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/rx.toml` runs every bench at every corner and holds each figure to the specification's limits, copied unchanged from the locked files. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. The verdict of rx.toml is SIGNOFF OPEN, because the Python model is not built yet. signoff/input_core.toml (kind analog) judges the drawn cells and signs off with SIGNOFF PASS, and signoff/crossings.toml holds the crossings of the ranges.
 
 CI runs `.ci/run`: it installs what it uses, builds every netlist from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. One run of CI took 316 s on this machine (8 cores), most of it in the benches at the four corners, the 30 mismatch samples of the offset bench and the two planted faults.
 
 ## Requirements
 
-ngspice 45, xschem, the IHP SG13G2 kit under PDK_ROOT, Python 3.11 with numpy and pytest, GNU make, patch and signoff. CI installs numpy and pytest from PyPI, and make and patch from Debian where they are missing.
+ngspice 45, xschem, Magic, KLayout's Python module (in PYTHON_EXE), the IHP SG13G2 kit under PDK_ROOT, Python 3.11 with numpy and pytest, GNU make, patch and signoff. CI installs numpy and pytest from PyPI, and make and patch from Debian where they are missing.
 
 ## Layout of the repository
 
@@ -89,11 +93,12 @@ ngspice 45, xschem, the IHP SG13G2 kit under PDK_ROOT, Python 3.11 with numpy an
 | --- | --- |
 | xschem/ | leaf cells and their symbols |
 | spice/ | hand-written levels above the leaf cells: input_core, offset_loop, receiver |
+| layout/ | Magic Tcl scripts of the drawn cells, the GDS finishing step and the picture script |
 | benches/ | ngspice decks and the testbench fixture, block benches in benches/blocks |
-| receiver/ | trim procedure, measurements, bench support, levels run and block bench runners |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| receiver/ | trim procedure, measurements, bench support, levels run, drift run and block bench runners |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest, with planted faults in tests/faults |
-| doc/ | design notes, design review, design failures, block notes |
+| doc/ | design notes, design review, design failures, block notes, layout note, crossings |
 
 ## Reference
 
