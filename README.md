@@ -50,6 +50,7 @@ The figures below are from the run `signoff run signoff/rx.toml` at the five loc
 | Offset loop phase margin (deg) | 60 or more | 76.1 | 80.5 | 72.6 | 70.5 | 78.5 | offset_loop, mixed |
 | Settling after power-up and after enable (us) | 20 or less | 8.7 | 12.7 | 5.3 | 6.5 | 11.6 | startup, mixed |
 | Back at the operating point after power-up and after enable (project row) | 1 | 1 | 1 | 1 | 1 | 1 | startup, mixed |
+| Trim table against the shipped steps at the tester condition (project row, dB) | 0.3 or less | TT_TT | TT_SH | TT_SC | TT_FC | TT_FH | trim, mixed |
 | Model noise against transistors | 15% or less | not built | | | | | model |
 | Sensitivity at BER 1e-12 (stretch) | 3 uApp or less | not built | | | | | model |
 
@@ -61,8 +62,8 @@ Three planted faults show that the checks catch slips in the circuits and the la
 
 | Fault | Slip | Check that fails |
 | --- | --- | --- |
-| trim_bit_order | the trim array's bit buffers take the trim word in reverse order | row gain (rx) |
-| startup_kick_node | the bias core's start-up kick drives the NMOS gate node instead of the PMOS gate node, so the core stays off | row startup (rx) |
+| trim_bit_order | the trim array's bit buffers take trim0 and trim3 the wrong way round, in the schematic and the drawn array alike | row trim_table (rx) |
+| startup_kick_node | the bias core's start-up kick drives the NMOS gate node instead of the PMOS gate node, in the schematic and the drawn cell alike, so the core stays off | row startup (rx) |
 | trim_unit_select | one unit of the four-unit trim branch is drawn on the bit 3 select lines | LVS of trim_array (input_core) |
 
 ## Use
