@@ -38,15 +38,20 @@ def table_from_law():
     return [20 * math.log10(value / rf[NOMINAL_CODE]) for value in rf]
 
 
-def check_table(values, source="table"):
+def _sixteen_numbers(values, source):
+    if values is None:
+        raise TrimError(f"{source} is missing")
     values = list(values)
     if len(values) != CODE_COUNT:
         raise TrimError(f"{source}: {len(values)} entries, expected {CODE_COUNT} (codes 0 to 15)")
-
     for code, value in enumerate(values):
         if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
             raise TrimError(f"{source}: entry for code {code} is not a finite number: {value!r}")
+    return values
 
+
+def check_table(values, source="table"):
+    values = _sixteen_numbers(values, source)
     for code in range(1, CODE_COUNT):
         if values[code] <= values[code - 1]:
             raise TrimError(
@@ -94,14 +99,7 @@ def table_error_db(measured_dbohm, table=None):
     Returns the difference in dB, signed, and its code.
     """
     table = load_table() if table is None else check_table(table, "table argument")
-    if measured_dbohm is None:
-        raise TrimError("the measured table is missing")
-    measured = list(measured_dbohm)
-    if len(measured) != CODE_COUNT:
-        raise TrimError(f"the measured table has {len(measured)} entries, expected {CODE_COUNT}")
-    for code, value in enumerate(measured):
-        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-            raise TrimError(f"the measured gain at code {code} is not a finite number: {value!r}")
+    measured = _sixteen_numbers(measured_dbohm, "the measured table")
     errors = [(measured[code] - measured[NOMINAL_CODE]) - (table[code] - table[NOMINAL_CODE])
               for code in range(CODE_COUNT)]
     code = max(range(CODE_COUNT), key=lambda index: abs(errors[index]))
