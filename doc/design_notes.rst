@@ -485,7 +485,7 @@ Every tail keeps 67 mV or more above its vdsat at every corner, against 50 mV as
 Trim table at ss_cold against tt
 --------------------------------
 
-The levels run also takes the 20 MHz transimpedance of all 16 codes at tt and at ss_cold. Relative to code 8, the two tables differ by 0.044 dB at most, against half the smallest step at tt, 0.154 dB. The shipped table, from the array's law, lies within 0.15 dB of the tt table at every code.
+The levels run also takes the 20 MHz transimpedance of all 16 codes at tt and at ss_cold. Relative to code 8, the two tables differ by 0.044 dB at most, against half the smallest step at tt, 0.154 dB. The shipped table, from the array's law, lies within 0.15 dB of the tt table at every code. The trim bench takes the same 16-code table on the drawn array at each corner's tester condition, and the project's row trim_table holds its largest difference from the shipped steps to 0.3 dB.
 
 Temperature drift after trim
 ----------------------------

@@ -52,3 +52,8 @@ Layout scripts
 --------------
 
 Magic reloaded a ``tia.mag`` left from an earlier run and drew over it, so every script now deletes its cell's .mag and .gds when it starts, and the make rule removes a stale GDS before Magic runs, because Magic exits 0 when a script fails. The first dummy transistors had their gates on the rails and LVS counted 24 devices against 23, because signoff drops a dummy only when its drain, gate and source share one net. The generator's Metal2 on every source and drain strip raised the TIA's out wiring from 54 to 94 fF, so the devices are generated without it and Metal2 sits only at the vias. rhigh segments at the generator's 0.48 um spacing broke EXTB.b once the marker layer was added around each head, and they are spaced 0.7 um. The generator's via pads on rhigh broke M2.d and are left out. The splitter first failed LU.b with no substrate tie within 20 um of the pair and the tail. Magic's cap_cmim generator clamps w and l at 30 um unless its limits are raised, and a one-finger PMOS of w = 0.15 um from the generator breaks M1.b and M1.d, so the bias script draws that gate contact itself.
+
+Planted faults that no longer reached a bench
+---------------------------------------------
+
+After the input core and the bias cell were drawn, a sign-off run reported both circuit faults as not caught. Each patched only a schematic, and the receiver's benches now simulate the extracted layouts of those cells, so the slip never reached a simulation. Each fault now makes the same slip in the schematic and in the layout script, as a designer who draws from a wrong schematic would, so that LVS still matches. The trim fault was also no longer caught by the gain row at most corners, because the corners now trim near code 5, where a swap of trim0 and trim3 moves the tester's code-8 reading and the chosen code in ways that the procedure partly corrects. The trim bench now takes the 16-code table at the tester condition and the project's row trim_table holds it to the shipped steps, which reads 0.11 to 0.15 dB clean and 5.8 dB with the swap.
