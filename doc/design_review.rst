@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two readings of the receiver's plan against the specification found the cases below by hand calculation. Rows 1 to 10 are the findings of the first, which were fixed in the plan before design. Rows 11 to 13 are the cases of the second, which held for the plan and were fixed in the design. Rows 14 to 18 are the findings of a review of the landed receiver, each shown by a run or by reading the netlists. Rows 19 to 26 are the cases that one fresh reader, given only the specification and the changed description of the correction path and the bias core, worked out by hand against those two changes. Each row gives the case, its severity, how the design answers it and the run that covers it. Figures are from the schematic runs named in the last column.
+Two readings of the receiver's plan against the specification found the cases below by hand calculation. Rows 1 to 10 are the findings of the first, which were fixed in the plan before design. Rows 11 to 13 are the cases of the second, which held for the plan and were fixed in the design. Rows 14 to 18 are the findings of a review of the landed receiver, each shown by a run or by reading the netlists. Rows 19 to 26 are the cases that a fresh review found against the two changes of the correction path and the bias core. It was given only the specification and the changed description and worked by calculation from the kit's model cards and process specification, without simulation. Each case is answered here with a run. Each row gives the case, its severity, how the design answers it and the run that covers it. Figures are from the schematic runs named in the last column.
 
 Before the repairs of rows 14 to 18, every bench of signoff/rx.toml was run at the two corners that the five locked corners added or changed (``signoff sim signoff/rx.toml BENCH --corner ff_hot`` and ``--corner ss_cold``, on the landed schematics). The noise row missed at ff_hot, where the part trims to code 1, and the gain row held with 0.06 dB to spare at ss_cold.
 
