@@ -270,7 +270,7 @@ The error amplifier drives the correction pair in the splitter. The pair carries
 
 Below 1 MHz the amplifier's own noise appears at the output as it would at its input, because the loop holds the filtered outputs to it, so only the input pair's area and the mirror's flicker noise reduce it. Above 1 MHz the low-pass leaves the correction pair's own drain noise as the largest term.
 
-The correction device M7, on the amplifier's high-impedance output, carries the loop's action, and M8 on the diode side is nearly a fixed current. An offset of the sign that turns M7 off is corrected only while M7 conducts. The pair carries twice the amplifier's load (100 uA a device) so that this range reaches about -25 mV at the splitter output, against -13 mV with a 1:1 mirror. The splitter's offset is about 6.5 mV sigma at its output by hand, so the range holds about 4 sigma of the weak sign at tt and 3.5 sigma at ss_cold.
+The correction device M7, on the amplifier's high-impedance output, carries the loop's action, and M8 on the diode side is nearly a fixed current. An offset of the sign that turns M7 off is corrected only while M7 conducts. The pair carries twice the amplifier's load (100 uA a device) so that this range reaches about -25 mV at the splitter output, against -13 mV with a 1:1 mirror. The splitter's offset is about 6.5 mV sigma at its output by calculation, so the range holds about 4 sigma of the weak sign at tt and 3.5 sigma at ss_cold.
 
 .. list-table:: Residual output offset (mV) against an offset placed at the splitter output, code 8 (make levels, schematic)
    :header-rows: 1

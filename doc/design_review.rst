@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two readings of the receiver's plan against the specification found the cases below by hand calculation. Rows 1 to 10 are the findings of the first, which were fixed in the plan before design. Rows 11 to 13 are the cases of the second, which held for the plan and were fixed in the design. Rows 14 to 18 are the findings of a review of the landed receiver, each shown by a run or by reading the netlists. Rows 19 to 26 are the cases that a fresh review found against the two changes of the correction path and the bias core. It was given only the specification and the changed description and worked by calculation from the kit's model cards and process specification, without simulation. Each case is answered here with a run. Each row gives the case, its severity, how the design answers it and the run that covers it. Figures are from the schematic runs named in the last column.
+Two readings of the receiver's plan against the specification found the cases below by hand calculation. Rows 1 to 10 are the findings of the first, which were fixed in the plan before design. Rows 11 to 13 are the cases of the second, which held for the plan and were fixed in the design. Rows 14 to 18 are the findings of a review of the landed receiver, each shown by a run or by reading the netlists. Rows 19 to 26 are the cases that a fresh review found against the two changes of the correction path and the bias core. It was given only the specification and the changed description and worked by calculation from the kit's model cards and process specification, without simulation. Each case is answered here with a run. Each row gives the case, its severity, how the design answers it and the run that covers it. Figures are from the runs named in the last column, on the schematic or the extracted cells as those runs say.
 
 Before the repairs of rows 14 to 18, every bench of signoff/rx.toml was run at the two corners that the five locked corners added or changed (``signoff sim signoff/rx.toml BENCH --corner ff_hot`` and ``--corner ss_cold``, on the landed schematics). The noise row missed at ff_hot, where the part trims to code 1, and the gain row held with 0.06 dB to spare at ss_cold.
 
@@ -154,7 +154,7 @@ Before the repairs of rows 14 to 18, every bench of signoff/rx.toml was run at t
      - The filter pole moved down with the loop gain. The low cutoff is 99 to 204 kHz at the five corners.
      - row low_cutoff at every corner and at the crossings
    * - 22
-     - The core's current mismatch is set by the offset of M14 and M15 over about 48 mV across the core resistor, 7.3% sigma by hand (7.2 uA of 105 uA simulated), so the untrimmed gain moves about +3.0 and -3.7 dB at 3 sigma.
+     - The core's current mismatch is set by the offset of M14 and M15 over about 48 mV across the core resistor, 7.3% sigma by calculation (7.2 uA of 105 uA simulated), so the untrimmed gain moves about +3.0 and -3.7 dB at 3 sigma.
      - costs trim range
      - Not fixed. The trim covers -2.8 to +3.4 dB about code 8, and the corners trim to codes 4 to 6. Parallel core instances halved the spread but broke convergence of the operating point (Design failures, section Bias core with parallel instances).
      - bias mismatch run of ``make blocks`` (30 samples at tt)
