@@ -50,7 +50,7 @@ The figures below are from the run `signoff run signoff/rx.toml` at the five loc
 | Offset loop phase margin (deg) | 60 or more | 76.1 | 80.5 | 72.6 | 70.5 | 78.5 | offset_loop, mixed |
 | Settling after power-up and after enable (us) | 20 or less | 8.7 | 12.7 | 5.3 | 6.5 | 11.6 | startup, mixed |
 | Back at the operating point after power-up and after enable (project row) | 1 | 1 | 1 | 1 | 1 | 1 | startup, mixed |
-| Trim table against the shipped steps at the tester condition (project row, dB) | 0.3 or less | TT_TT | TT_SH | TT_SC | TT_FC | TT_FH | trim, mixed |
+| Trim table against the shipped steps at the tester condition (project row, dB) | 0.3 or less | 0.14 | 0.09 | 0.11 | 0.17 | 0.15 | trim, mixed |
 | Model noise against transistors | 15% or less | not built | | | | | model |
 | Sensitivity at BER 1e-12 (stretch) | 3 uApp or less | not built | | | | | model |
 
