@@ -4,6 +4,9 @@ receiver start-up after a supply ramp and after an enable edge
 ipd cathode iin dc 12u
 .param code=8 enable=1 supply_ramp=0 enable_low=0
 .options method=gear reltol=1e-4
+* the reference operating point starts from the running core, so that a core that cannot
+* start itself is still seen at its operating point and then fails to reach it
+.nodeset v(xdut.xbias.vcn)=0.55 v(xdut.xbias.vpg)={vdd-0.6}
 
 .control
 save v(xdut.xcore.vtia) v(outp) v(outn) i(vdd)
