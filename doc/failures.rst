@@ -57,3 +57,8 @@ Planted faults that no longer reached a bench
 ---------------------------------------------
 
 After the input core and the bias cell were drawn, a sign-off run reported both circuit faults as not caught. Each patched only a schematic, and the receiver's benches now simulate the extracted layouts of those cells, so the slip never reached a simulation. Each fault now makes the same slip in the schematic and in the layout script, as a designer who draws from a wrong schematic would, so that LVS still matches. The trim fault was also no longer caught by the gain row at most corners, because the corners now trim near code 5, where a swap of trim0 and trim3 moves the tester's code-8 reading and the chosen code in ways that the procedure partly corrects. The trim bench now takes the 16-code table at the tester condition and the project's row trim_table holds it to the shipped steps, which reads 0.09 to 0.17 dB clean over the five corners and 5.8 dB with the swap.
+
+Start-up fault not counted as caught
+------------------------------------
+
+A whole run of CI on a clean clone reported the planted start-up fault as not caught. With the kick on the wrong node, the startup bench's reference operating point at full supply did not converge at ss_cold, so that corner gave no value, and a row with a missing value is no catch, although the receiver failed to settle at tt, ff_cold and ff_hot. A nodeset on the core's two gate nodes now lets the reference operating point find the running core. The healthy receiver's start-up figures did not move at the five corners.
