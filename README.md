@@ -82,7 +82,7 @@ The tests of the trim procedure, the measurements and the bench support:
 
 The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/rx.toml` runs every bench at every corner and holds each figure to the specification's limits, copied unchanged from the locked files. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. The verdict of rx.toml is SIGNOFF OPEN, because the Python model is not built yet. signoff/input_core.toml (kind analog) judges the drawn cells and signs off with SIGNOFF PASS, and signoff/crossings.toml holds the crossings of the ranges.
 
-CI runs `.ci/run`: it installs what it uses, builds every netlist from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. The last whole run of `.ci/run` on a clean clone took 3328 s on this machine (8 cores): about 18 minutes for the crossings, 3 for the input core, 25 for the receiver's rows at the five corners on the extracted cells and 10 for its two planted faults. That run failed the start-up fault, whose reference operating point did not converge at ss_cold; the startup bench was mended after it (Design failures), and the faults check and the crossings' startup row were rerun alone, not the whole of CI.
+CI runs `.ci/run`: it installs what it uses, builds every netlist from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. The last whole run of `.ci/run` on a clean clone took 3328 s on this machine (8 cores): about 18 minutes for the crossings, 3 for the input core, 25 for the receiver's rows at the five corners on the extracted cells and 10 for its two planted faults. That run failed the start-up fault, whose reference operating point did not converge at ss_cold; the startup bench was mended after it (Design failures). After the mend the startup bench was rerun at the five corners and the six crossings, and on a copy with the fault planted by signoff sim, where the row misses at tt, ff_cold and ff_hot; signoff's faults check and the whole of CI were not rerun.
 
 ## Requirements
 
