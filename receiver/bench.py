@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from receiver import measure, stimulus, trim
-from receiver.sim import ROOT, SimError, deck, figure, read_columns, run, run_folder
+from receiver.sim import ROOT, SimError, code_table, deck, figure, read_columns, run, run_folder
 
 F_TESTER = 20e6
 F_NOISE_LOW = 1e3
@@ -53,10 +53,7 @@ def tester_table():
     """The 20 MHz transimpedance of all 16 codes at the tester condition, in dBOhm."""
     log = run("trim_table", deck("trim table at the tester condition", body("trim_table.cir"), trim.NOMINAL_CODE,
                                  tester=True))
-    rows = {int(code): float(value) for code, value in re.findall(r"(?m)^table (\d+) (\S+)\s*$", log)}
-    if sorted(rows) != list(range(trim.CODE_COUNT)):
-        raise SimError(f"trim table: {len(rows)} of {trim.CODE_COUNT} codes were printed")
-    return [rows[code] for code in range(trim.CODE_COUNT)]
+    return code_table(log, "trim table", trim.CODE_COUNT)
 
 
 def bench_trim():

@@ -3,7 +3,7 @@ import re
 import sys
 
 from receiver import kit, trim
-from receiver.sim import ROOT, SimError
+from receiver.sim import ROOT, SimError, code_table
 
 FOLDER = ROOT / "build" / "levels"
 
@@ -69,10 +69,7 @@ def trim_table(corner):
         "  echo \"table $code $&zdb\"",
         "end"])
     log = kit.run(FOLDER, f"table_{corner['name']}", text)
-    rows = {int(code): float(value) for code, value in re.findall(r"(?m)^table (\d+) (\S+)\s*$", log)}
-    if sorted(rows) != list(range(16)):
-        raise SimError(f"trim table at {corner['name']}: {len(rows)} of 16 codes were printed")
-    return [rows[code] for code in range(16)]
+    return code_table(log, f"trim table at {corner['name']}")
 
 
 STAGES = [

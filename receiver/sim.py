@@ -107,3 +107,11 @@ def figure(name, value, digits=4):
     if value is None or not np.isfinite(value):
         raise SimError(f"{name} has no value")
     print(f"{name} = {value:.{digits}g}")
+
+
+def code_table(log, what, count=16):
+    """The "table CODE VALUE" lines of a 16-code sweep, one value a code in code order."""
+    rows = {int(code): float(value) for code, value in re.findall(r"(?m)^table (\d+) (\S+)\s*$", log)}
+    if sorted(rows) != list(range(count)):
+        raise SimError(f"{what}: {len(rows)} of {count} codes were printed")
+    return [rows[code] for code in range(count)]

@@ -88,3 +88,16 @@ def test_fatal_line_finds_errors_but_not_the_title():
     assert sim.fatal_line("Warning from checkvalid: vector zmag is not available or has zero length.\n") is not None
     # an ac run whose operating point failed goes on and prints the last code's values again
     assert sim.fatal_line("Circuit: trim table\nAC operating point failed -\n") == "AC operating point failed -"
+
+
+def test_code_table_in_code_order():
+    log = "\n".join(f"table {code} {70 + code * 0.5}" for code in reversed(range(16)))
+    assert sim.code_table(log, "t") == [70 + code * 0.5 for code in range(16)]
+
+
+def test_code_table_with_a_missing_or_garbled_code_fails():
+    rows = [f"table {code} {70 + code}" for code in range(16)]
+    with pytest.raises(sim.SimError, match="15 of 16"):
+        sim.code_table("\n".join(rows[:15]), "t")
+    with pytest.raises(sim.SimError, match="15 of 16"):
+        sim.code_table("\n".join(rows[:15] + ["table 15 nan x"]), "t")
