@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layout plots test typical signoff levels blocks crossings clean
+.PHONY: all netlists layout plots records test typical signoff levels blocks crossings clean
 
 all: netlists layout
 
@@ -37,9 +37,19 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl) layout/finish_gds.py
 	@test -s build/layout/raw/$*.gds || { echo "magic wrote no GDS for $*"; exit 1; }
 	$(PYTHON_EXE) layout/finish_gds.py build/layout/raw/$*.gds $@
 
-# doc/input_core.png is generated from the drawn cells
-plots: layout
+# doc/input_core.png is generated from the drawn cells, the other plots from a
+# sign-off run of rx.toml and the model's records
+RUN ?= build/signoff/rx
+RECORDS ?= build/model/records.json
+
+plots: layout records
 	$(PYTHON_EXE) layout/render.py doc/input_core.png $(LAYOUTS)
+	$(PYTHON) -m receiver.plots $(RUN) $(RECORDS) doc
+
+# records too long for CI, from the model bench's runs in $(RUN): BER against
+# amplitude and the gain over process. doc/model_records.txt keeps the result
+records:
+	$(PYTHON) -m receiver.records $(RUN) $(RECORDS) doc/model_records.txt
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,60 @@
 Design notes
 ============
 
-These notes size the feedforward inverter TIA from its small-signal equations and record the operating levels, noise and stability of the whole receiver. Figures marked schematic are from the xschem netlists with estimated wire loads, in the levels run (``make levels``, receiver/levels.py and receiver/drift.py). Figures marked extracted are from the sign-off benches of signoff/rx.toml (run ``signoff run signoff/rx.toml``), where the tia, trim_array, phase_splitter and bias cells are simulated from their extracted layouts and the gain cells and the offset loop from their schematics. The budgets compared against are those of the receiver's plan, repeated here where they are used.
+These notes size the feedforward inverter TIA from its small-signal equations and record the operating levels, noise and stability of the whole receiver. Figures marked schematic are from the xschem netlists with estimated wire loads, in the levels run (``make levels``, receiver/levels.py and receiver/drift.py). Figures marked extracted are from the sign-off benches of signoff/rx.toml (run ``signoff run signoff/rx.toml``), where the tia, trim_array, phase_splitter and bias cells are simulated from their extracted layouts and the gain cells and the offset loop from their schematics. The budgets that the figures are compared against are set out in the next section.
+
+Budgets
+-------
+
+The design is sized against its own budgets, which sit inside the specification's limits with room for the corners. The TIA's budget is an open-loop gain of 6 or more, an inverter input capacitance under 350 fF (C_T about 900 fF with the photodiode and wiring) and a feedback capacitance C_f under 60 fF. The error amplifier's budget is 26 dB of DC gain or more, and the offset loop's DC gain T0 was planned at 5 to 15.
+
+.. list-table:: Receiver budgets
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Worst corner
+     - Specification's limit
+   * - Power
+     - 9.4 mW
+     -
+     - 16 mW at typical
+   * - Bandwidth at the trimmed code
+     - 950 MHz
+     - 700 MHz (750 MHz target)
+     - 600 MHz
+   * - Noise to 1 GHz
+     - 160 nA
+     - 190 nA (220 nA target)
+     - 250 nA
+   * - Low cutoff
+     - 200 kHz
+     - 350 kHz
+     - 500 kHz
+   * - Residual offset, 3 sigma
+     - 15 mV
+     -
+     - 30 mV
+   * - Eye at 20 uApp
+     - 140 mV, 0.85 UI
+     - 120 mV, 0.75 UI
+     - 100 mV, 0.6 UI
+   * - TIA phase margin, every code
+     - 60 deg
+     - 50 deg
+     - 45 deg
+   * - Offset-loop phase margin
+     - 85 deg
+     - 75 deg
+     - 60 deg
+   * - Start-up
+     - 6 us
+     - 10 us
+     - 20 us
+   * - Sensitivity at BER 1e-12 (model)
+     - 2.3 uApp
+     - 2.8 uApp
+     - 3 uApp (stretch)
 
 Feedforward inverter TIA
 ------------------------
@@ -45,7 +98,7 @@ and the open-loop gain of the inverter loaded by RF is A = G_m / (G_ds + 1/RF).
    * - Loop gain at 20 MHz by double injection (tia_loop bench, extracted)
      - 10.9
 
-Z_T is 0.90 RF. The same equation gives A of 11 to 12.4 over the corners, against the plan's open-loop gain of 6 or more.
+Z_T is 0.90 RF. The same equation gives A of 11 to 12.4 over the corners, against the budget of 6 or more.
 
 Bandwidth
 ~~~~~~~~~
@@ -60,7 +113,7 @@ where C_T is the capacitance at the input node and C_f the capacitance across RF
    :header-rows: 1
 
    * - Term
-     - Plan
+     - Budget
      - Schematic
      - Extracted
    * - Photodiode
@@ -104,7 +157,7 @@ where C_T is the capacitance at the input node and C_f the capacitance across RF
      - 100
      - 105
 
-C_f exceeds the plan's 60 fF, mostly because M2 needs 200 um to carry 2.5 mA at 0.18 V of overdrive. The design answers this with a lower RF (1.0 kOhm at code 8 rather than 1.45 kOhm), so RF C_f is about 107 ps (a pole near 1.5 GHz) and tau = 1019 Ohm x (789 / 12.9 + 105) fF = 169 ps with the extracted capacitances, a closed-loop bandwidth near 0.94 GHz for the TIA alone. The gain that RF gives up is taken by the splitter and the gain cells, whose loads are sized so that the corners trim to codes 4 to 6. The receiver reaches 706 to 908 MHz over the five corners at the trimmed code (ac bench, extracted), against the 600 MHz limit, and misses the 750 MHz target at ss_hot (706 MHz) and ff_hot (720 MHz).
+C_f exceeds its 60 fF budget, mostly because M2 needs 200 um to carry 2.5 mA at 0.18 V of overdrive. The design answers this with a lower RF (1.0 kOhm at code 8 rather than 1.45 kOhm), so RF C_f is about 107 ps (a pole near 1.5 GHz) and tau = 1019 Ohm x (789 / 12.9 + 105) fF = 169 ps with the extracted capacitances, a closed-loop bandwidth near 0.94 GHz for the TIA alone. The gain that RF gives up is taken by the splitter and the gain cells, whose loads are sized so that the corners trim to codes 4 to 6. The receiver reaches 706 to 908 MHz over the five corners at the trimmed code (ac bench, extracted), against the 600 MHz limit, and misses the 750 MHz target at ss_hot (706 MHz) and ff_hot (720 MHz).
 
 RF rises with the code, and the bandwidth falls by about 40 MHz a code. A scratch ac run on the extracted core at tt, with the earlier gain-cell loads of 205 Ohm and not kept, gave 857 MHz at code 5 and 688 MHz at code 9. Each unit of the trim array also couples 4.7 fF from its mid node to out, and an open unit sees that coupling in series with its rppd from in, so the high codes add feedback capacitance. Three changes were run against the target. Raising the gain-cell loads from 205 to 220 Ohm moved the corners three codes down and took ff_hot from 655 to 756 MHz and tt from 686 to 804 MHz (ac bench, extracted). Doubling the correction pair for the offset loop's range then added about 50 fF of drain capacitance to each splitter output and cost 38 MHz at tt and 36 MHz at ff_hot. A correction pair of half the width at l = 0.35 um would have taken half that capacitance back, but its mirror ratio fell and the loop's range with it (residual 37 mV for a -30 mV offset at the splitter output at tt, against 13 mV), so it was not kept. Splitter loads 14% lower with gain-cell loads of 241 Ohm, which raise the splitter's output pole and keep the total gain, gave 753 MHz against 749 MHz at ss_hot in a scratch ac run on the schematic netlists (not kept), at 3 nA more noise and 17 mV less headroom for gain cell 2's tail at ss_cold. The 750 MHz target is therefore missed at ss_hot and ff_hot after these three runs, with 706 MHz as the best extracted figure. The bandwidth row holds at every corner with 106 MHz of margin.
 

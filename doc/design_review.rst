@@ -134,7 +134,7 @@ Before the repairs of rows 14 to 18, every bench of signoff/rx.toml was run at t
      - The gain-cell pairs are 80 um wide at 1 mA a side from 18 tail units, so their gate-source voltage falls and their loads drop 0.22 V. The error amplifier's input pair is 16 um by 2 um. Every tail keeps 67 mV or more above its vdsat at the five corners.
      - ``make levels`` tail margins
    * - 18
-     - The residual offset was 18.9 mV at 3 sigma over 30 samples, above the 15 mV of the plan, with the error amplifier's input pair at 4 um by 2 um.
+     - The residual offset was 18.9 mV at 3 sigma over 30 samples, above the 15 mV budget, with the error amplifier's input pair at 4 um by 2 um.
      - costs offset margin
      - The input pair is 16 um by 2 um (offset sigma 1.2 mV), and the loop's DC gain is 28 to 47 with the correction pair of row 19.
      - row offset, 30 samples at tt

@@ -26,7 +26,7 @@ The first offset run gave 44.6 mV at 3 sigma over 30 samples at tt, with three s
 Error amplifier gain below its target
 -------------------------------------
 
-The error amplifier reaches 24 dB of DC gain rather than the 26 dB that the Receiver architecture asks for (section Blocks), because its input sits near 1.0 V while its load nodes sit one PMOS gate voltage below the supply, which leaves the input pair little drain voltage. The loop's DC gain is 7.2 at tt (offset_loop bench), inside its window of 5 to 15, so the cell was kept.
+The error amplifier reaches 24 dB of DC gain rather than its budget of 26 dB (design notes, Budgets), because its input sits near 1.0 V while its load nodes sit one PMOS gate voltage below the supply, which leaves the input pair little drain voltage. The loop's DC gain is 7.2 at tt (offset_loop bench), inside its window of 5 to 15, so the cell was kept.
 
 Planted fault no longer applying
 --------------------------------

@@ -295,8 +295,8 @@ Every testbench drives vbi from a diode-connected unit device (w = 10 um, l = 0.
 Limits
 ------
 
-The amplifier's DC gain is 23.8 to 25.4 dB at the receiver's output common mode, short of the plan's 26 to 32 dB, for the headroom reason given above. The loop's DC gain is nevertheless 28 to 45, above the plan's window of 5 to 15, because the correction pair carries twice the load, and the filter pole was lowered to 3.3 to 5.6 kHz to keep the crossover and the low cutoff.
+The amplifier's DC gain is 23.8 to 25.4 dB at the receiver's output common mode, short of its 26 dB budget (design notes, Budgets), for the headroom reason given above. The loop's DC gain is nevertheless 28 to 45, above the planned window of 5 to 15, because the correction pair carries twice the load, and the filter pole was lowered to 3.3 to 5.6 kHz to keep the crossover and the low cutoff.
 
 At ss_hot the amplifier's gain falls from 23.8 dB at the operating point to 16.0 dB at a 1.0 V input common mode, so an output common mode that drifts up at ss costs loop gain.
 
-The phase margin (70 to 80 degrees) and the low cutoff (99 to 204 kHz) meet the plan's worst-corner budgets of 75 degrees and 350 kHz except the margin at ff_cold and ss_cold, and they meet the specification's limits of 60 degrees and 500 kHz at every corner. The residual offset of 4.2 mV meets the specification's 30 mV and the plan's 15 mV.
+The phase margin (70 to 80 degrees) and the low cutoff (99 to 204 kHz) meet the worst-corner budgets of 75 degrees and 350 kHz except the margin at ff_cold and ss_cold, and they meet the specification's limits of 60 degrees and 500 kHz at every corner. The residual offset of 4.2 mV meets the specification's 30 mV and the 15 mV budget.

@@ -1,0 +1,26 @@
+* tia with its trim array on the photodiode: 20 MHz transimpedance of every code
+vcathode cathode 0 {vdd}
+cpd iin cathode 0.5p
+ipd cathode iin dc 12u ac 1
+xtia iin vtia vbp vdd 0 tia
+xtrim iin vtia trim3 trim2 trim1 trim0 vdd 0 trim_array
+xwire_in iin 0 cparasitic C=20f
+xwire_tia vtia 0 cparasitic C=15f
+
+* splitter load with its correction gates held at the receiver's levels
+xsplit vtia vb stb vbn cp cn sp sn vdd 0 phase_splitter
+vcp cp 0 {v_cp}
+vcn cn 0 {v_cn}
+xwire_sp sp 0 cparasitic C=10f
+xwire_sn sn 0 cparasitic C=10f
+xgain sp sn vbn g1p g1n vdd 0 gain_cell
+
+.control
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $code
+  reset
+  ac lin 1 20meg 20meg
+  let zmag = mag(v(vtia))
+  echo "table $code $&zmag"
+end
+.endc
