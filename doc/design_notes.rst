@@ -393,6 +393,169 @@ The tia_loop bench breaks the loop between the inverter's output and the trim ar
 
 A third copy gives the TIA's closed-loop response to the photocurrent. At code 0 it peaks by 0.51 to 0.74 dB and at code 15 by 0.36 to 0.47 dB over the corners, against 0.24 to 0.38 dB and 0.23 to 0.34 dB for T/(1 + T) from the double injection. The closed loop's own transimpedance has the zero of RF and C_f and the input pole besides, so the two need not match, but both show a small peaking that fits a margin near 70 degrees rather than over 100. The worst margin over the 16 codes is 71.0 degrees at ss_hot (rx and input_core runs, extracted), against the 45 degree limit.
 
+Python model
+------------
+
+receiver/model.py holds the receiver as a cascade of its blocks, each a gain with its poles and a noise density, and the offset loop as a feedback path around the last three stages. The bench ``model`` of signoff/rx.toml (receiver/model_bench.py) trims the corner on the tester as the other after-trim benches do, runs each block at that corner and code with its real neighbours as load (decks in benches/model), fits the block's equation to the run and only then predicts the receiver. The block runs take their DC input levels from an operating point of the whole receiver in the same bench, and nothing else of the whole receiver's runs enters the model. The same bench runs a .noise of the whole transistor receiver at the same code for the comparison. The figures in this section are from the run of ``signoff run signoff/rx.toml`` that the datasheet quotes (the input core and bias cell extracted).
+
+.. list-table:: Blocks of the model
+   :header-rows: 1
+
+   * - Block
+     - Transfer
+     - Noise density
+     - Block run
+   * - TIA with its trim array on the photodiode
+     - Z_T(f) = z0 (z_low/z0 + jf/f_gate) / (1 + jf/f_gate) / (1 + jf/(Q f_n) - (f/f_n)^2)
+     - input current: white + flicker/f + (bias_flicker/f + gate) / (1 + (f/f_gate)^2) + capacitive f^2
+     - tia.cir, loaded by the splitter and gain cell 1, correction gates at the receiver's levels
+   * - phase splitter
+     - A_s(f) = a0 jf/f_c / (1 + jf/f_c) / (1 + jf/f_p)
+     - output voltage: (white + flicker/f + bias / (1 + (f/f_c)^2)) / |1 + jf/f_p|^2
+     - splitter.cir, driven at vtia, loaded by gain cell 1
+   * - correction input of the splitter
+     - A_c = a0, flat to 1 MHz
+     -
+     - splitter.cir, driven at the correction gates
+   * - gain cells 1 and 2
+     - A(f) = a0 / (1 + jf/f_p)
+     - output voltage: (white + flicker/f) / |1 + jf/f_p|^2
+     - gain_cell.cir, loaded by gain cell 2, or by the CDR and the offset filter
+   * - offset filter and error amplifier
+     - L(f) = a0 / (1 + jf/f_filter) / (1 + jf/f_amplifier)
+     - at the correction gates: (white + flicker/f) / |1 + jf/f_amplifier|^2 + filter |L(f)/a0|^2
+     - offset_loop.cir, driven at the outputs, loaded by the splitter's correction pair
+
+The TIA's terms follow equations 1 to 3 of the reference article as extended in the noise section above: the white term holds 4kT/RF and the inverter's S_v/RF^2, the capacitive term is S_v (2 pi C_T)^2, and below f_gate M2's gate follows vbp, so the bias line's flicker noise and R_G's thermal noise reach the drain through R_G with that corner. The splitter's bias term is the noise of R_b and R_ref, which the coupling capacitors short above f_c. The receiver is then
+
+    H(f) = Z_T A_s A_1 A_2 / (1 + T),   T = -L A_c A_1 A_2
+
+with T positive at DC, and each block's noise reaches the output through the stages that follow it and 1/(1 + T). The transfers are fitted in log magnitude and phase (Levenberg-Marquardt), and the densities by non-negative least squares in relative error, over 1 kHz to 1 GHz (the loop's density to 30 MHz, above which it is a floor under 1 nV/sqrt(Hz) that no shape holds and that adds under 1% at the output). Every fit has an rms log error of 0.03 or less, about 3%, at the five corners. The model's figures are the fitted parameters' only, with no constant tuned to the receiver's run.
+
+.. list-table:: Fitted blocks at tt, code 6 (model bench, extracted core)
+   :header-rows: 1
+
+   * - Block
+     - Parameters
+   * - TIA
+     - z0 = -833 Ohm, z_low = -788 Ohm, f_gate = 0.20 MHz, f_n = 1.39 GHz, Q = 0.55, white 4.5 pA/sqrt(Hz), capacitive term 5.0 pA/sqrt(Hz) at 1 GHz
+   * - splitter
+     - a0 = -1.92, f_c = 62.6 kHz, f_p = 1.62 GHz, white 5.0 nV/sqrt(Hz) at the output
+   * - correction input
+     - a0 = -0.41
+   * - gain cells
+     - a0 = 2.25 and 2.25, f_p = 3.46 and 4.47 GHz, white 4.2 nV/sqrt(Hz) at the output
+   * - offset loop
+     - a0 = 17.0, f_filter = 4.0 kHz, f_amplifier = 0.50 MHz, so T0 = 35.5
+
+.. list-table:: Model against the transistors at the trimmed code (model bench; transistor figures from the noise, ac and eye benches of the same run)
+   :header-rows: 1
+
+   * - Corner
+     - Noise, model / transistors (nA)
+     - Error (%)
+     - Gain at 20 MHz (dBOhm)
+     - Bandwidth (MHz)
+     - Low cutoff (kHz)
+     - Eye height at 20 uApp (mV)
+   * - tt
+     - 201.6 / 201.2
+     - 0.18
+     - 78.16 / 78.02
+     - 771.7 / 765.7
+     - 136.4 / 133.1
+     - 160.4 / 154.0
+   * - ss_hot
+     - 205.0 / 204.6
+     - 0.22
+     - 78.40 / 78.27
+     - 713.9 / 706.2
+     - 101.4 / 99.1
+     - 164.9 / 158.5
+   * - ss_cold
+     - 218.3 / 219.0
+     - 0.34
+     - 78.38 / 78.23
+     - 900.6 / 908.1
+     - 198.1 / 192.9
+     - 165.2 / 161.3
+   * - ff_cold
+     - 216.1 / 216.8
+     - 0.35
+     - 78.36 / 78.19
+     - 885.4 / 900.4
+     - 209.9 / 204.3
+     - 164.6 / 160.1
+   * - ff_hot
+     - 208.2 / 208.4
+     - 0.10
+     - 78.12 / 77.97
+     - 716.4 / 720.0
+     - 108.7 / 105.9
+     - 158.6 / 153.4
+
+The model's gain is 0.13 to 0.17 dB above the transistors'. The block runs drive each block from an ideal source where the receiver has the previous stage's output resistance, which is the likely cause, and no run has separated it. The model's eye is 4 to 6 mV (2.5 to 4%) higher than the eye bench's, of which the gain difference is about 2%, and the model is linear where the transistor chain is not. The eye width is the same (0.97 to 0.98 UI).
+
+.. list-table:: Input-referred noise to 1 GHz by block (model bench, nA rms)
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - TIA with RF
+     - 145.9
+     - 151.4
+     - 158.6
+     - 153.8
+     - 150.0
+   * - splitter with R_b, R_ref and its share of the bias
+     - 108.8
+     - 111.1
+     - 118.2
+     - 118.0
+     - 114.2
+   * - offset loop
+     - 76.5
+     - 69.8
+     - 83.1
+     - 87.0
+     - 76.7
+   * - gain cell 1
+     - 37.0
+     - 39.7
+     - 37.3
+     - 36.3
+     - 39.6
+   * - gain cell 2
+     - 16.7
+     - 18.4
+     - 15.5
+     - 15.2
+     - 18.4
+
+The model's breakdown counts the bias cell's noise with the block that it reaches in each block run, so it differs from the levels run's breakdown by device group at code 8.
+
+The planted fault offset_filter_cap cuts the offset filter's capacitance to a tenth. In a patched copy the model bench gave a low cutoff of 476.9 kHz at tt and 707.4 kHz at ff_cold (136.4 and 209.9 kHz clean), against 472.0 and 699.4 kHz from the ac bench of the same copy, so the model follows the fault through the loop's fitted f_filter.
+
+Sensitivity
+~~~~~~~~~~~
+
+The model predicts the PRBS7 response by FFT over one period of the pattern, with the bench's 125 ps edges, and reads its eye with the eye bench's own alignment and eye measurement. For the bit error ratio it takes each of the 127 bits at the best phase of the eye, the output noise integrated from 1 kHz to 10 GHz (2.0 to 2.3 mV rms) as a Gaussian sigma, and the residual offset at 3 sigma as an error of the decision threshold, which takes margin from one symbol and gives it to the other. The ratio is the mean over the bits, and the sensitivity is the amplitude where it reaches 1e-12 (Q = 7.03).
+
+The residual offset in the model is the error amplifier's input offset, from the kit's mismatch coefficients (sg13_lv threshold 3.9 and 2.2 mV um, current factor 0.5% and 0.33% um) over its devices' areas with M1 and M3's gm from the block run, and the open-loop offset of the splitter and gain-cell pairs divided by 1 + T0. It gives 4.1 to 4.4 mV at 3 sigma over the corners, against 4.2 mV from the offset bench's 30 samples at tt.
+
+The sensitivity is 4.5 to 4.8 uApp, worst at ss_cold, and 3.5 to 3.8 uApp without the offset, against the stretch row of 3 uApp and the budget of 2.8 uApp. Without intersymbol interference or offset the bound is 2 Q sigma_in, 2.8 to 3.1 uApp for the receiver's 201 to 219 nA, so with today's offset and eye the stretch row needs the noise near 115 nA, a little over half of today's. The offset loop and the splitter are the places where it can be found (the noise tables above). No attempt at the stretch row was made in this work, and the row stays printed as unmet.
+
+Gain over process
+~~~~~~~~~~~~~~~~~
+
+The model samples the kit's process spread of the rppd and rhigh sheets (3.3% and 8.33% at one sigma, from the kit's statistical library) and of the transistors. Each stage's gain is gm R_L, with gm following the constant-gm core's conductance, 73% rppd and 27% rhigh (the bias cell's R2 and R5), and R_L the rppd sheet. The TIA's gain follows RF. A transistor sample at z sigma moves each block's 20 MHz gain log-linearly toward its gain at the kit's ss or ff corner, placed at 3 sigma as the kit's resistor corners are, from block runs at those corners. These move each block by under 2%, because the core tracks the transistors. Every sample is then trimmed by the trim procedure, with the model's gain at code 8 as the tester's reading.
+
+At tt, 20000 samples (``make records``, doc/model_records.txt) give 79.06 dBOhm mean and 0.79 dB sigma at code 8 before trim, and 77.95 dBOhm mean and 0.11 dB sigma after trim, between 77.73 and 78.30 dBOhm. 1.6% of the samples lie more than the table's span above the target and are rejected by the procedure, because the untrimmed gain is centred 1 dB above 78 dBOhm at code 8 so that the corners trim to the lower codes, which have the wider bandwidth.
+
 Junction areas and wire loads
 -----------------------------
 

@@ -97,7 +97,7 @@ Before the repairs of rows 14 to 18, every bench of signoff/rx.toml was run at t
      - The noise entries of the first budget added to more than it stated and left out the kT/C of the coupling and reference capacitors.
      - minor
      - The noise is taken from .noise on the whole receiver, and the levels run breaks it down by block. The offset loop turned out to contribute as much as RF.
-     - row noise; ``make levels`` noise breakdown; the model's breakdown waits for the model
+     - row noise; ``make levels`` noise breakdown; the model bench prints the noise by block and the row model_noise holds it to the .noise run
    * - 11
      - Re-trimming at every corner hides drift: a slow part trimmed at 27 C can sit 1.6 dB lower at 85 C with one code, while the bench reports 78 dBOhm.
      - hides a gain miss

@@ -62,3 +62,18 @@ Start-up fault not counted as caught
 ------------------------------------
 
 A whole run of CI on a clean clone reported the planted start-up fault as not caught. With the kick on the wrong node, the startup bench's reference operating point at full supply did not converge at ss_cold, so that corner gave no value, and a row with a missing value is no catch, although the receiver failed to settle at tt, ff_cold and ff_hot. A nodeset on the core's two gate nodes now lets the reference operating point find the running core. The healthy receiver's start-up figures did not move at the five corners.
+
+Model fit of the TIA's input noise
+----------------------------------
+
+The first fit of the TIA block's input noise took a white term, a flicker term, the gate resistor's noise below f_gate and the capacitive term, and it missed the simulated density by a factor of e on average (rms log error 1.0 at tt). Below f_gate, where M2's gate follows vbp, the density falls as 1/f and then as 1/f^3. That is the bias line's flicker noise reaching M2 through R_G, so a term for it (flicker shaped by the same corner) was added. The fit then holds within 2% rms from 1 kHz to 1 GHz, and the model's noise meets the whole receiver's .noise within 0.4% at tt.
+
+Model block run at another transistor corner
+--------------------------------------------
+
+At ff_cold the model bench stopped when the TIA block with the kit's typical transistors reported a singular matrix at a bias cell node during the 16-code loop, which solves the operating point again at every code. ngspice recovered by gmin stepping, but the bench voids any run that reports a singular matrix. The runs at the other transistor corners only need the 20 MHz gain of each block, so the 16-code table now runs in its own deck at the corner's own transistors.
+
+Low-cutoff fault too small to catch
+-----------------------------------
+
+The circuit fault that must move a model figure was first a quarter-area slip of the offset filter's capacitors (half the side). The low cutoff rose from 99 to 204 kHz to 220 to 448 kHz over the five corners (ac bench, extracted core) and stayed inside the 500 kHz limit, because the coupling corner and the loop's second pole do not scale with the filter capacitor. The planted slip is a decimal one (l = 5.77 um rather than 57.7 um), which is caught at ss_cold (663 kHz) and ff_cold (699 kHz).

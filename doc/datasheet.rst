@@ -1,0 +1,297 @@
+alfa-photon receiver front end
+==============================
+
+alfa-photon is an optical receiver front end in IHP SG13G2 for a short-reach link at 1 Gb/s NRZ. It converts the current of an on-chip 850 nm photodiode into a differential signal of 78 dBOhm for a clock-and-data-recovery (CDR) input on the same chip. A 4-bit trim word sets the gain in production, and the trim procedure in receiver/trim.py is the program that the tester runs to choose the code. The core uses sg13_lv devices only, from one supply of 1.14 to 1.26 V over 0 to 85 C.
+
+Block diagram
+-------------
+
+::
+
+                 trim3..trim0
+                      |
+                +-trim_array-+
+                |   (RF)     |         C_c
+    iin --+-----+----tia-----+-- vtia --||--+ gp
+          |     (M2 gate via C_p)           |  phase_splitter --> gain_cell --> gain_cell --+--> outp, outn
+      photodiode          vb --R_b---------+ gn (R_ref, C_ref) ^                           |    (CDR input)
+      0.5 pF                                                   | correction pair           |
+                                                               +---- error_amp <-- offset_filter
+                 bias (iref, en): tails, M2 replica, vb, start-up window
+
+The input stage is a feedforward inverter TIA. An NMOS device and a feedforward NMOS share the input node with the gate of a PMOS that is coupled to the input through a MIM capacitor and biased from a replica, so the PMOS carries the current of both NMOS devices and its gm adds to theirs. The feedback resistor RF is the rppd trim array. A phase splitter turns the TIA output into a differential signal against an RC-filtered copy of itself, and two resistively loaded gain cells drive the outputs. An offset loop senses the outputs through an RC filter and a five-transistor error amplifier and steers a correction current into the splitter's loads, which removes the DC of the photocurrent and the offsets. A constant-gm bias cell sets every current from the external reference and opens a short start-up window after the supply comes up and after enable rises.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Description
+   * - iin
+     - input
+     - 0.55 to 0.69 V DC
+     - photodiode anode, the photocurrent flows into the pin
+   * - outp, outn
+     - output
+     - common mode 0.90 to 1.01 V
+     - differential output to the CDR input, outp rises with light
+   * - trim3 to trim0
+     - input
+     - CMOS static
+     - gain trim, trim3 is the MSB, a higher code gives more gain
+   * - en
+     - input
+     - CMOS static
+     - high enables the receiver
+   * - iref
+     - input
+     - 50 uA into the pin
+     - reference current
+   * - vdd, vss
+     - supply
+     - 1.14 to 1.26 V
+     - one supply for the whole receiver
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply vdd
+     - 1.14 to 1.26 V
+   * - Temperature
+     - 0 to 85 C
+   * - Photodiode
+     - 0.5 pF, cathode at vdd, mean current 12 uA in the benches
+   * - Data
+     - 1 Gb/s NRZ, 125 ps edges (100 ps from 10 to 90%)
+   * - Output load
+     - the CDR input, 80 fF on each output
+   * - Reference current
+     - 50 uA from a source of 1 MOhm or more
+   * - Trim word and enable
+     - static CMOS levels
+
+Electrical characteristics
+--------------------------
+
+The figures are from one run of ``signoff run signoff/rx.toml`` at the five corners of the specification: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, high-resistance passives), ss_cold (1.14 V, 0 C, low-resistance passives), ff_cold (1.26 V, 0 C, low-resistance passives) and ff_hot (1.14 V, 85 C, high-resistance passives). Each process corner is trimmed once at the tester condition (1.2 V, 27 C) and keeps its code at its own supply and temperature, so the gain figures include the drift after trim. Min and max are over the five corners and Typ is tt. The Source column says where a figure comes from. Mixed means that the input core (tia, trim_array, phase_splitter) and the bias cell are simulated from their extracted layouts and the gain cells and the offset loop from their schematics, model means the Python model, fitted to block runs at the same corner.
+
+.. list-table:: Electrical characteristics, after trim
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - Trim code chosen on the tester
+     - 4
+     - 6
+     - 6
+     -
+     - trim bench, mixed
+   * - Differential transimpedance at 20 MHz (dBOhm)
+     - 77.97
+     - 78.02
+     - 78.27
+     - 76.5 to 79.5
+     - trim bench, mixed
+   * - -3 dB bandwidth (MHz)
+     - 706.2
+     - 765.7
+     - 908.1
+     - 600 or more
+     - ac bench, mixed
+   * - Low cutoff (kHz)
+     - 99.1
+     - 133.1
+     - 204.3
+     - 500 or less
+     - ac bench, mixed
+   * - Input-referred noise, 1 kHz to 1 GHz (nA rms)
+     - 201.2
+     - 201.2
+     - 219.0
+     - 250 or less
+     - noise bench, mixed
+   * - Residual output offset, 3 sigma over 30 samples at tt (mV)
+     -
+     - 4.2
+     -
+     - within 30
+     - offset bench, mixed
+   * - PRBS7 eye height at 20 uApp (mV)
+     - 153.4
+     - 154.0
+     - 161.3
+     - 100 or more
+     - eye bench, mixed
+   * - PRBS7 eye width at 20 uApp (UI)
+     - 0.97
+     - 0.97
+     - 0.98
+     - 0.6 or more
+     - eye bench, mixed
+   * - PRBS7 bits in error at code 8 (of 254)
+     - 0
+     - 0
+     - 0
+     - 0
+     - function bench, mixed
+   * - Supply power (mW)
+     -
+     - 11.41
+     -
+     - 16 or less at tt
+     - power bench, mixed
+   * - TIA loop phase margin, worst of 16 codes (deg)
+     - 71.0
+     - 72.2
+     - 74.0
+     - 45 or more
+     - tia_loop bench, extracted
+   * - Offset loop phase margin (deg)
+     - 70.5
+     - 76.1
+     - 80.5
+     - 60 or more
+     - offset_loop bench, mixed
+   * - Settling after power-up and after enable (us)
+     - 5.3
+     - 8.7
+     - 12.7
+     - 20 or less
+     - startup bench, mixed
+   * - Trim array against the shipped steps (dB)
+     - 0.09
+     - 0.14
+     - 0.17
+     - 0.3 or less
+     - trim bench, mixed
+   * - Sensitivity at BER 1e-12, 3 sigma offset as threshold error (uApp)
+     - 4.51
+     - 4.51
+     - 4.83
+     - 3 or less (stretch)
+     - model bench, model
+   * - Sensitivity at BER 1e-12 without offset (uApp)
+     - 3.50
+     - 3.51
+     - 3.84
+     -
+     - model bench, model
+   * - Noise of the model against the transistors (%)
+     - 0.10
+     - 0.18
+     - 0.35
+     - 15 or less
+     - model bench, model and mixed
+   * - Gain spread over process before trim, 3 sigma (dB)
+     -
+     - 2.30
+     -
+     -
+     - model bench at tt, model
+   * - Gain spread over process after trim, 3 sigma (dB)
+     -
+     - 0.33
+     -
+     -
+     - model bench at tt, model
+
+The stretch sensitivity of 3 uApp is not met. The model's figure is 4.5 to 4.8 uApp, with 3.5 to 3.8 uApp of it from the noise and intersymbol interference and the rest from the residual offset taken as an error of the decision threshold (design notes, Python model).
+
+.. image:: transimpedance.png
+   :alt: differential transimpedance against frequency at the five corners
+
+Differential transimpedance at the trimmed code at the five corners, from the ac bench of the same run (mixed). The rise of 0.9 to 1.6 dB at 0.33 to 0.53 MHz comes from the offset loop. There its loop gain has fallen to about 0.3 with a phase near -130 degrees, so 1 + T is smaller than 1 (the model at tt gives 1.1 dB against 1.2 dB from the ac bench).
+
+.. image:: noise_density.png
+   :alt: input-referred noise density at the five corners
+
+Output noise density of the noise bench over the 20 MHz transimpedance (mixed). Inside the passband this is the input-referred noise current density. Below about 1 MHz the offset loop removes signal and not all of its own noise, so the curve there is not an input noise that a photocurrent would meet.
+
+.. image:: eye.png
+   :alt: PRBS7 eye at 20 uApp at the worst corner
+
+The PRBS7 eye at 20 uApp at the corner with the lowest eye height, from the eye bench (mixed).
+
+.. image:: gain_spread.png
+   :alt: gain over process before and after trim
+
+Gain over 20000 process samples at tt, before trim at code 8 and after the trim procedure, from the model (``make records``). 1.6% of the samples need a correction beyond the trim table and are rejected by the procedure. They are left out of the after-trim histogram.
+
+.. image:: ber.png
+   :alt: bit error ratio against input amplitude
+
+Bit error ratio against the peak-to-peak input current at ss_cold, the corner with the highest sensitivity, from the model (``make records``), with and without the residual offset as a threshold error.
+
+Trim procedure
+--------------
+
+The offset loop and the splitter's reference remove DC, so the gain is measured in AC with a tester's sources and a differential amplitude measurement. The procedure is ``receiver.trim.trim(measure)``.
+
+1. Set the trim word to code 8, enable the receiver, supply 1.2 V at 27 C and a mean photocurrent of 12 uA.
+2. Apply a 20 MHz sinusoidal input current of 5 uA amplitude, measure the amplitude of v(outp) - v(outn) in volts, then repeat at 10 uA. ``measure`` is the tester's function that does this for a given amplitude in amperes.
+3. The procedure takes the gain from the difference of the two readings, so that a fixed error of the measurement drops out, compares it with the shipped table of relative steps (receiver/trim_table.csv, written by ``python3 -m receiver.trim --table``) and returns the code whose predicted gain lies nearest 78 dBOhm.
+4. Program the returned code into trim3 to trim0.
+
+.. list-table:: Inputs and outputs of receiver.trim.trim
+   :header-rows: 1
+
+   * - Item
+     - Description
+   * - measure
+     - callable, amplitude in A to differential output amplitude in V, called at 5e-6 and 10e-6
+   * - table
+     - optional 16 relative steps in dB, increasing with the code; the shipped table by default
+   * - TrimResult.code
+     - the code to program, 0 to 15
+   * - TrimResult.gain_dbohm
+     - the measured gain at code 8
+   * - TrimResult.predicted_dbohm
+     - the gain that the table predicts at the chosen code
+   * - TrimResult.reading_low_v, reading_high_v
+     - the two readings
+
+The procedure raises ``TrimError`` and returns no code when a reading is missing, not a number, not finite or not positive, when the two readings differ from the ratio of the drive amplitudes (2) by more than 0.1, which points to a unit slip or a clipped output, and when the correction lies beyond the span of the table, which rejects the part. A table that is missing, garbled or not increasing is refused in the same way.
+
+The trim bench runs this procedure on the transistor receiver at every corner. The trim table row holds the drawn array's 16 steps at the tester condition within 0.17 dB of the shipped table at every corner (trim bench, mixed), half a step is about 0.15 dB.
+
+Input core layout
+-----------------
+
+The TIA, the trim array and the phase splitter are drawn in Magic, with the bias cell, and each passes DRC with no error and matches its schematic in LVS (``signoff run signoff/input_core.toml``). The receiver's benches above simulate their extracted netlists.
+
+.. image:: input_core.png
+   :alt: tia, trim_array, phase_splitter and bias as drawn
+
+.. list-table:: Drawn cells (signoff/input_core.toml, extracted)
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Wiring capacitance (fF)
+   * - tia
+     - 2036
+     - 118
+   * - trim_array
+     - 4781
+     - 314
+   * - phase_splitter
+     - 6023
+     - 374
+   * - bias
+     - 9623
+     - 701
+
+The gain cells, the offset loop and the wires between cells are not drawn. The benches give each net between cells an estimated wire load.

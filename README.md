@@ -32,7 +32,7 @@ The receiver has no clocked logic. The trim word and enable are static levels th
 
 ## Results
 
-The figures below are from the run `signoff run signoff/rx.toml` at the five locked corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, high-resistance passives), ss_cold (1.14 V, 0 C, low-resistance passives), ff_cold (1.26 V, 0 C, low-resistance passives) and ff_hot (1.14 V, 85 C, high-resistance passives). The input core (tia, trim_array, phase_splitter) and the bias cell are simulated from their extracted layouts, and the gain cells and the offset loop from their schematics with estimated wire loads, so a row marked mixed holds both. The after-trim benches trim each process corner once at the tester condition (1.2 V, 27 C) and hold that code at the corner's own supply and temperature. The Python model is not built yet, so no figure is from the model.
+The figures below are from the run `signoff run signoff/rx.toml` at the five locked corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, high-resistance passives), ss_cold (1.14 V, 0 C, low-resistance passives), ff_cold (1.26 V, 0 C, low-resistance passives) and ff_hot (1.14 V, 85 C, high-resistance passives). The input core (tia, trim_array, phase_splitter) and the bias cell are simulated from their extracted layouts, and the gain cells and the offset loop from their schematics with estimated wire loads, so a row marked mixed holds both. The after-trim benches trim each process corner once at the tester condition (1.2 V, 27 C) and hold that code at the corner's own supply and temperature. Rows marked model are from the Python model, which the model bench fits to block runs at the same corner and code (design notes, Python model). The datasheet (doc/datasheet.rst) gives the same figures with their plots.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench, netlist |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -51,19 +51,22 @@ The figures below are from the run `signoff run signoff/rx.toml` at the five loc
 | Settling after power-up and after enable (us) | 20 or less | 8.7 | 12.7 | 5.3 | 6.5 | 11.6 | startup, mixed |
 | Back at the operating point after power-up and after enable (project row) | 1 | 1 | 1 | 1 | 1 | 1 | startup, mixed |
 | Trim table against the shipped steps at the tester condition (project row, dB) | 0.3 or less | 0.14 | 0.09 | 0.11 | 0.17 | 0.15 | trim, mixed |
-| Model noise against transistors | 15% or less | not built | | | | | model |
-| Sensitivity at BER 1e-12 (stretch) | 3 uApp or less | not built | | | | | model |
+| Model's integrated noise against the transistors' .noise (%) | 15 or less | 0.18 | 0.22 | 0.34 | 0.35 | 0.10 | model, against mixed |
+| Sensitivity at BER 1e-12 (stretch, uApp) | 3 or less | 4.51 | 4.53 | 4.83 | 4.77 | 4.62 | model, not met |
+| Sensitivity at BER 1e-12 without offset (uApp) | | 3.51 | 3.50 | 3.84 | 3.81 | 3.58 | model |
+| Gain spread over process, 3 sigma, before and after trim (dB) | | 2.30, 0.33 | | | | | model |
 
 `signoff run signoff/input_core.toml` judges the drawn cells: zero DRC errors and an LVS match for tia, trim_array, phase_splitter and bias, and the TIA loop's phase margin on their extracted netlists (71.0 to 74.0 degrees, worst at ss_hot). `signoff run signoff/crossings.toml` holds the rows of each block's shortest bench at six crossings of the ranges that the locked corners leave out (doc/crossings.rst).
 
 Rows not yet met or built are listed with their reasons in `signoff/pending`, which CI prints.
 
-Three planted faults show that the checks catch slips in the circuits and the layout. Each is a patch in tests/faults that signoff applies to a copy of the project.
+Four planted faults show that the checks catch slips in the circuits and the layout. Each is a patch in tests/faults that signoff applies to a copy of the project.
 
 | Fault | Slip | Check that fails |
 | --- | --- | --- |
 | trim_bit_order | the trim array's bit buffers take trim0 and trim3 the wrong way round, in the schematic and the drawn array alike | row trim_table (rx) |
 | startup_kick_node | the bias core's start-up kick drives the NMOS gate node instead of the PMOS gate node, in the schematic and the drawn cell alike, so the core stays off | row startup (rx) |
+| offset_filter_cap | the offset filter's MIM capacitors are entered with l = 5.77 um rather than 57.7 um, a tenth of the capacitance, which moves the model's low cutoff with the transistors' | row low_cutoff (rx) |
 | trim_unit_select | one unit of the four-unit trim branch is drawn on the bit 3 select lines | LVS of trim_array (input_core) |
 
 ## Use
@@ -76,17 +79,17 @@ The tests of the trim procedure, the measurements and the bench support:
 
     make test
 
-`make netlists` writes the leaf netlists from the schematics into build/xschem, and `make layout` runs the Magic scripts in layout/ into build/layout. `make levels` prints the operating levels, tail margins, stage gains, noise breakdown, the offset loop's noise by device and its correction range, the trim tables and the gain drift after trim at every corner (recorded in the design notes), `make blocks` runs the block benches of the bias cell and the offset-loop cells (recorded in their notes), `make crossings` runs each block's shortest bench at the crossings of the ranges (recorded in doc/crossings.rst), `make plots` renders the drawn cells into doc/input_core.png, and `make signoff` runs the whole sign-off of rx.toml.
+`make netlists` writes the leaf netlists from the schematics into build/xschem, and `make layout` runs the Magic scripts in layout/ into build/layout. `make levels` prints the operating levels, tail margins, stage gains, noise breakdown, the offset loop's noise by device and its correction range, the trim tables and the gain drift after trim at every corner (recorded in the design notes), `make blocks` runs the block benches of the bias cell and the offset-loop cells (recorded in their notes), `make crossings` runs each block's shortest bench at the crossings of the ranges (recorded in doc/crossings.rst), and `make signoff` runs the whole sign-off of rx.toml. After a sign-off run, `make records` takes the model bench's fitted blocks from build/signoff/rx and writes the records too long for CI (BER against input amplitude, the gain over 20000 process samples) into doc/model_records.txt, and `make plots` draws the datasheet's plots and renders the drawn cells into doc/.
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/rx.toml` runs every bench at every corner and holds each figure to the specification's limits, copied unchanged from the locked files. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. The verdict of rx.toml is SIGNOFF OPEN, because the Python model is not built yet. signoff/input_core.toml (kind analog) judges the drawn cells and signs off with SIGNOFF PASS, and signoff/crossings.toml holds the crossings of the ranges.
+The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/rx.toml` runs every bench at every corner and holds each figure to the specification's limits, copied unchanged from the locked files. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. In the run quoted above rx.toml signed off with SIGNOFF PASS in 45 minutes on this machine, with its three planted faults caught. The stretch row of sensitivity is printed as missed and gates nothing. signoff/pending is empty. signoff/input_core.toml (kind analog) judges the drawn cells and signs off with SIGNOFF PASS, and signoff/crossings.toml holds the crossings of the ranges.
 
-CI runs `.ci/run`: it installs what it uses, builds every netlist from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. The last whole run of `.ci/run` on a clean clone took 3328 s on this machine (8 cores): about 18 minutes for the crossings, 3 for the input core, 25 for the receiver's rows at the five corners on the extracted cells and 10 for its two planted faults. That run failed the start-up fault, whose reference operating point did not converge at ss_cold; the startup bench was mended after it (Design failures). After the mend the startup bench was rerun at the five corners and the six crossings, and on a copy with the fault planted by signoff sim, where the row misses at tt, ff_cold and ff_hot; signoff's faults check and the whole of CI were not rerun.
+CI runs `.ci/run`: it installs what it uses, builds every netlist from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. The last whole run of `.ci/run` on a clean clone, before the model bench was added, passed in 3820 s on this machine (8 cores). The model bench adds about 8 minutes a corner, run in parallel with the other benches.
 
 ## Requirements
 
-ngspice 45, xschem, Magic, KLayout's Python module (in PYTHON_EXE), the IHP SG13G2 kit under PDK_ROOT, Python 3.11 with numpy and pytest, GNU make, patch and signoff. CI installs numpy and pytest from PyPI, and make and patch from Debian where they are missing.
+ngspice 45, xschem, Magic, KLayout's Python module (in PYTHON_EXE), the IHP SG13G2 kit under PDK_ROOT, Python 3.11 with numpy, matplotlib and pytest, GNU make, patch and signoff. CI installs numpy, matplotlib and pytest from PyPI, and make and patch from Debian where they are missing.
 
 ## Layout of the repository
 
@@ -95,11 +98,11 @@ ngspice 45, xschem, Magic, KLayout's Python module (in PYTHON_EXE), the IHP SG13
 | xschem/ | leaf cells and their symbols |
 | spice/ | hand-written levels above the leaf cells: input_core, offset_loop, receiver |
 | layout/ | Magic Tcl scripts of the drawn cells, the GDS finishing step and the picture script |
-| benches/ | ngspice decks and the testbench fixture, block benches in benches/blocks |
-| receiver/ | trim procedure, measurements, bench support, levels run, drift run and block bench runners |
+| benches/ | ngspice decks and the testbench fixture, block benches in benches/blocks, the model's block runs in benches/model |
+| receiver/ | trim procedure, measurements, bench support, levels run, drift run, block bench runners, the Python model, its bench, records and plots |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest, with planted faults in tests/faults |
-| doc/ | design notes, design review, design failures, block notes, layout note, crossings |
+| doc/ | datasheet and its plots, design notes, design review, design failures, block notes, layout note, crossings, model records |
 
 ## Reference
 
