@@ -19,7 +19,7 @@ Block diagram
                                                                +---- error_amp <-- offset_filter
                  bias (iref, en): tails, M2 replica, vb, start-up window
 
-The input stage is a feedforward inverter TIA. An NMOS device and a feedforward NMOS share the input node with the gate of a PMOS that is coupled to the input through a MIM capacitor and biased from a replica, so the PMOS carries the current of both NMOS devices and its gm adds to theirs. The feedback resistor RF is the rppd trim array. A phase splitter turns the TIA output into a differential signal against an RC-filtered copy of itself, and two resistively loaded gain cells drive the outputs. An offset loop senses the outputs through an RC filter and a five-transistor error amplifier and steers a correction current into the splitter's loads, which removes the DC of the photocurrent and the offsets. A constant-gm bias cell sets every current from the external reference and opens a short start-up window after the supply comes up and after enable rises.
+The input stage is a feedforward inverter TIA. Two NMOS devices, one of them the feedforward device, have their gates on the input node, and the PMOS's gate is coupled to it through a MIM capacitor and biased from a replica. The feedforward NMOS carries part of the bias, so more current flows in the PMOS and raises its gm. The feedback resistor RF is the rppd trim array. A phase splitter turns the TIA output into a differential signal against an RC-filtered copy of itself, and two resistively loaded gain cells drive the outputs. An offset loop senses the outputs through an RC filter and a five-transistor error amplifier and steers a correction current into the splitter's loads, which removes the DC of the photocurrent and the offsets. A constant-gm bias cell sets every current from the external reference and opens a short start-up window after the supply comes up and after enable rises.
 
 Ports
 -----
@@ -75,7 +75,7 @@ Operating conditions
    * - Output load
      - the CDR input, 80 fF on each output
    * - Reference current
-     - 50 uA from a source of 1 MOhm or more
+     - 50 uA, fed through 1 MOhm in the benches
    * - Trim word and enable
      - static CMOS levels
 
