@@ -165,8 +165,7 @@ class Receiver:
 
     def input_noise(self, f_low, f_high, points_per_decade=40):
         """Integrated output noise over the 20 MHz transimpedance, in A rms, as the noise bench reads it."""
-        f = log_grid(f_low, f_high, points_per_decade)
-        return integrate(f, self.output_noise(f)) ** 0.5 / self.gain_ohm()
+        return self.output_noise_rms(f_low, f_high, points_per_decade) / self.gain_ohm()
 
     def input_noise_parts(self, f_low, f_high, points_per_decade=40):
         f = log_grid(f_low, f_high, points_per_decade)

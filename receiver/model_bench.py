@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from receiver import bench, measure, model, trim
-from receiver.sim import ROOT, SimError, deck, figure, header, read_columns, run, run_folder
+from receiver import bench, kit, measure, model, trim
+from receiver.sim import ROOT, SimError, code_table, deck, figure, header, read_columns, run, run_folder
 
 BLOCKS = ROOT / "benches" / "model"
 F_LOW = 1e3
@@ -92,8 +92,7 @@ def blocks_at(code, levels, process=None):
 
     data = {}
     block("tia")
-    data["tia"] = response(f"tia_ac{tag}.txt")[1][0]
-    data["f"] = response(f"tia_ac{tag}.txt")[0]
+    data["f"], (data["tia"],) = response(f"tia_ac{tag}.txt")
     data["tia_noise"] = density(f"tia_noise{tag}.txt")
     block("splitter")
     data["splitter"] = response(f"splitter_ac{tag}.txt")[1][0]
@@ -106,19 +105,12 @@ def blocks_at(code, levels, process=None):
         data[f"gain{stage}_noise"] = density(f"gain_noise{tag}{stage}.txt")
     if process is not None:
         return data
-    data["tia_table"] = code_table_of(block("tia_table"))
+    data["tia_table"] = code_table(block("tia_table"), "tia block", trim.CODE_COUNT)
     log = block("offset_loop")
     data["loop_f"], (data["loop"],) = response(f"loop_ac{tag}.txt")
     data["loop_noise"] = density(f"loop_noise{tag}.txt")
     data["devices"] = devices_of(log)
     return data
-
-
-def code_table_of(log):
-    rows = {int(code): float(value) for code, value in re.findall(r"(?m)^table (\d+) (\S+)\s*$", log)}
-    if sorted(rows) != list(range(trim.CODE_COUNT)):
-        raise SimError(f"tia block: {len(rows)} of {trim.CODE_COUNT} codes were printed")
-    return [rows[code] for code in range(trim.CODE_COUNT)]
 
 
 def devices_of(log):
@@ -283,13 +275,7 @@ def corner_below(f, h):
 # kit data
 
 def kit_models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimError("PDK_ROOT is not set")
-    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    if not folder.is_dir():
-        raise SimError(f"no ihp-sg13g2 ngspice models under {root}")
-    return folder
+    return kit.models() / "models"
 
 
 def kit_parameter(path, name):
@@ -312,9 +298,10 @@ def device_sizes(cell, names):
     path = ROOT / "build" / "xschem" / f"{cell}.spice"
     if not path.is_file():
         raise SimError(f"{path} is missing: run make netlists")
+    text = path.read_text()
     sizes = {}
     for name in names:
-        match = re.search(rf"(?mi)^{name}\s.*\bw=(\S+)\s+l=(\S+)", path.read_text())
+        match = re.search(rf"(?mi)^{name}\s.*\bw=(\S+)\s+l=(\S+)", text)
         if not match:
             raise SimError(f"{path.name} has no device {name} with w and l")
         sizes[name] = tuple(spice_number(word) for word in match.groups())
@@ -424,7 +411,8 @@ def bench_model():
     figure("gain_dbohm", 20 * math.log10(receiver.gain_ohm()))
     figure("bw_mhz", measure.bandwidth(grid, h, model.F_REFERENCE) / 1e6)
     figure("f_low_khz", measure.low_cutoff(grid, h, model.F_REFERENCE) / 1e3)
-    figure("loop_gain_dc", receiver.loop_gain(np.array([10.0]))[0].real)
+    loop_dc = receiver.loop_gain(np.array([10.0]))[0].real
+    figure("loop_gain_dc", loop_dc)
     print(f"# transistors: {20 * math.log10(abs(value_at(receiver_f, receiver_h, model.F_REFERENCE))):.2f} dBOhm, "
           f"{measure.bandwidth(receiver_f, receiver_h, model.F_REFERENCE) / 1e6:.1f} MHz, "
           f"low cutoff {measure.low_cutoff(receiver_f, receiver_h, model.F_REFERENCE) / 1e3:.1f} kHz")
@@ -435,7 +423,6 @@ def bench_model():
     figure("eye_width_ui", opening.width)
 
     # offset and sensitivity
-    loop_dc = receiver.loop_gain(np.array([10.0]))[0].real
     amplifier_sigma, chain_sigma = offset_sigma(fits, data["devices"])
     offset = 3 * model.residual_offset(amplifier_sigma, chain_sigma, loop_dc)
     sigma = receiver.output_noise_rms(F_LOW, F_NOISE_BANDWIDTH)
