@@ -66,7 +66,9 @@ A whole run of CI on a clean clone reported the planted start-up fault as not ca
 Model fit of the TIA's input noise
 ----------------------------------
 
-The first fit of the TIA block's input noise took a white term, a flicker term, the gate resistor's noise below f_gate and the capacitive term, and it missed the simulated density by a factor of e on average (rms log error 1.0 at tt). Below f_gate, where M2's gate follows vbp, the density falls as 1/f and then as 1/f^3. That is the bias line's flicker noise reaching M2 through R_G, so a term for it (flicker shaped by the same corner) was added. The fit then holds within 2% rms from 1 kHz to 1 GHz, and the model's noise meets the whole receiver's .noise within 0.4% at tt.
+The first fit of the TIA block's input noise took a white term, a flicker term, the gate resistor's noise below f_gate and the capacitive term, and it missed the simulated density by a factor of e on average (rms log error 1.0 at tt, a scratch run of the model bench on the extracted core, not kept). Below f_gate, where M2's gate follows vbp, the density falls as 1/f and then as 1/f^3. That is the bias line's flicker noise reaching M2 through R_G, so a term for it (flicker shaped by the same corner) was added. The fit then holds within 2% rms from 1 kHz to 1 GHz, and the model's noise meets the whole receiver's .noise within 0.4% at the five corners (model bench, signoff run signoff/rx.toml).
+
+The offset loop's density first failed its fit in the same way (rms log error 0.89 at tt), because above about 30 MHz it flattens into a floor under 1 nV/sqrt(Hz) that none of its shapes holds. That floor adds under 1% to the receiver's output noise, so the loop's density is fitted from 1 kHz to 30 MHz. The TIA's transfer fit first drove z_low to zero, because its start value had the opposite sign to z0. It now starts from the signed low-frequency value.
 
 Model block run at another transistor corner
 --------------------------------------------

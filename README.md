@@ -85,7 +85,7 @@ The tests of the trim procedure, the measurements and the bench support:
 
 The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/rx.toml` runs every bench at every corner and holds each figure to the specification's limits, copied unchanged from the locked files. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. In the run quoted above rx.toml signed off with SIGNOFF PASS in 45 minutes on this machine, with its three planted faults caught. The stretch row of sensitivity is printed as missed and gates nothing. signoff/pending is empty. signoff/input_core.toml (kind analog) judges the drawn cells and signs off with SIGNOFF PASS, and signoff/crossings.toml holds the crossings of the ranges.
 
-CI runs `.ci/run`: it installs what it uses, builds every netlist from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. The last whole run of `.ci/run` on a clean clone (commit f57ad42, HOME an empty folder) passed in 3741 s on this machine (8 cores): 19 minutes for the crossings, 3 for the input core, 29 for the receiver's rows with the model bench at the five corners and 12 for its three planted faults. Every configuration signed off with SIGNOFF PASS, and the receiver's figures were the same as those of the run quoted above. Only documents changed after that run.
+CI runs `.ci/run`: it installs what it uses, builds every netlist from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. The last whole run of `.ci/run` on a clean clone (commit e114413, HOME an empty folder, ../shared beside it) passed in 3319 s on this machine (8 cores): 17 minutes for the crossings, 2.5 for the input core, 24.5 for the receiver's rows with the model bench at the five corners and 11 for its three planted faults. Every configuration signed off with SIGNOFF PASS, and the receiver's figures were the same as those of the run quoted above. Only documents changed after that run.
 
 ## Requirements
 
