@@ -27,14 +27,15 @@ build/xschem:
 
 layout: $(LAYOUTS)
 
-# each script runs in build/layout/raw and writes CELL.gds there. Magic exits 0
-# when a script fails, so a stale GDS is removed first. Magic leaves out the
-# rppd and rhigh marker layers, so finish_gds.py adds them
+# each script runs in build/layout/raw and writes CELL.gds there, with Magic's
+# log beside it. Magic exits 0 when a script fails, so a stale GDS is removed
+# first. Magic leaves out the rppd and rhigh marker layers, so finish_gds.py adds them
 build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl) layout/finish_gds.py
 	@mkdir -p build/layout/raw
 	@rm -f build/layout/raw/$*.gds
-	cd build/layout/raw && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
-	@test -s build/layout/raw/$*.gds || { echo "magic wrote no GDS for $*"; exit 1; }
+	cd build/layout/raw && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > $*.log 2>&1 \
+		|| { tail -20 $*.log; exit 1; }
+	@test -s build/layout/raw/$*.gds || { tail -20 build/layout/raw/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
 	$(PYTHON_EXE) layout/finish_gds.py build/layout/raw/$*.gds $@
 
 # doc/input_core.png is generated from the drawn cells, the other plots from a
@@ -74,7 +75,7 @@ blocks: netlists
 # each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst
 CROSSING_BENCHES := function trim ac noise tia_loop offset_loop startup
 crossings: netlists layout
-	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) -j 6 --out build/crossings | tee build/crossings.txt
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) -j 6 --out build/crossings | tee build/crossings.txt
 
 clean:
 	rm -rf build

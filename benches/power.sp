@@ -7,7 +7,7 @@ receiver supply power with PRBS7 data at 20 uApp
 
 .control
 save v(vdd) i(vdd)
-tran 5p 60n 0 5p
+tran 25p 60n 0 25p
 meas tran supply_current avg i(vdd) from=20n to=60n
 meas tran supply_voltage avg v(vdd) from=20n to=60n
 let supply_mw = -1000*supply_current*supply_voltage

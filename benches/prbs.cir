@@ -3,6 +3,6 @@
 
 .control
 save v(outp) v(outn)
-tran 5p 283n 0 5p
+tran 25p 283n 0 25p
 wrdata prbs.txt v(outp) v(outn)
 .endc

@@ -4,6 +4,6 @@ ipd cathode iin sin(12u {tester_amplitude} 20meg 0 0 0)
 
 .control
 save v(outp) v(outn)
-tran 20p 300n 0 20p
+tran 200p 300n 0 200p
 wrdata tester.txt v(outp) v(outn)
 .endc

@@ -61,10 +61,13 @@ def bench_trim():
     frequency, h = response(code)
     figure("code", code)
     figure("gain_dbohm", 20 * math.log10(at_frequency(frequency, h, F_TESTER)))
+
+
+def bench_table():
     # the procedure predicts every code from the shipped steps, so the array must follow them
     error, worst_code = trim.table_error_db(tester_table())
     print(f"# trim table: largest difference from the shipped steps {error:+.3f} dB at code {worst_code}")
-    figure("table_error_db", abs(error))
+    figure("error_db", abs(error))
 
 
 def bench_ac():
@@ -179,7 +182,7 @@ def post_startup():
     figure("settle_us", max(after_supply, after_enable) * 1e6)
 
 
-BENCHES = {"trim": bench_trim, "ac": bench_ac, "noise": bench_noise, "eye": bench_eye,
+BENCHES = {"trim": bench_trim, "table": bench_table, "ac": bench_ac, "noise": bench_noise, "eye": bench_eye,
            "function-post": post_function, "tia-loop-post": post_tia_loop,
            "offset-loop-post": post_offset_loop, "startup-post": post_startup}
 
