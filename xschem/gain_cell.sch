@@ -46,3 +46,11 @@ C {sg13g2_pr/cap_cpara.sym} 750 0 0 0 {name=C2 model=cparasitic C=10f spiceprefi
 T {output wire} 790 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 750 -30 0 1 {name=l19 lab=outn}
 C {lab_pin.sym} 750 30 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C3 w=4.3u l=4.3u m=1 model=cap_cmim spiceprefix=X}
+T {band limit: 28 fF each way, so the receiver's noise above 1 GHz is cut while ss_hot keeps its 600 MHz} 940 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 -30 0 1 {name=l21 lab=outp}
+C {lab_pin.sym} 900 30 0 1 {name=l22 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 1050 0 0 0 {name=C4 w=4.3u l=4.3u m=1 model=cap_cmim spiceprefix=X}
+T {turned over against C3 so that both outputs see the same bottom plate} 1090 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1050 -30 0 1 {name=l23 lab=outn}
+C {lab_pin.sym} 1050 30 0 1 {name=l24 lab=outp}
