@@ -33,10 +33,11 @@ rect m3 [expr {$first + $trim(pitch) - 0.5}] $in_bottom [expr {$fixed + 0.5}] $i
 
 # fixed R1 beyond the right dummy, its lower end down to out on Metal4
 set yr [expr {$in_bottom - 3.5}]
-device rppd R1 $fixed $yr w 1 l 5.6 guard 0 bar 0
-rect m2 [expr {$fixed - 0.43}] [expr {$yr + 2.8}] [expr {$fixed + 0.43}] [expr {$in_top - 0.05}]
+set main_l 4.8
+device rppd R1 $fixed $yr w 1 l $main_l guard 0 bar 0
+rect m2 [expr {$fixed - 0.43}] [expr {$yr + $main_l / 2.0}] [expr {$fixed + 0.43}] [expr {$in_top - 0.05}]
 rect via2 [expr {$fixed - 0.2}] [expr {$in_bottom + 0.2}] [expr {$fixed + 0.2}] [expr {$in_top - 0.2}]
-set bottom [expr {$yr - 3.04}]
+set bottom [expr {$yr - $main_l / 2.0 - 0.24}]
 stack 2 4 [expr {$fixed - 0.25}] [expr {$bottom - 0.25}] [expr {$fixed + 0.25}] [expr {$bottom + 0.25}]
 rect m4 [expr {$fixed - 0.25}] [expr {$out_bottom + 0.05}] [expr {$fixed + 0.25}] $bottom
 rect via3 [expr {$fixed - 0.2}] [expr {$out_bottom + 0.1}] [expr {$fixed + 0.2}] [expr {$out_top - 0.1}]

@@ -10,6 +10,7 @@ set trim(selb) {17.5 18.1 18.7 19.3}
 set trim(vdd) {19.95 20.75}
 set trim(well) {11.235 21.06}
 set trim(res) 43.7
+set trim(res_l) 35.3
 set trim(in) {65.7 66.3}
 set trim(pitch) 3.0
 
@@ -24,7 +25,7 @@ proc trim_unit {name x bit} {
     lassign $trim(out) out_bottom out_top
     lassign $trim(in) in_bottom in_top
 
-    device rppd ${name}_r $x $yr w 0.5 l 42 guard 0 bar 0
+    device rppd ${name}_r $x $yr w 0.5 l $trim(res_l) guard 0 bar 0
     device sg13_lv_nmos ${name}_n $x $yn w 6 l 0.13 nf 1 guard 0 topc 0 botc 1 viasrc 0 viadrn 0
     device sg13_lv_pmos ${name}_p $x $yp w 5 l 0.13 nf 4 guard 0 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0
 
@@ -43,12 +44,12 @@ proc trim_unit {name x bit} {
     rect via1 [expr {$x - 0.355}] [expr {$yn + 2.45}] [expr {$x - 0.155}] [expr {$yn + 2.9}]
 
     # mid up to the bottom of the resistor on Metal4
-    set bottom [expr {$yr - 21.24}]
+    set bottom [expr {$yr - $trim(res_l) / 2.0 - 0.24}]
     stack 2 4 [expr {$x - 0.25}] [expr {$bottom - 0.25}] [expr {$x + 0.25}] [expr {$bottom + 0.25}]
     rect m4 [expr {$x - 0.25}] [expr {$yp + 0.15}] [expr {$x + 0.25}] $bottom
     rect via3 [expr {$x - 0.2}] [expr {$yp + 0.2}] [expr {$x + 0.2}] [expr {$yp + 1.8}]
 
-    set top [expr {$yr + 21.24}]
+    set top [expr {$yr + $trim(res_l) / 2.0 + 0.24}]
     set gate_n [expr {$yn - 2.98}]
     set gate_p [expr {$yp + 2.62}]
     # a dummy ties both resistor ends, the mid bar and both gates to out
