@@ -308,18 +308,49 @@ def residual_offset(amplifier_input_sigma, chain_output_sigma, loop_gain_dc):
 
 # process spread
 
+WINDOW_DB = 1.5
+
+
 @dataclass(frozen=True)
 class Process:
-    """One process sample: rppd and rhigh sheet factors and the transistor position in sigma."""
+    """One process sample: rppd and rhigh sheet factors and the transistor position in sigma. The fields
+    may be arrays of samples shaped (count, 1), so that sample_gain gives one row of codes a sample."""
     rppd: float
     rhigh: float
     transistor: float
 
 
+@dataclass(frozen=True)
+class Mismatch:
+    """Mismatch of the untrimmed 20 MHz gain at the tester condition: the samples' mean shift from the
+    run without mismatch and their sigma, in dB."""
+    shift_db: float
+    sigma_db: float
+
+    def __post_init__(self):
+        for name in ("shift_db", "sigma_db"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ModelError(f"mismatch {name} is not a finite number: {value!r}")
+        if self.sigma_db < 0:
+            raise ModelError(f"mismatch sigma {self.sigma_db!r} dB is negative")
+
+
+def core_scaled(mismatch, core_share, scale):
+    """The mismatch with the bias core's share of its variance scaled by scale in sigma."""
+    if isinstance(core_share, bool) or not isinstance(core_share, (int, float)) or not 0 <= core_share <= 1:
+        raise ModelError(f"bias core share {core_share!r} is outside 0 to 1")
+    if not (isinstance(scale, (int, float)) and math.isfinite(scale) and scale >= 0):
+        raise ModelError(f"scale {scale!r} is not a finite non-negative number")
+    variance = mismatch.sigma_db ** 2 * (core_share * scale ** 2 + 1 - core_share)
+    return Mismatch(mismatch.shift_db, math.sqrt(variance))
+
+
 def transistor_factor(z, slow_ratio, fast_ratio, corner_sigma=3.0):
     """Gain factor of a block at z sigma of the transistors, log-linear between the kit's corners at 3 sigma."""
-    ratio = fast_ratio if z >= 0 else slow_ratio
-    return ratio ** (abs(z) / corner_sigma)
+    z = np.asarray(z, dtype=float)
+    factor = np.where(z >= 0, fast_ratio, slow_ratio) ** (np.abs(z) / corner_sigma)
+    return factor if factor.ndim else float(factor)
 
 
 def core_conductance(process, rhigh_share):
@@ -342,34 +373,82 @@ def sample_gain(table_ohm, tia_ratios, stages, process, rhigh_share):
     return gain
 
 
-def trimmed(gains_ohm):
+def trimmed(gains_ohm, table=None):
     """Code and gain after the trim procedure, with tester readings of the model at code 8."""
     def tester(amplitude):
         return gains_ohm[trim.NOMINAL_CODE] * amplitude
-    result = trim.trim(tester)
+    result = trim.trim(tester, table)
     return result.code, 20 * math.log10(gains_ohm[result.code])
+
+
+def trim_all(gains_ohm):
+    """Code and gain after trim of every row of codes. A row whose correction lies beyond the trim table
+    is rejected by the procedure and has code -1 and no gain after trim (nan)."""
+    table = trim.load_table()
+    codes = np.full(len(gains_ohm), -1)
+    after = np.full(len(gains_ohm), math.nan)
+    for index, row in enumerate(gains_ohm):
+        try:
+            codes[index], after[index] = trimmed(row, table)
+        except trim.TrimError:
+            pass
+    return codes, after
+
+
+def process_samples(generator, sigmas, count, centre):
+    """count process samples, each drawing rppd, rhigh and the transistors in that order."""
+    for name in ("rppd", "rhigh"):
+        value = sigmas.get(name) if sigmas is not None else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ModelError(f"process sigma of {name} is not a finite non-negative number: {value!r}")
+    draws = generator.standard_normal((count, 3))
+    return Process(rppd=((1 + sigmas["rppd"] * draws[:, 0]) / centre[0])[:, None],
+                   rhigh=((1 + sigmas["rhigh"] * draws[:, 1]) / centre[1])[:, None],
+                   transistor=draws[:, 2:])
 
 
 def spread(table_ohm, tia_ratios, stages, sigmas, rhigh_share, count, seed, centre=(1.0, 1.0)):
     """Gain at code 8 and after trim, in dBOhm, and the code, over count process samples with fixed seed.
-    A sample whose correction lies beyond the trim table is rejected by the procedure and has code -1 and
-    no gain after trim (nan).
+    A rejected sample has code -1 and no gain after trim (nan).
 
     The table and stages hold the gains at sheet factors centre (rppd, rhigh) against typical, so each sample's
     sheets are taken relative to them.
     """
     generator = np.random.default_rng(seed)
-    before, after, codes = [], [], []
-    for _ in range(count):
-        process = Process(rppd=(1 + sigmas["rppd"] * generator.standard_normal()) / centre[0],
-                          rhigh=(1 + sigmas["rhigh"] * generator.standard_normal()) / centre[1],
-                          transistor=generator.standard_normal())
-        gains = sample_gain(table_ohm, tia_ratios, stages, process, rhigh_share)
-        before.append(20 * math.log10(gains[trim.NOMINAL_CODE]))
-        try:
-            code, value = trimmed(gains)
-        except trim.TrimError:
-            code, value = -1, math.nan
-        codes.append(code)
-        after.append(value)
-    return np.array(before), np.array(after), np.array(codes)
+    gains = sample_gain(table_ohm, tia_ratios, stages, process_samples(generator, sigmas, count, centre),
+                        rhigh_share)
+    codes, after = trim_all(gains)
+    return 20 * np.log10(gains[:, trim.NOMINAL_CODE]), after, codes
+
+
+@dataclass(frozen=True)
+class TrimYield:
+    percent: float
+    before: np.ndarray
+    after: np.ndarray
+    codes: np.ndarray
+
+
+def trim_yield(table_ohm, tia_ratios, stages, sigmas, rhigh_share, mismatch, count, seed, centre=(1.0, 1.0),
+               centre_shift_db=0.0):
+    """Share of parts, in percent, that the trim procedure accepts and that land within WINDOW_DB of the
+    target after trim, over count samples of process and mismatch together with fixed seed.
+
+    The process draws come first, as in spread, so the same seed gives the same process samples. Each
+    sample's mismatch then moves all 16 codes by one Gaussian draw in dB, and centre_shift_db moves every
+    sample's untrimmed gain.
+    """
+    if not isinstance(mismatch, Mismatch):
+        raise ModelError(f"no mismatch of the untrimmed gain: {mismatch!r}")
+    if not math.isfinite(centre_shift_db):
+        raise ModelError(f"centre shift {centre_shift_db!r} dB is not finite")
+    if count < 1:
+        raise ModelError(f"{count} samples")
+    generator = np.random.default_rng(seed)
+    process = process_samples(generator, sigmas, count, centre)
+    offset_db = centre_shift_db + mismatch.shift_db + mismatch.sigma_db * generator.standard_normal(count)
+    gains = sample_gain(table_ohm, tia_ratios, stages, process, rhigh_share) * 10 ** (offset_db[:, None] / 20)
+    codes, after = trim_all(gains)
+    kept = (codes >= 0) & (np.abs(after - trim.TARGET_DBOHM) <= WINDOW_DB)
+    return TrimYield(percent=100 * np.count_nonzero(kept) / count, before=20 * np.log10(gains[:, trim.NOMINAL_CODE]),
+                     after=after, codes=codes)

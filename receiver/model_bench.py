@@ -3,6 +3,7 @@ import math
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -15,8 +16,15 @@ F_LOW = 1e3
 F_HIGH = 1e9
 F_NOISE_BANDWIDTH = 10e9
 EYE_AMPLITUDE = 20e-6
-SPREAD_SAMPLES = 2000
+SPREAD_SAMPLES = 20000
 SPREAD_SEED = 1
+# mismatch runs at the tester condition
+MISMATCH_CORNER = "tt"
+MISMATCH_SAMPLES = 40
+CORE_SAMPLES = 16
+CORE_CELL = "bias"
+MISMATCH_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "rsil")
+PAIRING_TOLERANCE = 2e-4
 # above 30 MHz the loop's noise at the correction gates is a floor under 1 nV/sqrt(Hz), below 1% of the
 # receiver's output noise, and none of its shapes holds there
 LOOP_NOISE_BAND = (1e3, 30e6)
@@ -346,6 +354,160 @@ def offset_sigma(fits, devices):
     return amplifier_sigma, chain
 
 
+# mismatch at the tester condition
+
+def mismatch_header(text, seed):
+    """The corner's header with the mismatch sections of the MOS and resistor libraries and its own seed."""
+    text, mos = re.subn(r"(?m)^(\.lib\s+\S*cornerMOSlv\.lib\s+mos_[a-z]+)[ \t]*$", r"\g<1>_mismatch", text)
+    text, res = re.subn(r"(?m)^(\.lib\s+\S*cornerRES\.lib\s+res_[a-z]+)[ \t]*$", r"\g<1>_mismatch", text)
+    text, seeds = re.subn(r"(?im)^\.option\s+seed\s*=\s*\S+[ \t]*$", f".option seed={seed}", text)
+    if (mos, res, seeds) != (1, 1, 1):
+        raise SimError(f"the corner header has {mos} cornerMOSlv.lib, {res} cornerRES.lib corner lines and "
+                       f"{seeds} lone .option seed lines, expected one each")
+    return text
+
+
+def core_only(text, cell=CORE_CELL):
+    """The netlist with mismatch switched off (mm_ok=0) in every kit device outside the named cell."""
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+    lines = text.splitlines()
+    inside, found, kept, switched = None, False, 0, 0
+    for index, line in enumerate(lines):
+        opening = re.match(r"(?i)^\s*\.subckt\s+(\S+)", line)
+        if opening:
+            inside = opening[1].lower()
+            found = found or inside == cell
+            continue
+        if re.match(r"(?i)^\s*\.ends\b", line):
+            inside = None
+            continue
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        positional = [word for word in words if "=" not in word]
+        model_name = positional[-1].lower()
+        if inside == cell and model_name in defined:
+            raise SimError(f"{cell} instantiates {model_name}, whose devices would lose their mismatch")
+        if model_name not in MISMATCH_DEVICES:
+            continue
+        if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+            raise SimError(f"device line {words[0]} continues on the next line")
+        if inside == cell:
+            kept += 1
+        else:
+            lines[index] = (re.sub(r"(?i)\bmm_ok\s*=\s*\S+", "mm_ok=0", line) if re.search(r"(?i)\bmm_ok\s*=", line)
+                            else f"{line} mm_ok=0")
+            switched += 1
+    if not found or not kept:
+        raise SimError(f"the netlist has no cell {cell} with kit devices")
+    if not switched:
+        raise SimError(f"the netlist has no kit devices outside {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def operating_point(path):
+    """Node voltages of an ASCII raw file of one operating point, without the devices' inner nodes."""
+    try:
+        lines = Path(path).read_text().splitlines()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names = [lines[lines.index("Variables:") + 1 + index].split()[1] for index in range(count)]
+        start = lines.index("Values:") + 1
+        values = [float(lines[start].split()[1])] + [float(line) for line in lines[start + 1:start + count]]
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise SimError(f"operating point {path} is missing or garbled: {error}") from None
+    if len(values) != count or not np.all(np.isfinite(values)):
+        raise SimError(f"operating point {path} holds {len(values)} of {count} values or a non-finite one")
+    voltages = {name: value for name, value in zip(names, values) if name.startswith("v(") and "#" not in name}
+    if not voltages:
+        raise SimError(f"operating point {path} holds no node voltage")
+    return voltages
+
+
+def sample_values(log, what):
+    """The gain in dBOhm and vbn of one tester-condition run."""
+    try:
+        return kit.tagged_values(log, "mismatch", ["gain", "vbn"])
+    except SimError as error:
+        raise SimError(f"{what}: {error}") from None
+
+
+def tester_deck(title, body, text, netlist, nodeset=None):
+    return "\n".join([
+        title,
+        text,
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'receiver.spice'}",
+        f".include {ROOT / 'benches' / 'fixture.sp'}",
+        f".param code={trim.NOMINAL_CODE} enable=1 supply_ramp=0 enable_low=0",
+        f".include {nodeset}" if nodeset else "",
+        body,
+        ".end",
+        "",
+    ])
+
+
+def mismatch_statistics(nominal_db, whole_db, core_db):
+    """Mean shift and sigma of the whole receiver's samples, and the bias core's share of their variance.
+    The core set repeats the first seeds of the whole set, so the core's variance is taken against the
+    variance of the paired differences, which is the rest of the receiver's."""
+    whole = np.asarray(whole_db, dtype=float)
+    core = np.asarray(core_db, dtype=float)
+    if whole.size < 2 or not 2 <= core.size <= whole.size:
+        raise SimError(f"{whole.size} mismatch samples and {core.size} of the bias core: too few or unpaired")
+    if not (math.isfinite(nominal_db) and np.all(np.isfinite(whole)) and np.all(np.isfinite(core))):
+        raise SimError("a mismatch gain is not finite")
+    core_variance = float(np.var(core, ddof=1))
+    rest_variance = float(np.var(whole[:core.size] - core, ddof=1))
+    if core_variance + rest_variance <= 0:
+        raise SimError("the mismatch samples do not differ: the mismatch libraries were not used")
+    return {"nominal_dbohm": float(nominal_db), "shift_db": float(np.mean(whole) - nominal_db),
+            "sigma_db": float(np.std(whole, ddof=1)), "core_sigma_db": math.sqrt(core_variance),
+            "rest_sigma_db": math.sqrt(rest_variance), "core_share": core_variance / (core_variance + rest_variance),
+            "samples": int(whole.size), "core_samples": int(core.size)}
+
+
+def mismatch_runs():
+    """The whole receiver's 20 MHz gain at code 8 and the tester condition, without mismatch and over
+    MISMATCH_SAMPLES seeds of the kit's mismatch libraries, then over the first CORE_SAMPLES seeds with
+    mismatch in the bias cell alone. One ngspice run a sample."""
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    if not netlist.is_file():
+        raise SimError(f"netlist {netlist} is missing: run this bench through signoff")
+    folder = run_folder()
+    core_netlist = folder / "mismatch_core.spice"
+    core_netlist.write_text(core_only(netlist.read_text()))
+    text = header(tester=True)
+
+    nominal = sample_values(run("mismatch_nominal", tester_deck(
+        "receiver at the tester condition without mismatch", (BLOCKS / "mismatch_nominal.cir").read_text(), text,
+        netlist)), "mismatch_nominal")
+
+    # each sample starts from the nominal operating point, which takes its op from about 300 iterations of
+    # gmin stepping to a few
+    nodeset = folder / "mismatch_nodeset.sp"
+    voltages = operating_point(folder / "mismatch_op.raw")
+    nodeset.write_text("".join(f".nodeset {name}={value:.9g}\n" for name, value in voltages.items()))
+
+    body = (BLOCKS / "mismatch_sample.cir").read_text()
+    whole, core = [], []
+    for seed in range(1, MISMATCH_SAMPLES + 1):
+        name = f"mismatch_{seed}"
+        whole.append(sample_values(run(name, tester_deck(f"receiver mismatch sample {seed}", body,
+                                                         mismatch_header(text, seed), netlist, nodeset)), name))
+    for seed in range(1, CORE_SAMPLES + 1):
+        name = f"mismatch_core_{seed}"
+        values = sample_values(run(name, tester_deck(f"bias core mismatch sample {seed}", body,
+                                                     mismatch_header(text, seed), core_netlist, nodeset)), name)
+        # the bias cell's draws must repeat for the pairing. the rest of the receiver moves vbn by tens of uV,
+        # and another draw in the cell would move it by mV
+        if abs(values["vbn"] - whole[seed - 1]["vbn"]) > PAIRING_TOLERANCE:
+            raise SimError(f"seed {seed}: vbn is {values['vbn']:.6f} V with the bias core's mismatch alone and "
+                           f"{whole[seed - 1]['vbn']:.6f} V with the whole receiver's, so the sets are not paired")
+        core.append(values)
+    return mismatch_statistics(nominal["gain"], [values["gain"] for values in whole],
+                               [values["gain"] for values in core])
+
+
 # bench
 
 def main_levels(code):
@@ -471,6 +633,37 @@ def bench_model():
               "spread": {"table_ohm": table, "tia_ratios": list(ratios["tia"]), "stages": stages,
                          "sigmas": sigmas, "rhigh_share": share,
                          "centre": [sheets["rsh_rppd"], sheets["rsh_rhigh"]]}}
+
+    # trim yield over process and mismatch together. the process is sampled about typical and the part is
+    # trimmed at 1.2 V and 27 C, so the yield holds at the typical corner alone
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise SimError("SIGNOFF_CORNER is not set: run this bench through signoff")
+    if corner == MISMATCH_CORNER:
+        start = time.monotonic()
+        statistics = mismatch_runs()
+        runs = 1 + MISMATCH_SAMPLES + CORE_SAMPLES
+        print(f"# mismatch at 1.2 V, 27 C and code 8 moves the mean of {MISMATCH_SAMPLES} samples from "
+              f"{statistics['nominal_dbohm']:.2f} dBOhm by {statistics['shift_db']:+.3f} dB (standard error "
+              f"{statistics['sigma_db'] / math.sqrt(MISMATCH_SAMPLES):.3f} dB), with {statistics['sigma_db']:.3f} dB sigma")
+        print(f"# seeds 1 to {CORE_SAMPLES} give {statistics['core_sigma_db']:.3f} dB sigma with the bias cell's "
+              f"mismatch alone and {statistics['rest_sigma_db']:.3f} dB for the rest, in {runs} ngspice runs of "
+              f"{time.monotonic() - start:.0f} s in all")
+        figure("mismatch_shift_db", statistics["shift_db"])
+        figure("mismatch_sigma_db", statistics["sigma_db"])
+        figure("mismatch_core_sigma_db", statistics["core_sigma_db"])
+        figure("mismatch_core_share_pct", 100 * statistics["core_share"])
+        arguments = (table, ratios["tia"], stages, sigmas, share)
+        centre = (sheets["rsh_rppd"], sheets["rsh_rhigh"])
+        alone = model.trim_yield(*arguments, model.Mismatch(0.0, 0.0), SPREAD_SAMPLES, SPREAD_SEED, centre=centre)
+        together = model.trim_yield(*arguments, model.Mismatch(statistics["shift_db"], statistics["sigma_db"]),
+                                    SPREAD_SAMPLES, SPREAD_SEED, centre=centre)
+        rejected = 100 * np.count_nonzero(together.codes < 0) / SPREAD_SAMPLES
+        print(f"# over {SPREAD_SAMPLES} samples the trim yield is {alone.percent:.2f}% for the process alone")
+        print(f"# with mismatch the untrimmed gain at code 8 has {np.mean(together.before):.2f} dBOhm mean and "
+              f"{np.std(together.before):.3f} dB sigma, and {rejected:.2f}% of the parts are rejected")
+        figure("trim_yield_pct", together.percent)
+        record["mismatch"] = statistics
     (run_folder() / "model.json").write_text(json.dumps(record, indent=1))
 
 

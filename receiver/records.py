@@ -12,6 +12,11 @@ SPREAD_SAMPLES = 20000
 SPREAD_SEED = 2
 AMPLITUDES_UAPP = np.round(np.arange(1.0, 10.01, 0.25), 2)
 TYPICAL = "tt"
+# the model bench's count and seed, so the grid's unshifted cell at full matching repeats its trim_yield_pct
+YIELD_SAMPLES = 20000
+YIELD_SEED = 1
+CENTRE_SHIFTS_DB = np.round(np.arange(-1.5, 0.51, 0.25), 2)
+CORE_SCALES = (1.0, 0.5, 0.33)
 
 
 class RecordError(RuntimeError):
@@ -53,6 +58,44 @@ def spread_of(run):
                         centre=tuple(spread["centre"]))
 
 
+def yield_grid(run_folder):
+    """Trim yield at the typical corner over shifts of the untrimmed gain's centre and over the bias core's
+    mismatch sigma scaled by CORE_SCALES, with the rest of the receiver's mismatch kept."""
+    runs = load_runs(run_folder)
+    if TYPICAL not in runs:
+        raise RecordError(f"no model run at {TYPICAL}")
+    record = runs[TYPICAL]["record"]
+    try:
+        spread = record["spread"]
+        statistics = record["mismatch"]
+        arguments = (spread["table_ohm"], tuple(spread["tia_ratios"]), [tuple(stage) for stage in spread["stages"]],
+                     spread["sigmas"], spread["rhigh_share"])
+        centre = tuple(spread["centre"])
+        mismatch = model.Mismatch(statistics["shift_db"], statistics["sigma_db"])
+        share = statistics["core_share"]
+    except (KeyError, TypeError) as error:
+        raise RecordError(f"the model record at {TYPICAL} has no mismatch runs ({error}): run the model bench "
+                          f"at {TYPICAL}") from None
+    grid = {}
+    for scale in CORE_SCALES:
+        scaled = model.core_scaled(mismatch, share, scale)
+        grid[scale] = [model.trim_yield(*arguments, scaled, YIELD_SAMPLES, YIELD_SEED, centre=centre,
+                                        centre_shift_db=float(shift)).percent for shift in CENTRE_SHIFTS_DB]
+    middle = model.trim_yield(*arguments, mismatch, YIELD_SAMPLES, YIELD_SEED, centre=centre)
+    centre_dbohm = float(np.mean(middle.before))
+    lines = [f"Trim yield at {TYPICAL} over process and mismatch, {YIELD_SAMPLES} samples, seed {YIELD_SEED} (%)",
+             f"  mismatch {statistics['sigma_db']:.3f} dB sigma and {statistics['shift_db']:+.3f} dB mean shift, "
+             f"{100 * share:.1f}% of its variance in the bias core; untrimmed centre {centre_dbohm:.2f} dBOhm at code 8",
+             f"  {'shift dB':>9}{'centre':>9}" + "".join(
+                 f"{f'core x{scale:g}':>12}" for scale in CORE_SCALES),
+             f"  {'':>9}{'dBOhm':>9}" + "".join(
+                 f"{f'{model.core_scaled(mismatch, share, scale).sigma_db:.3f} dB':>12}" for scale in CORE_SCALES)]
+    for index, shift in enumerate(CENTRE_SHIFTS_DB):
+        lines.append(f"  {shift:>+9.2f}{centre_dbohm + shift:>9.2f}" + "".join(
+            f"{grid[scale][index]:>12.2f}" for scale in CORE_SCALES))
+    return grid, "\n".join(lines) + "\n"
+
+
 def records(run_folder):
     runs = load_runs(run_folder)
     sensitivities = {corner: model.sensitivity(run["unit"], run["sigma"], run["offset"]) * 1e6
@@ -92,10 +135,17 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m receiver.records",
                                      description="long records of the receiver model from a sign-off run")
     parser.add_argument("run", help="sign-off run folder, such as build/signoff/rx")
-    parser.add_argument("data", help="JSON output for the plots")
-    parser.add_argument("text", help="text record")
+    parser.add_argument("data", nargs="?", help="JSON output for the plots")
+    parser.add_argument("text", nargs="?", help="text record")
+    parser.add_argument("--yield-grid", action="store_true",
+                        help="print the trim yield over centre shifts and bias core matching, and write nothing")
     options = parser.parse_args(arguments)
+    if not options.yield_grid and not (options.data and options.text):
+        parser.error("the data and text outputs are required")
     try:
+        if options.yield_grid:
+            print(yield_grid(options.run)[1], end="")
+            return 0
         data, text = records(options.run)
     except (RecordError, model.ModelError) as error:
         print(f"records: {error}", file=sys.stderr)

@@ -233,3 +233,214 @@ def test_levels_must_be_printed_and_numeric():
         model_bench.levels_of("nothing here", "x")
     with pytest.raises(model_bench.SimError):
         model_bench.levels_of("level vtia abc", "x")
+
+
+# trim yield over process and mismatch
+
+NO_SPREAD = {"rppd": 0.0, "rhigh": 0.0}
+
+
+def shipped_gains(level_dbohm=78.0):
+    table = trim.load_table()
+    return [10 ** ((level_dbohm + table[code] - table[trim.NOMINAL_CODE]) / 20) for code in range(trim.CODE_COUNT)]
+
+
+def correction_span():
+    table = trim.load_table()
+    nominal = table[trim.NOMINAL_CODE]
+    return table[0] - nominal - (table[1] - table[0]) / 2, table[-1] - nominal + (table[-1] - table[-2]) / 2
+
+
+def normal_share(x):
+    return 0.5 * (1 + math.erf(x / math.sqrt(2)))
+
+
+def yield_without_process(gains, mismatch, **options):
+    return model.trim_yield(gains, (1.0, 1.0), [(1.0, 1.0, 1.0)], NO_SPREAD, 0.25, mismatch, 20000, 3, **options)
+
+
+def test_a_flat_table_without_spread_yields_all_or_nothing():
+    at_target = yield_without_process([10 ** (78.0 / 20)] * trim.CODE_COUNT, model.Mismatch(0.0, 0.0))
+    assert at_target.percent == 100
+    assert np.all(at_target.codes == trim.NOMINAL_CODE)
+    # 2 dB high trims to a low code, which a flat table does not follow, so every part stays 2 dB high
+    high = yield_without_process([10 ** (80.0 / 20)] * trim.CODE_COUNT, model.Mismatch(0.0, 0.0))
+    assert high.percent == 0
+    assert np.all((high.codes >= 0) & (high.codes < trim.NOMINAL_CODE))
+
+
+def test_wide_mismatch_is_rejected_by_its_normal_share():
+    lowest, highest = correction_span()
+    sigma = 2.0
+    # the correction is minus the mismatch, so the accepted draws lie between -highest and -lowest
+    expected = 100 * (normal_share(-lowest / sigma) - normal_share(-highest / sigma))
+    result = yield_without_process(shipped_gains(), model.Mismatch(0.0, sigma))
+    assert 80 < expected < 95
+    assert result.percent == pytest.approx(expected, abs=1.0)
+    kept = result.after[result.codes >= 0]
+    assert np.all(np.abs(kept - 78.0) <= max(np.diff(trim.load_table())) / 2 + 1e-9)
+
+
+@pytest.mark.parametrize("shift", [2.0, -2.0])
+def test_a_mean_shift_is_rejected_on_its_own_side(shift):
+    lowest, highest = correction_span()
+    expected = 100 * (normal_share(-lowest - shift) - normal_share(-highest - shift))
+    result = yield_without_process(shipped_gains(), model.Mismatch(shift, 1.0))
+    assert result.percent == pytest.approx(expected, abs=1.0)
+    rejected = result.before[result.codes < 0]
+    assert rejected.size > 100
+    assert np.all(np.sign(rejected - 78.0) == np.sign(shift))
+    moved = yield_without_process(shipped_gains(), model.Mismatch(0.0, 1.0), centre_shift_db=shift)
+    assert moved.percent == result.percent
+
+
+def test_yield_takes_the_process_samples_of_the_spread():
+    arguments = (shipped_gains(79.0), (0.9, 1.1), [(1.0, 0.9, 1.1)], {"rppd": 0.033, "rhigh": 0.0833}, 0.25)
+    before, after, codes = model.spread(*arguments, 500, 5)
+    result = model.trim_yield(*arguments, model.Mismatch(0.0, 0.0), 500, 5)
+    assert np.allclose(result.before, before, rtol=1e-12)
+    assert np.array_equal(result.codes, codes)
+    assert result.percent == pytest.approx(100 * np.count_nonzero(codes >= 0) / 500)
+    again = model.trim_yield(*arguments, model.Mismatch(0.3, 0.5), 500, 5)
+    assert np.array_equal(again.codes, model.trim_yield(*arguments, model.Mismatch(0.3, 0.5), 500, 5).codes)
+
+
+@pytest.mark.parametrize("shift, sigma", [(0.0, None), (0.0, float("nan")), (0.0, float("inf")), (0.0, -0.1),
+                                          (float("nan"), 0.5), (None, 0.5), (0.0, "0.5")])
+def test_a_missing_or_garbled_mismatch_fails(shift, sigma):
+    with pytest.raises(model.ModelError):
+        model.Mismatch(shift, sigma)
+
+
+def test_yield_refuses_no_mismatch():
+    with pytest.raises(model.ModelError):
+        yield_without_process(shipped_gains(), None)
+    with pytest.raises(model.ModelError):
+        model.trim_yield(shipped_gains(), (1.0, 1.0), [], {"rppd": float("nan"), "rhigh": 0.0}, 0.25,
+                         model.Mismatch(0.0, 1.0), 100, 1)
+
+
+def test_scaling_the_core_keeps_the_rest():
+    mismatch = model.Mismatch(0.2, 1.0)
+    assert model.core_scaled(mismatch, 1.0, 0.5).sigma_db == pytest.approx(0.5)
+    assert model.core_scaled(mismatch, 0.0, 0.5).sigma_db == pytest.approx(1.0)
+    assert model.core_scaled(mismatch, 0.75, 0.0).sigma_db == pytest.approx(0.5)
+    assert model.core_scaled(mismatch, 0.75, 0.0).shift_db == 0.2
+    for share in (-0.1, 1.1, float("nan")):
+        with pytest.raises(model.ModelError):
+            model.core_scaled(mismatch, share, 1.0)
+
+
+# mismatch runs
+
+HEADER = """* run at tt
+.lib /kit/cornerMOSlv.lib mos_tt
+.lib /kit/cornerMOShv.lib mos_tt
+.lib /kit/cornerRES.lib res_typ
+.lib /kit/cornerCAP.lib cap_typ
+.option seed=1 
+.temp 27
+"""
+
+
+def test_mismatch_header_takes_the_mismatch_sections_and_the_seed():
+    text = model_bench.mismatch_header(HEADER, 17)
+    assert "cornerMOSlv.lib mos_tt_mismatch\n" in text
+    assert "cornerMOShv.lib mos_tt\n" in text
+    assert "cornerRES.lib res_typ_mismatch\n" in text
+    assert "cornerCAP.lib cap_typ\n" in text
+    assert ".option seed=17\n" in text and "seed=1 " not in text
+    for broken in (HEADER.replace(".option seed=1 \n", ""), HEADER + ".lib /kit/cornerMOSlv.lib mos_ss\n",
+                   HEADER.replace("res_typ", "res_typ_mismatch")):
+        with pytest.raises(model_bench.SimError):
+            model_bench.mismatch_header(broken, 2)
+
+
+NETLIST = """* cells
+.subckt bias vdd vss vbn
+X0 vbn vbn vss vss sg13_lv_nmos w=1.2u l=0.13u
+X1 vbn vss vss rhigh l=5u w=6u
+.ends bias
+.subckt gain_cell inp outp vbn vdd vss
+XM1 outp inp tail vss sg13_lv_nmos w=80u l=0.13u ng=20 m=1
+XM3 tail vbn vss vss sg13_lv_nmos w=180u l=0.5u ng=36 mm_ok=1 m=1
+XR1 vdd outp vss rppd w=4e-6 l=3.15e-6 m=1 b=0
+XC1 outp vss cparasitic C=10f
+.ends gain_cell
+"""
+
+
+def test_core_only_switches_mismatch_off_outside_the_bias_cell():
+    lines = model_bench.core_only(NETLIST).splitlines()
+    assert all("mm_ok" not in line for line in lines[1:5])
+    assert lines[6].endswith("m=1 mm_ok=0")
+    assert "mm_ok=0 m=1" in lines[7] and "mm_ok=1" not in lines[7]
+    assert lines[8].endswith("mm_ok=0")
+    assert "mm_ok" not in lines[9]
+    with pytest.raises(model_bench.SimError):
+        model_bench.core_only(NETLIST.replace("bias", "bias_cell"))
+    with pytest.raises(model_bench.SimError):
+        model_bench.core_only(NETLIST.replace("w=180u l=0.5u", "w=180u\n+ l=0.5u"))
+    with pytest.raises(model_bench.SimError):
+        model_bench.core_only(NETLIST.replace("X1 vbn vss vss rhigh l=5u w=6u", "X1 vbn vss vbn vdd vss gain_cell"))
+
+
+def test_a_garbled_or_missing_mismatch_log_fails():
+    assert model_bench.sample_values("mismatch vbn 0.456\nmismatch gain 78.81\n", "s") == {
+        "vbn": 0.456, "gain": 78.81}
+    for log in ("", "mismatch vbn 0.456\n", "mismatch vbn 0.456\nmismatch gain abc\n",
+                "mismatch vbn 0.456\nmismatch gain nan\n", "mismatch vbn 0.456\nmismatch gain 78\nmismatch gain 79\n",
+                "mismatch vbn 0.456\nmismatch gain\n"):
+        with pytest.raises(model_bench.SimError):
+            model_bench.sample_values(log, "s")
+
+
+RAW = """Title: nominal
+Plotname: Operating Point
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tv(vdd)\tvoltage
+\t1\tv(n.xdut.x0.nsg13_lv_pmos#gp)\tvoltage
+\t2\tv(xdut.vbn)\tvoltage
+\t3\ti(vdd)\tcurrent
+Values:
+ 0\t1.200000000000000e+00
+\t1.100000000000000e+00
+\t4.560000000000000e-01
+\t-9.500000000000000e-03
+"""
+
+
+def test_operating_point_keeps_the_node_voltages(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(RAW)
+    assert model_bench.operating_point(path) == {"v(vdd)": 1.2, "v(xdut.vbn)": 0.456}
+    with pytest.raises(model_bench.SimError):
+        model_bench.operating_point(tmp_path / "missing.raw")
+    path.write_text(RAW.replace("\t-9.500000000000000e-03\n", ""))
+    with pytest.raises(model_bench.SimError):
+        model_bench.operating_point(path)
+    path.write_text(RAW.replace("4.56", "x4.56"))
+    with pytest.raises(model_bench.SimError):
+        model_bench.operating_point(path)
+
+
+def test_mismatch_statistics_of_known_samples():
+    whole = [78.5, 79.5, 78.0, 79.0]
+    core = [78.6, 79.3]
+    statistics = model_bench.mismatch_statistics(78.0, whole, core)
+    assert statistics["shift_db"] == pytest.approx(0.75)
+    assert statistics["sigma_db"] == pytest.approx(np.std(whole, ddof=1))
+    assert statistics["core_sigma_db"] == pytest.approx(0.7 / math.sqrt(2))
+    # paired differences -0.1 and +0.2
+    assert statistics["rest_sigma_db"] == pytest.approx(0.3 / math.sqrt(2))
+    assert statistics["core_share"] == pytest.approx(0.49 / (0.49 + 0.09))
+    below = model_bench.mismatch_statistics(79.5, whole, core)
+    assert below["shift_db"] == pytest.approx(-0.75)
+    for nominal, samples, paired in ((78.0, whole, [78.6]), (78.0, [78.5], [78.5]), (78.0, whole, whole + [1.0]),
+                                     (78.0, whole[:3] + [math.nan], core), (math.nan, whole, core),
+                                     (78.0, [78.0] * 4, [78.0] * 2)):
+        with pytest.raises(model_bench.SimError):
+            model_bench.mismatch_statistics(nominal, samples, paired)

@@ -1,4 +1,5 @@
 import json
+import math
 
 import numpy as np
 import pytest
@@ -43,3 +44,38 @@ def test_a_missing_run_or_garbled_record_fails(tmp_path):
     (path / "model.json").write_text("{\"noise_sigma_v\": 1e-3}")
     with pytest.raises(records.RecordError):
         records.records(tmp_path)
+
+
+def test_yield_grid_scales_the_core_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "YIELD_SAMPLES", 4000)
+    path = tmp_path / "spec" / "model" / "tt"
+    path.mkdir(parents=True)
+    data = record(1e-3)
+    data["spread"]["sigmas"] = {"rppd": 0.0, "rhigh": 0.0}
+    data["spread"]["stages"] = [[1.0, 1.0, 1.0]]
+    data["mismatch"] = {"shift_db": 0.0, "sigma_db": 2.0, "core_share": 0.75}
+    (path / "model.json").write_text(json.dumps(data))
+    grid, text = records.yield_grid(tmp_path)
+    table = trim.load_table()
+    nominal = table[trim.NOMINAL_CODE]
+    lowest = table[0] - nominal - (table[1] - table[0]) / 2
+    highest = table[-1] - nominal + (table[-1] - table[-2]) / 2
+
+    def expected(sigma, shift):
+        share = lambda x: 0.5 * (1 + math.erf(x / sigma / math.sqrt(2)))
+        return 100 * (share(-lowest - shift) - share(-highest - shift))
+
+    unshifted = list(records.CENTRE_SHIFTS_DB).index(0.0)
+    for scale in records.CORE_SCALES:
+        sigma = 2.0 * math.sqrt(0.75 * scale ** 2 + 0.25)
+        assert grid[scale][unshifted] == pytest.approx(expected(sigma, 0.0), abs=2.0)
+        assert grid[scale][0] == pytest.approx(expected(sigma, -1.5), abs=2.0)
+        assert grid[scale][-1] == pytest.approx(expected(sigma, 0.5), abs=2.0)
+    assert grid[0.33][unshifted] > grid[0.5][unshifted] > grid[1.0][unshifted]
+    assert "core x0.33" in text
+
+
+def test_yield_grid_needs_the_mismatch_runs(tmp_path):
+    write(tmp_path, {"tt": 1e-3})
+    with pytest.raises(records.RecordError, match="mismatch"):
+        records.yield_grid(tmp_path)
