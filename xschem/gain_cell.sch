@@ -30,11 +30,11 @@ C {lab_pin.sym} 240 370 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 200 400 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 240 430 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 240 400 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=R1 w=4e-6 l=3.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {220 Ohm, 0.22 V drop, gain near 2.3, so that RF trims low for bandwidth} 140 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=R1 w=4e-6 l=2.67e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {190 Ohm, 0.19 V drop, gain near 2.0, the cascoded tia takes the rest of the gain} 140 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 100 30 0 1 {name=l14 lab=outn}
-C {sg13g2_pr/rppd.sym} 350 0 0 0 {name=R2 w=4e-6 l=3.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 0 0 0 {name=R2 w=4e-6 l=2.67e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {matches R1} 390 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 350 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 350 30 0 1 {name=l16 lab=outp}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {feedforward inverter tia: M1 and M3 on the input, M2 through C_p} 0 -260 0 0 0.3 0.3 {}
+T {feedforward inverter tia: M1 and M3 on the input, M2 through C_p, M2 cascoded by M4} 0 -260 0 0 0.3 0.3 {}
 C {ipin.sym} 0 -200 0 0 {name=p1 lab=in}
 C {opin.sym} 120 -200 0 0 {name=p2 lab=out}
 C {ipin.sym} 240 -200 0 0 {name=p3 lab=vbp}
@@ -14,7 +14,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=M2 l=0.13u w=200u ng=40 m=1 model
 T {2.5 mA from the replica at 1:25, fingers of 5u} 140 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 120 0 0 1 {name=l2 lab=vdd}
-C {lab_pin.sym} 120 30 0 1 {name=l3 lab=out}
+C {lab_pin.sym} 120 30 0 1 {name=l3 lab=d2}
 C {lab_pin.sym} 80 0 0 0 {name=l4 lab=g2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 160 0 0 {name=M1 l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {short channel keeps the input under 0.35 pF} 140 200 0 0 0.2 0.2 {}
@@ -36,3 +36,21 @@ C {sg13g2_pr/rhigh.sym} -250 0 0 0 {name=R1 w=0.5e-6 l=74e-6 model=rhigh body=vs
 T {240 kOhm, corner with C_p near 0.4 MHz} -430 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -250 -30 0 0 {name=l15 lab=vbp}
 C {lab_pin.sym} -250 30 0 0 {name=l16 lab=g2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M4 l=0.13u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode: keeps the gate-drain overlap of M2 off the output, so RF sees less feedback capacitance} 740 -40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 -30 0 1 {name=l17 lab=d2}
+C {lab_pin.sym} 720 0 0 1 {name=l18 lab=vdd}
+C {lab_pin.sym} 720 30 0 1 {name=l19 lab=out}
+C {lab_pin.sym} 680 0 0 0 {name=l20 lab=vbc}
+C {sg13g2_pr/rhigh.sym} -600 0 0 0 {name=R2 w=0.5e-6 l=74e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {vbc at half of vbp, so M2 and M4 share the headroom} -780 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} -600 -30 0 0 {name=l21 lab=vbp}
+C {lab_pin.sym} -600 30 0 0 {name=l22 lab=vbc}
+C {sg13g2_pr/rhigh.sym} -800 0 0 0 {name=R3 w=0.5e-6 l=74e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {same as R2} -980 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} -800 -30 0 0 {name=l23 lab=vbc}
+C {lab_pin.sym} -800 30 0 0 {name=l24 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -1000 0 0 0 {name=C2 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+T {2.4 pF to vdd: the divider's noise reaches the output through the cascode below 0.3 MHz only} -1280 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1000 -30 0 0 {name=l25 lab=vbc}
+C {lab_pin.sym} -1000 30 0 0 {name=l26 lab=vdd}

@@ -11,8 +11,8 @@ C {ipin.sym} 240 -200 0 0 {name=p3 lab=sel}
 C {ipin.sym} 360 -200 0 0 {name=p4 lab=selb}
 C {iopin.sym} 480 -200 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 600 -200 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=35.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {18.3 kOhm, one LSB of conductance, short enough that a typical part trims near code 8} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=47.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {24.7 kOhm, one LSB of conductance, so that a typical part trims near code 8} 40 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=in}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=mid}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
