@@ -14,7 +14,7 @@ lassign $trim(in) in_bottom in_top
 # lower side is the vss rail
 lassign $trim(vss) vss_bottom vss_top
 lassign $trim(vdd) vdd_bottom vdd_top
-ptap_ring -1.1 $vss_bottom [expr {$right + 1.1}] 67.8 [expr {$vss_top - $vss_bottom}]
+ptap_ring -1.1 $vss_bottom [expr {$right + 1.1}] [expr {$in_top + 1.5}] [expr {$vss_top - $vss_bottom}]
 ntap_strip 0.3 $vdd_bottom [expr {$right - 0.3}] $vdd_top
 rect nwell 0.0 [lindex $trim(well) 0] $right [lindex $trim(well) 1]
 
@@ -32,8 +32,8 @@ rect m3 [expr {$first - 1.45}] $out_bottom [expr {$fixed + 0.5}] $out_top
 rect m3 [expr {$first + $trim(pitch) - 0.5}] $in_bottom [expr {$fixed + 0.5}] $in_top
 
 # fixed R1 beyond the right dummy, its lower end down to out on Metal4
-set yr [expr {$in_bottom - 3.5}]
-set main_l 4.8
+set main_l 6.57
+set yr [expr {$in_bottom - $main_l / 2.0 - 0.7}]
 device rppd R1 $fixed $yr w 1 l $main_l guard 0 bar 0
 rect m2 [expr {$fixed - 0.43}] [expr {$yr + $main_l / 2.0}] [expr {$fixed + 0.43}] [expr {$in_top - 0.05}]
 rect via2 [expr {$fixed - 0.2}] [expr {$in_bottom + 0.2}] [expr {$fixed + 0.2}] [expr {$in_top - 0.2}]

@@ -9,9 +9,9 @@ set trim(out) {8.05 13.64}
 set trim(selb) {17.5 18.1 18.7 19.3}
 set trim(vdd) {19.95 20.75}
 set trim(well) {11.235 21.06}
-set trim(res) 43.7
-set trim(res_l) 35.3
-set trim(in) {65.7 66.3}
+set trim(res) 46.56
+set trim(res_l) 47.75
+set trim(in) {71.42 72.02}
 set trim(pitch) 3.0
 
 # one unit centred on x: rppd from in to mid, then the transmission gate
