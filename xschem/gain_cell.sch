@@ -30,11 +30,11 @@ C {lab_pin.sym} 240 370 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 200 400 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 240 430 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 240 400 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=R1 w=4e-6 l=2.67e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {190 Ohm, 0.19 V drop, gain near 2.0, the cascoded tia takes the rest of the gain} 140 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=R1 w=4e-6 l=2.49e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {180 Ohm, 0.18 V drop, gain near 1.9, the cascoded tia takes the rest of the gain} 140 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 100 30 0 1 {name=l14 lab=outn}
-C {sg13g2_pr/rppd.sym} 350 0 0 0 {name=R2 w=4e-6 l=2.67e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 0 0 0 {name=R2 w=4e-6 l=2.49e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {matches R1} 390 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 350 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 350 30 0 1 {name=l16 lab=outp}
@@ -46,11 +46,11 @@ C {sg13g2_pr/cap_cpara.sym} 750 0 0 0 {name=C2 model=cparasitic C=10f spiceprefi
 T {output wire} 790 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 750 -30 0 1 {name=l19 lab=outn}
 C {lab_pin.sym} 750 30 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C3 w=4.3u l=4.3u m=1 model=cap_cmim spiceprefix=X}
-T {band limit: 28 fF each way, so the receiver's noise above 1 GHz is cut while ss_hot keeps its 600 MHz} 940 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C3 w=9u l=9u m=1 model=cap_cmim spiceprefix=X}
+T {band limit: 125 fF each way puts the cell's pole near 1.3 GHz, so the noise above 1 GHz is cut} 940 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 -30 0 1 {name=l21 lab=outp}
 C {lab_pin.sym} 900 30 0 1 {name=l22 lab=outn}
-C {sg13g2_pr/cap_cmim.sym} 1050 0 0 0 {name=C4 w=4.3u l=4.3u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1050 0 0 0 {name=C4 w=9u l=9u m=1 model=cap_cmim spiceprefix=X}
 T {turned over against C3 so that both outputs see the same bottom plate} 1090 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1050 -30 0 1 {name=l23 lab=outn}
 C {lab_pin.sym} 1050 30 0 1 {name=l24 lab=outp}
