@@ -23,13 +23,13 @@ C {lab_pin.sym} 780 -200 0 0 {name=l6 lab=md}
 C {lab_pin.sym} 820 -170 0 1 {name=l7 lab=mo}
 C {lab_pin.sym} 820 -200 0 1 {name=l8 lab=vdd}
 T {same as M3} 860 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l9 lab=md}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 30 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l12 lab=vss}
-T {128 um2 for offset and flicker, near weak inversion so that its gm exceeds the mirror's, l=2u as a longer pair would lower its vgs and starve its vds} 60 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M2 l=2u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {48 um2 for offset and flicker; wider pairs sit higher on the tail and starve their vds at the outputs' 0.95 V common mode} 60 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M2 l=2u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l13 lab=mo}
 C {lab_pin.sym} 780 0 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 820 30 0 1 {name=l15 lab=tail}
