@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layout plots records test typical signoff levels blocks crossings clean
+.PHONY: all netlists layout plots records test typical signoff levels blocks crossings wander clean
 
 all: netlists layout
 
@@ -74,8 +74,14 @@ blocks: netlists
 
 # each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst
 CROSSING_BENCHES := function trim ac noise tia_loop offset_loop startup
+# a pipe into tee would hide a failed run, so the log is printed after it
 crossings: netlists layout
-	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) -j 6 --out build/crossings | tee build/crossings.txt
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) -j 6 --out build/crossings > build/crossings.txt; \
+		status=$$?; cat build/crossings.txt; exit $$status
+
+# baseline wander over runs of 72 equal bits at tt and ff_cold, recorded in the design notes
+wander: netlists layout
+	signoff sim sweeps/wander.toml wander -j 2 --out build/wander
 
 clean:
 	rm -rf build

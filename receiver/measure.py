@@ -75,7 +75,7 @@ def _frequencies(f, y, y_name, complex_values):
     return f, y
 
 
-def _bits(bits):
+def check_bits(bits):
     if bits is None:
         raise MeasureError("bits is missing")
     array = np.asarray(bits)
@@ -269,7 +269,7 @@ def prbs7(n_bits, seed=0x7F):
 
 def eye(t, v, bits, bit_period, t_start):
     t, v = _series(t, v, "t", "v")
-    bits = _bits(bits)
+    bits = check_bits(bits)
     bit_period = _scalar(bit_period, "bit_period", positive=True)
     t_start = _scalar(t_start, "t_start")
     ones = bits == 1
@@ -303,7 +303,7 @@ def eye(t, v, bits, bit_period, t_start):
 
 def bit_errors(t, v, bits, bit_period, t_start, threshold=0.0):
     t, v = _series(t, v, "t", "v")
-    bits = _bits(bits)
+    bits = check_bits(bits)
     bit_period = _scalar(bit_period, "bit_period", positive=True)
     t_start = _scalar(t_start, "t_start")
     threshold = _scalar(threshold, "threshold")
@@ -316,7 +316,7 @@ def bit_errors(t, v, bits, bit_period, t_start, threshold=0.0):
 
 def align(t, v, bits, bit_period, t_first, max_delay_bits=4):
     t, v = _series(t, v, "t", "v")
-    bits = _bits(bits)
+    bits = check_bits(bits)
     bit_period = _scalar(bit_period, "bit_period", positive=True)
     t_first = _scalar(t_first, "t_first")
     if isinstance(max_delay_bits, bool) or not isinstance(max_delay_bits, numbers.Integral) or max_delay_bits < 0:
