@@ -11,6 +11,7 @@ DEVICES = [
     ("tia M1", "xdut.xcore.xtia.xm1", "nmos"),
     ("tia M3", "xdut.xcore.xtia.xm3", "nmos"),
     ("tia M2", "xdut.xcore.xtia.xm2", "pmos"),
+    ("tia M4", "xdut.xcore.xtia.xm4", "pmos"),
     ("splitter pair", "xdut.xcore.xsplit.xm1", "nmos"),
     ("splitter tail", "xdut.xcore.xsplit.xm3", "nmos"),
     ("gain cell 1 pair", "xdut.xgain1.xm1", "nmos"),
@@ -127,7 +128,7 @@ def resistor_noise(corner):
 
 NOISE_GROUPS = [
     ("tia devices", r"xdut\.xcore\.xtia\.xm"),
-    ("tia gate resistor", r"xdut\.xcore\.xtia\.xr"),
+    ("tia gate and cascode bias resistors", r"xdut\.xcore\.xtia\.xr"),
     ("trim array (RF)", r"xdut\.xcore\.xtrim\."),
     ("splitter R_b and R_ref", r"xdut\.xcore\.xsplit\.xr[12]\."),
     ("splitter pair and loads", r"xdut\.xcore\.xsplit\."),
@@ -272,7 +273,7 @@ def main():
               ("" if min(margins) >= 50 else "  below 50"))
     print()
     print("TIA small-signal parameters, code 8, 12 uA")
-    for label, path, kind in DEVICES[:3]:
+    for label, path, kind in DEVICES[:4]:
         for quantity, scale, unit in SMALL_SIGNAL:
             print(f"{label + ' ' + quantity:18s}" + "".join(
                 f"{abs(value(points[name], probe(path, kind, quantity))) * scale:>24.3f}" for name in names) + f"  {unit}")
