@@ -32,7 +32,7 @@ rect m3 [expr {$first - 1.45}] $out_bottom [expr {$fixed + 0.5}] $out_top
 rect m3 [expr {$first + $trim(pitch) - 0.5}] $in_bottom [expr {$fixed + 0.5}] $in_top
 
 # fixed R1 beyond the right dummy, its lower end down to out on Metal4
-set main_l 6.57
+set main_l 6.38
 set yr [expr {$in_bottom - $main_l / 2.0 - 0.7}]
 device rppd R1 $fixed $yr w 1 l $main_l guard 0 bar 0
 rect m2 [expr {$fixed - 0.43}] [expr {$yr + $main_l / 2.0}] [expr {$fixed + 0.43}] [expr {$in_top - 0.05}]

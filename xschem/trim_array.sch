@@ -13,8 +13,8 @@ C {ipin.sym} 480 -200 0 0 {name=p5 lab=trim1}
 C {ipin.sym} 600 -200 0 0 {name=p6 lab=trim0}
 C {iopin.sym} 720 -200 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 840 -200 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=R1 w=1e-6 l=6.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {fixed RF, 1.77 kOhm, alone at code 15, 15 units of conductance} -160 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=R1 w=1e-6 l=6.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {fixed RF, 1.72 kOhm, alone at code 15, 14.7 units with their switches} -160 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -200 -30 0 1 {name=l1 lab=in}
 C {lab_pin.sym} -200 30 0 1 {name=l2 lab=out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP0a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
