@@ -42,12 +42,12 @@ C {lab_pin.sym} 720 -30 0 1 {name=l17 lab=d2}
 C {lab_pin.sym} 720 0 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 720 30 0 1 {name=l19 lab=out}
 C {lab_pin.sym} 680 0 0 0 {name=l20 lab=vbc}
-C {sg13g2_pr/rhigh.sym} -600 0 0 0 {name=R2 w=0.5e-6 l=84e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {vbc at 0.43 of vbp, so M2 and M4 keep alike margins over vdsat at 1.14 V} -780 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -600 0 0 0 {name=R2 w=0.5e-6 l=111e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {vbc at 0.4 of vbp, so M2 and M4 keep alike margins over vdsat at 1.14 V} -780 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -600 -30 0 0 {name=l21 lab=vbp}
 C {lab_pin.sym} -600 30 0 0 {name=l22 lab=vbc}
-C {sg13g2_pr/rhigh.sym} -800 0 0 0 {name=R3 w=0.5e-6 l=64e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {64 um of the same rhigh} -980 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -800 0 0 0 {name=R3 w=0.5e-6 l=74e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {74 um of the same rhigh} -980 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -800 -30 0 0 {name=l23 lab=vbc}
 C {lab_pin.sym} -800 30 0 0 {name=l24 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -1000 0 0 0 {name=C2 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
