@@ -12,11 +12,11 @@ C {ipin.sym} -400 -240 0 0 {name=p_st lab=st}
 C {ipin.sym} -400 -200 0 0 {name=p_stb lab=stb}
 C {iopin.sym} -400 -160 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 -120 0 0 {name=p_vss lab=vss}
-C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=0.5u l=75u b=7 m=1 model=rhigh body=vss spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=0.5u l=75u b=3 m=1 model=rhigh body=vss spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=outp}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=fp}
-T {about 2 Mohm, 4 kHz with the two 5 pF, for a loop gain near 30} 60 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 300 0 0 {name=R2 w=0.5u l=75u b=7 m=1 model=rhigh body=vss spiceprefix=X}
+T {about 1 Mohm, 8 kHz with the two 5 pF, so the loop settles within 20 us after enable at the crossings with its loop gain of 12 to 31} 60 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 300 0 0 {name=R2 w=0.5u l=75u b=3 m=1 model=rhigh body=vss spiceprefix=X}
 C {lab_pin.sym} 0 270 0 1 {name=l3 lab=outn}
 C {lab_pin.sym} 0 330 0 1 {name=l4 lab=fn}
 T {same as R1} 60 250 0 0 0.2 0.2 {}
