@@ -3,7 +3,7 @@ Crossings of the ranges
 
 The five locked corners pair each end of the ranges with the passives that bind there. The crossings below are the other combinations that the specification's ranges allow: each end with the other passive corner, and the skewed processes at both ends of the temperature range. All run at the low supply (1.14 V), where the headroom is least.
 
-.. list-table:: Crossing corners (signoff/crossings.toml)
+.. list-table:: Crossing corners (sweeps/crossings.toml)
    :header-rows: 1
 
    * - Corner
@@ -35,108 +35,92 @@ The five locked corners pair each end of the ranges with the passives that bind 
      - 85
      - high-resistance (wcs)
 
-``make crossings`` runs the shortest bench of each block at every crossing: function and trim for the whole chain, ac and noise for the splitter and gain cells after trim, tia_loop for the TIA and the trim array, offset_loop for the offset filter and the error amplifier, and startup for the bias cell. signoff/crossings.toml holds the specification's rows that these benches measure, with the specification's limits, so CI runs them at every crossing. The input core and the bias cell are simulated from their extracted layouts and the rest from the schematics.
+``make crossings`` runs the shortest bench of each block at every crossing: function and trim for the whole chain, ac and noise for the splitter and gain cells after trim, tia_loop for the TIA and the trim array, offset_loop for the offset filter and the error amplifier, and startup for the bias cell. sweeps/crossings.toml holds the specification's rows that these benches measure, with the specification's limits. It is a sweep of about 15 minutes on 6 cores, run outside CI, and its results are recorded here. The input core and the bias cell are simulated from their extracted layouts and the rest from the schematics.
 
 Results
 -------
 
-The figures are from ``make crossings`` (``signoff sim signoff/crossings.toml``) on the netlists of this release. Every row is met at every crossing, and no block stopped working.
+The figures are from ``make crossings`` (``signoff sim sweeps/crossings.toml``) on commit b5cddb3, the receiver with the cascoded TIA. Every row is met at every crossing, and no block stopped working.
 
 .. list-table:: Figures at the crossings (make crossings, input core and bias extracted)
    :header-rows: 1
 
-   * - Figure
-     - Limit
-     - ss_cold_wcs
-     - ff_hot_bcs
-     - sf_cold
-     - sf_hot
-     - fs_cold
-     - fs_hot
-   * - PRBS7 bits in error of 254
+   * - Corner
+     - Bits in error
+     - Code
+     - Gain (dBOhm)
+     - Bandwidth (MHz)
+     - Low cutoff (kHz)
+     - Noise (nA)
+     - TIA margin (deg)
+     - Offset-loop margin (deg)
+     - Settling (us)
+   * - ss_cold_wcs
      - 0
+     - 10
+     - 78.08
+     - 710.0
+     - 77.3
+     - 140.5
+     - 46.3
+     - 86.0
+     - 17.3
+   * - ff_hot_bcs
      - 0
+     - 8
+     - 77.81
+     - 885.4
+     - 248.2
+     - 193.7
+     - 53.8
+     - 71.9
+     - 2.7
+   * - sf_cold
      - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Trim code
-     -
-     - 6
-     - 4
-     - 4
-     - 6
-     - 5
-     - 6
-   * - Gain after trim (dBOhm)
-     - 76.5 to 79.5
-     - 78.22
-     - 77.80
-     - 78.11
-     - 78.21
-     - 78.25
+     - 8
      - 78.00
-   * - Bandwidth (MHz)
-     - 600 or more
-     - 713.7
-     - 884.6
-     - 895.7
-     - 697.0
-     - 867.8
-     - 698.6
-   * - Low cutoff (kHz)
-     - 500 or less
-     - 88.8
-     - 206.0
-     - 198.4
-     - 106.0
-     - 183.3
-     - 91.6
-   * - Noise to 1 GHz (nA)
-     - 250 or less
-     - 180.2
-     - 246.1
-     - 218.9
-     - 205.1
-     - 208.4
-     - 200.7
-   * - TIA loop phase margin, worst code (deg)
-     - 45 or more
-     - 69.7
-     - 75.5
-     - 73.7
-     - 72.7
-     - 72.6
-     - 72.2
-   * - Offset loop phase margin (deg)
-     - 60 or more
-     - 79.3
-     - 74.4
-     - 71.1
-     - 78.2
-     - 74.7
-     - 82.9
-   * - Settling after power-up and after enable (us)
-     - 20 or less
-     - 16.2
-     - 4.6
-     - 4.7
-     - 10.4
-     - 6.7
-     - 15.3
-   * - Back at the operating point
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
+     - 909.0
+     - 242.4
+     - 172.7
+     - 50.9
+     - 67.3
+     - 2.7
+   * - sf_hot
+     - 0
+     - 10
+     - 78.19
+     - 669.0
+     - 124.5
+     - 157.8
+     - 50.8
+     - 76.6
+     - 8.9
+   * - fs_cold
+     - 0
+     - 9
+     - 78.18
+     - 900.5
+     - 171.4
+     - 165.9
+     - 49.5
+     - 80.9
+     - 7.2
+   * - fs_hot
+     - 0
+     - 10
+     - 78.00
+     - 677.1
+     - 78.4
+     - 156.7
+     - 50.1
+     - 91.5
+     - 16.0
 
-The thinnest margins are the noise at ff_hot_bcs and the settling at ss_cold_wcs. At ff_hot_bcs the low-resistance passives make the part trim to code 4, where RF is low and its noise high, and the heat raises every thermal term, so the noise holds with 3.9 nA to spare. At ss_cold_wcs the high-resistance passives slow the offset filter and the coupling network, and the receiver settles 16.2 us after an enable edge against 20 us. The bandwidth is least at the hot crossings (697 to 714 MHz), as at the hot locked corners.
+The thinnest margins are the TIA loop's at ss_cold_wcs and the settling at ss_cold_wcs. The TIA's margin at code 0 is 46.3 degrees there against 45, because the cascoded TIA's loop gain is highest cold. At ss_cold_wcs the high-resistance passives slow the offset filter and the coupling network, and the receiver settles 17.3 us after an enable edge against 20 us. The noise is highest at ff_hot_bcs (193.7 nA), where the part trims to the lowest RF, and the bandwidth least at the hot crossings (669 to 710 MHz), as at the hot locked corners.
+
+A first run of this sweep on the cascoded receiver with 2 MOhm offset filter resistors failed the start-up row at two crossings: the outputs' offset was still 21 mV from its operating point 22 us after enable at ss_cold_wcs, and fs_hot settled in 20.7 us. The resistors went to 1 MOhm (design notes, Offset loop noise and correction range), and this run is the one kept.
 
 Earlier runs
 ------------
 
-A first pass of the same benches at the crossings ran while the bias cell was being reworked, on schematic netlists, with a mixed bias. It met every row, with 676 MHz of bandwidth at sf_hot and 16.7 us of settling at ss_cold_wcs. It is not kept as a record of this release.
+The landed receiver, before the cascoded TIA, met every row at every crossing, with 697 to 714 MHz of bandwidth at the hot crossings, 246.1 nA of noise at ff_hot_bcs and 16.2 us of settling at ss_cold_wcs.

@@ -19,7 +19,7 @@ Block diagram
                                                                +---- error_amp <-- offset_filter
                  bias (iref, en): tails, M2 replica, vb, start-up window
 
-The input stage is a feedforward inverter TIA. Two NMOS devices, one of them the feedforward device, have their gates on the input node, and the PMOS's gate is coupled to it through a MIM capacitor and biased from a replica. The feedforward NMOS carries part of the bias, so more current flows in the PMOS and raises its gm. The feedback resistor RF is the rppd trim array. A phase splitter turns the TIA output into a differential signal against an RC-filtered copy of itself, and two resistively loaded gain cells drive the outputs. An offset loop senses the outputs through an RC filter and a five-transistor error amplifier and steers a correction current into the splitter's loads, which removes the DC of the photocurrent and the offsets. A constant-gm bias cell sets every current from the external reference and opens a short start-up window after the supply comes up and after enable rises.
+The input stage is a feedforward inverter TIA. Two NMOS devices, one of them the feedforward device, have their gates on the input node, and the PMOS's gate is coupled to it through a MIM capacitor and biased from a replica. The feedforward NMOS carries part of the bias, so more current flows in the PMOS and raises its gm. A cascode on the PMOS keeps its gate-drain overlap off the feedback path. The feedback resistor RF is the rppd trim array. A phase splitter turns the TIA output into a differential signal against an RC-filtered copy of itself, and two resistively loaded gain cells, band-limited by MIM capacitors across their outputs, drive the outputs. An offset loop senses the outputs through an RC filter and a five-transistor error amplifier and steers a correction current into the splitter's loads, which removes the DC of the photocurrent and the offsets. A constant-gm bias cell sets every current from the external reference and opens a short start-up window after the supply comes up and after enable rises.
 
 Ports
 -----
@@ -37,7 +37,7 @@ Ports
      - photodiode anode, the photocurrent flows into the pin
    * - outp, outn
      - output
-     - common mode 0.90 to 1.01 V
+     - common mode 0.94 to 1.05 V
      - differential output to the CDR input, outp rises with light
    * - trim3 to trim0
      - input
@@ -82,7 +82,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures are from one run of ``signoff run signoff/rx.toml`` at the five corners of the specification: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, high-resistance passives), ss_cold (1.14 V, 0 C, low-resistance passives), ff_cold (1.26 V, 0 C, low-resistance passives) and ff_hot (1.14 V, 85 C, high-resistance passives). Each process corner is trimmed once at the tester condition (1.2 V, 27 C) and keeps its code at its own supply and temperature, so the gain figures include the drift after trim. Min and max are over the five corners and Typ is tt. The Source column says where a figure comes from. Mixed means that the input core (tia, trim_array, phase_splitter) and the bias cell are simulated from their extracted layouts and the gain cells and the offset loop from their schematics, model means the Python model, fitted to block runs at the same corner.
+The figures are from the ``signoff run signoff/rx.toml`` of ``.ci/run`` on a clean clone of commit b5cddb3, at the five corners of the specification: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, high-resistance passives), ss_cold (1.14 V, 0 C, low-resistance passives), ff_cold (1.26 V, 0 C, low-resistance passives) and ff_hot (1.14 V, 85 C, high-resistance passives). Each process corner is trimmed once at the tester condition (1.2 V, 27 C) and keeps its code at its own supply and temperature, so the gain figures include the drift after trim. Min and max are over the five corners and Typ is tt. The Source column says where a figure comes from. Mixed means that the input core (tia, trim_array, phase_splitter) and the bias cell are simulated from their extracted layouts and the gain cells and the offset loop from their schematics, model means the Python model, fitted to block runs at the same corner.
 
 .. list-table:: Electrical characteristics, after trim
    :header-rows: 1
@@ -94,51 +94,51 @@ The figures are from one run of ``signoff run signoff/rx.toml`` at the five corn
      - Limit
      - Source
    * - Trim code chosen on the tester
-     - 4
-     - 6
-     - 6
+     - 8
+     - 10
+     - 10
      -
      - trim bench, mixed
    * - Differential transimpedance at 20 MHz (dBOhm)
-     - 77.97
-     - 78.02
-     - 78.27
+     - 77.95
+     - 78.00
+     - 78.20
      - 76.5 to 79.5
      - trim bench, mixed
    * - -3 dB bandwidth (MHz)
-     - 706.2
-     - 765.7
-     - 908.1
+     - 682.7
+     - 777.6
+     - 942.5
      - 600 or more
      - ac bench, mixed
    * - Low cutoff (kHz)
-     - 99.1
-     - 133.1
-     - 204.3
+     - 96.0
+     - 147.7
+     - 248.9
      - 500 or less
      - ac bench, mixed
    * - Input-referred noise, 1 kHz to 1 GHz (nA rms)
-     - 201.2
-     - 201.2
-     - 219.0
+     - 157.5
+     - 157.5
+     - 174.4
      - 250 or less
      - noise bench, mixed
    * - Residual output offset, 3 sigma over 30 samples at tt (mV)
      -
-     - 4.2
+     - 4.8
      -
      - within 30
      - offset bench, mixed
    * - PRBS7 eye height at 20 uApp (mV)
-     - 153.4
-     - 154.0
-     - 161.3
+     - 153.9
+     - 155.5
+     - 158.8
      - 100 or more
      - eye bench, mixed
    * - PRBS7 eye width at 20 uApp (UI)
-     - 0.97
-     - 0.97
-     - 0.98
+     - 0.99
+     - 0.99
+     - 1.00
      - 0.6 or more
      - eye bench, mixed
    * - PRBS7 bits in error at code 8 (of 254)
@@ -149,71 +149,77 @@ The figures are from one run of ``signoff run signoff/rx.toml`` at the five corn
      - function bench, mixed
    * - Supply power (mW)
      -
-     - 11.41
+     - 10.97
      -
      - 16 or less at tt
      - power bench, mixed
    * - TIA loop phase margin, worst of 16 codes (deg)
-     - 71.0
-     - 72.2
-     - 74.0
+     - 48.8
+     - 49.3
+     - 51.5
      - 45 or more
      - tia_loop bench, extracted
    * - Offset loop phase margin (deg)
-     - 70.5
-     - 76.1
-     - 80.5
+     - 66.7
+     - 76.3
+     - 85.1
      - 60 or more
      - offset_loop bench, mixed
    * - Settling after power-up and after enable (us)
-     - 5.3
-     - 8.7
-     - 12.7
+     - 3.0
+     - 8.6
+     - 12.8
      - 20 or less
      - startup bench, mixed
    * - Trim array against the shipped steps (dB)
-     - 0.09
+     - 0.10
      - 0.14
      - 0.17
      - 0.3 or less
-     - trim bench, mixed
+     - table bench, mixed
+   * - Trim yield over process and mismatch at tt (%)
+     -
+     - 99.95
+     -
+     - 99.9 or more
+     - model bench at tt, model
    * - Sensitivity at BER 1e-12, 3 sigma offset as threshold error (uApp)
-     - 4.51
-     - 4.51
-     - 4.83
+     - 3.45
+     - 3.45
+     - 3.80
      - 3 or less (stretch)
      - model bench, model
    * - Sensitivity at BER 1e-12 without offset (uApp)
-     - 3.50
-     - 3.51
-     - 3.84
+     - 2.44
+     - 2.51
+     - 2.85
      -
      - model bench, model
    * - Noise of the model against the transistors (%)
-     - 0.10
-     - 0.18
-     - 0.35
+     - 1.70
+     - 2.92
+     - 2.94
      - 15 or less
      - model bench, model and mixed
    * - Gain spread over process before trim, 3 sigma (dB)
      -
-     - 2.30
+     - 2.36
      -
      -
      - model bench at tt, model
    * - Gain spread over process after trim, 3 sigma (dB)
      -
-     - 0.33
+     - 0.40
      -
      -
      - model bench at tt, model
 
-The stretch sensitivity of 3 uApp is not met. The model's figure is 4.5 to 4.8 uApp, with 3.5 to 3.8 uApp of it from the noise and intersymbol interference and the rest from the residual offset taken as an error of the decision threshold (design notes, Python model).
+The stretch sensitivity of 3 uApp is not met after three recorded attempts. The model's figure is 3.45 to 3.80 uApp, with 2.44 to 2.85 uApp of it from the noise and intersymbol interference and the rest from the residual offset taken as an error of the decision threshold (design notes, Sensitivity).
 
 .. image:: transimpedance.png
    :alt: differential transimpedance against frequency at the five corners
 
-Differential transimpedance at the trimmed code at the five corners, from the ac bench of the same run (mixed). The rise of 0.9 to 1.6 dB at 0.33 to 0.53 MHz comes from the offset loop. There its loop gain has fallen to about 0.3 with a phase near -130 degrees, so 1 + T is smaller than 1 (the model at tt gives 1.1 dB against 1.2 dB from the ac bench).
+Differential transimpedance at the trimmed code at the five corners, from the ac bench of the same run (mixed). The rise of 0.8 to 2.0 dB at 0.35 to 0.63 MHz comes from the offset loop. There its loop gain has fallen to about 0.3 with a phase near -130 degrees, so 1 + T is smaller than 1. Its effect on long runs of equal bits is recorded in the design notes (Baseline wander): about 6 mV of droop over 72 bits and no bit in error.
 
 .. image:: noise_density.png
    :alt: input-referred noise density at the five corners
@@ -228,7 +234,7 @@ The PRBS7 eye at 20 uApp at the corner with the lowest eye height, from the eye 
 .. image:: gain_spread.png
    :alt: gain over process before and after trim
 
-Gain over 20000 process samples at tt, before trim at code 8 and after the trim procedure, from the model (``make records``). 1.6% of the samples need a correction beyond the trim table and are rejected by the procedure. They are left out of the after-trim histogram.
+Gain over 20000 process samples at tt, before trim at code 8 and after the trim procedure, from the model (``make records``). 4 of the 20000 samples need a correction beyond the trim table and are rejected by the procedure. They are left out of the after-trim histogram. With the kit's mismatch added, the model bench's trim yield at tt is 99.95%.
 
 .. image:: ber.png
    :alt: bit error ratio against input amplitude

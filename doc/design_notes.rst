@@ -59,11 +59,13 @@ The design is sized against its own budgets, which sit inside the specification'
 Feedforward inverter TIA
 ------------------------
 
-The TIA is an inverter with its feedback resistor RF in the trim array. M1 (NMOS, w = 40 um, l = 0.13 um, 10 fingers) and the feedforward device M3 (NMOS, w = 30 um, l = 0.18 um, 6 fingers) have their gates on the input node and their drains on vtia. M2 (PMOS, w = 200 um, l = 0.13 um, 40 fingers) has its gate coupled to the input through C_p (MIM, 31 by 31 um, 1.44 pF) and biased through R_G (rhigh, 240 kOhm) from vbp, the gate of a 1:25 replica in the bias cell. M2's current is therefore set by the bias cell (2.5 mA at tt), and M1 and M3 take it at their gate-source voltage, which sets the input and output near 0.6 V. M3 carries about half of the current, which is the feedforward device's role in the reference article (Section 3.1): the current it takes flows in the PMOS and raises the PMOS transconductance.
+The TIA is an inverter with its feedback resistor RF in the trim array. M1 (NMOS, w = 40 um, l = 0.13 um, 10 fingers) and the feedforward device M3 (NMOS, w = 30 um, l = 0.18 um, 6 fingers) have their gates on the input node and their drains on vtia. M2 (PMOS, w = 200 um, l = 0.13 um, 40 fingers) has its gate coupled to the input through C_p (MIM, 31 by 31 um, 1.44 pF) and biased through R_G (rhigh, 240 kOhm) from vbp, the gate of a 1:25 replica in the bias cell. M2's current is therefore set by the bias cell (2.1 mA at tt), and M1 and M3 take it at their gate-source voltage, which sets the input and output near 0.6 V. M3 carries about half of the current, which is the feedforward device's role in the reference article (Section 3.1): the current it takes flows in the PMOS and raises the PMOS transconductance.
+
+M2's drain reaches vtia through M4, a cascode of the same size whose gate vbc sits at 0.4 of vbp. R2 (rhigh, 111 um) and R3 (rhigh, 74 um) divide vbp inside the cell, and C2 (MIM, 40 by 40 um, 2.4 pF) holds vbc to vdd above 0.3 MHz. M2's gate-drain overlap then lands on the cascode node d2 instead of vtia, so it no longer feeds back to the input through C_p, and M4's own overlap runs from vtia to an AC ground. M2's replica sits at 0.6 V of drain voltage while M2 now sees 0.24 to 0.36 V, so M2 carries about 16% less than 25 times the replica's current. The divider ratio gives M2 and M4 alike margins over vdsat at 1.14 V: 43 and 55 mV at ss_cold, 50 and 55 mV at ss_hot (levels run, schematic).
 
 The coupling of M2's gate divides its transconductance by
 
-    k = C_p / (C_p + C_gs2 + C_gsol2) = 1440 / (1440 + 69 + 84) = 0.904
+    k = C_p / (C_p + C_gs2 + C_gsol2) = 1440 / (1440 + 71 + 84) = 0.903
 
 so that the input sees gm2' = k gm2. Below f_G = 1 / (2 pi R_G (C_p + C_gs2 + C_gsol2)) = 0.42 MHz the gate follows vbp instead and M2 acts as a current source. The 20 MHz trim frequency and the whole data band lie above f_G.
 
@@ -72,9 +74,9 @@ Gain
 
 Equation 1 of the reference article, with gm2 replaced by gm2' and no load resistor, gives the low-frequency transimpedance
 
-    Z_T = -(G_m RF - 1) / (G_m + G_ds),   G_m = gm1 + gm2' + gm3,   G_ds = gds1 + gds2 + gds3
+    Z_T = -(G_m RF - 1) / (G_m + G_ds),   G_m = gm1 + gm2' + gm3,   G_ds = gds1 + gds3 + gds2 gds4 / gm4
 
-and the open-loop gain of the inverter loaded by RF is A = G_m / (G_ds + 1/RF).
+where the cascode divides M2's output conductance by gm4/gds4, and the open-loop gain of the inverter loaded by RF is A = G_m / (G_ds + 1/RF).
 
 .. list-table:: TIA at tt, code 8
    :header-rows: 1
@@ -82,23 +84,23 @@ and the open-loop gain of the inverter loaded by RF is A = G_m / (G_ds + 1/RF).
    * - Quantity
      - Value
    * - gm1, gm3, gm2 (mS, make levels, schematic)
-     - 11.0, 9.8, 23.2
+     - 9.6, 8.9, 19.9
    * - G_m with gm2' (mS)
-     - 41.7
+     - 36.5
    * - G_ds (mS)
-     - 2.53
-   * - RF at code 8 (Ohm)
-     - 1019
+     - 1.19
+   * - RF at code 8, with the unit switches (Ohm)
+     - 1163
    * - Z_T from equation 1 (Ohm)
-     - 938
+     - 1100
    * - Z_T simulated at 20 MHz (Ohm, make levels, schematic)
-     - 914
+     - 1084
    * - A from the equation
-     - 11.9
-   * - Loop gain at 20 MHz by double injection (tia_loop bench, extracted)
-     - 10.9
+     - 17.9
+   * - Low-frequency loop gain by double injection, code 0 and code 15 (tia_loop bench, extracted)
+     - 16.4 and 16.3
 
-Z_T is 0.90 RF. The same equation gives A of 11 to 12.4 over the corners, against the budget of 6 or more.
+Z_T is 0.93 RF. Without the cascode, G_ds was 2.53 mS and A was 11.9.
 
 Bandwidth
 ~~~~~~~~~
@@ -107,94 +109,22 @@ The closed loop has the time constant
 
     tau = RF (C_T / (1 + A) + C_f)
 
-where C_T is the capacitance at the input node and C_f the capacitance across RF. M2's drain-gate overlap reaches the input through C_p, so it counts in C_f with the factor k.
+where C_T is the capacitance at the input node and C_f the capacitance across RF. Before the cascode, C_f was 105 fF on the extracted TIA, of which 68 fF was k times M2's gate-drain overlap, and it set RF near 1.0 kOhm at the trimmed codes. With the cascode, C_f holds the gate-drain overlaps of M1 and M3 (30 fF at tt), 2.2 fF of extracted wiring between in and out, and the trim array's units. Each unit couples 4.7 fF from its mid node to out, and an open unit sees that coupling in series with its rppd from in, so the high codes add feedback capacitance: moving every corner four codes up at the same RF took 90 MHz off the receiver's bandwidth at tt (Sensitivity, below). C_T is about 780 fF: 500 fF of photodiode, 42 fF of wiring, 68 fF of M1 and M3 and about 170 fF of M2's gate through C_p.
 
-.. list-table:: Capacitance budget at tt, fF (make levels, schematic; signoff extract, extracted)
-   :header-rows: 1
-
-   * - Term
-     - Budget
-     - Schematic
-     - Extracted
-   * - Photodiode
-     - 500
-     - 500
-     - 500
-   * - Input wiring
-     -
-     - 20 (estimate)
-     - 20 between cells (estimate), 28 in the TIA and the array
-   * - C_gs + C_gsol of M1 and M3
-     -
-     - 69
-     - 69
-   * - M2's gate through C_p, with 42 fF of g2 wiring when extracted
-     -
-     - 139
-     - 172
-   * - Inverter input capacitance
-     - under 350
-     - 208
-     - 241
-   * - C_T
-     - about 900
-     - 728
-     - 789
-   * - C_gdol of M1 and M3
-     -
-     - 30
-     - 30
-   * - k C_gdol of M2
-     -
-     - 70
-     - 68
-   * - Wiring between in and out, with k times g2 to out
-     -
-     -
-     - 7
-   * - C_f
-     - under 60
-     - 100
-     - 105
-
-C_f exceeds its 60 fF budget, mostly because M2 needs 200 um to carry 2.5 mA at 0.18 V of overdrive. The design answers this with a lower RF (1.0 kOhm at code 8 rather than 1.45 kOhm), so RF C_f is about 107 ps (a pole near 1.5 GHz) and tau = 1019 Ohm x (789 / 12.9 + 105) fF = 169 ps with the extracted capacitances, a closed-loop bandwidth near 0.94 GHz for the TIA alone. The gain that RF gives up is taken by the splitter and the gain cells, whose loads are sized so that the corners trim to codes 4 to 6. The receiver reaches 706 to 908 MHz over the five corners at the trimmed code (ac bench, extracted), against the 600 MHz limit, and misses the 750 MHz target at ss_hot (706 MHz) and ff_hot (720 MHz).
-
-RF rises with the code, and the bandwidth falls by about 40 MHz a code. A scratch ac run on the extracted core at tt, with the earlier gain-cell loads of 205 Ohm and not kept, gave 857 MHz at code 5 and 688 MHz at code 9. Each unit of the trim array also couples 4.7 fF from its mid node to out, and an open unit sees that coupling in series with its rppd from in, so the high codes add feedback capacitance. Three changes were run against the target. Raising the gain-cell loads from 205 to 220 Ohm moved the corners three codes down and took ff_hot from 655 to 756 MHz and tt from 686 to 804 MHz (ac bench, extracted). Doubling the correction pair for the offset loop's range then added about 50 fF of drain capacitance to each splitter output and cost 38 MHz at tt and 36 MHz at ff_hot. A correction pair of half the width at l = 0.35 um would have taken half that capacitance back, but its mirror ratio fell and the loop's range with it (residual 37 mV for a -30 mV offset at the splitter output at tt, against 13 mV), so it was not kept. Splitter loads 14% lower with gain-cell loads of 241 Ohm, which raise the splitter's output pole and keep the total gain, gave 753 MHz against 749 MHz at ss_hot in a scratch ac run on the schematic netlists (not kept), at 3 nA more noise and 17 mV less headroom for gain cell 2's tail at ss_cold. The 750 MHz target is therefore missed at ss_hot and ff_hot after these three runs, with 706 MHz as the best extracted figure. The bandwidth row holds at every corner with 106 MHz of margin.
+The extracted TIA carries 50 fF of wiring on out, 22 fF on in, 73 fF on d2 (mostly M2 and M4's side-by-side source and drain strips) and 38 fF on g2 (signoff extract). With A = 17.9 and C_f near 35 fF, RF C_f is about 40 ps and C_T/(1 + A) about 41 fF, so tau is near 95 ps at RF = 1163 Ohm, against 169 ps at 1019 Ohm before the cascode. The TIA alone (block run, schematic, tt, code 6 of the former array) went from 1.04 to 1.48 GHz at the same RF with the cascode, with 1.2 dB of peaking. That bandwidth was spent on a higher RF (1.135 times the former array), on a gain that is centred in the trim span (Gain over process and trim yield, below) and on a band limit in the gain cells (Sensitivity, below). The receiver reaches 683 to 943 MHz over the five corners at the trimmed code (ac bench, extracted input core), against the 600 MHz limit, worst at ss_hot.
 
 Noise
 ~~~~~
-
 
 Equation 2 of the reference article adds the three devices' noise as 1/gm1 + 1/gm2 + 1/gm3, which is the sum for devices in series. M1, M2 and M3 are in parallel at vtia, so their drain noise currents add and the equivalent input voltage noise is
 
     S_v = (S_id1 + S_id2 + S_id3) / G_m^2
 
-with M2's full drain noise over its reduced transconductance gm2'. The input-referred current noise is then
+with M2's full drain noise over its reduced transconductance gm2'. M4's drain noise is degenerated by M2's output resistance and reaches vtia divided by about gm4/gds2, so it adds little. The input-referred current noise is then
 
     S_i(f) = 4kT / RF + S_v (1 / RF^2 + (2 pi f C_T)^2)
 
-and equation 3 integrates it with the noise bandwidths BW_n1 = 1.11 BW and BW_n2 = 1.49 BW, here capped at the 1 GHz integration limit. PSP gives a drain noise S_id near 0.81 x 4kT gm for these devices at tt, against the Gamma of about 2 that the article assumes.
-
-.. list-table:: TIA noise at tt, code 8
-   :header-rows: 1
-
-   * - Term
-     - Equation
-     - Simulated (make levels, schematic)
-   * - 4kT/RF (pA/sqrt(Hz))
-     - 4.03
-     -
-   * - S_v (nV/sqrt(Hz))
-     - 0.69
-     -
-   * - RF, integrated to 1 GHz (nA rms)
-     - 126
-     - 120
-   * - TIA devices, integrated to 1 GHz (nA rms)
-     - 58
-     - 59
-
-The TIA is not the largest part of the total. The levels run breaks the input-referred noise down by block.
+and equation 3 integrates it with the noise bandwidths BW_n1 = 1.11 BW and BW_n2 = 1.49 BW, here capped at the 1 GHz integration limit. PSP gives a drain noise S_id near 0.81 x 4kT gm for these devices at tt, against the Gamma of about 2 that the article assumes. At code 8, 4kT/RF is 3.77 pA/sqrt(Hz), RF gives 120 nA and the TIA devices 68 nA integrated to 1 GHz (levels run, schematic). The levels run breaks the input-referred noise down by block.
 
 .. list-table:: Input-referred noise to 1 GHz by block, code 8, nA rms (make levels, schematic)
    :header-rows: 1
@@ -205,74 +135,73 @@ The TIA is not the largest part of the total. The levels run breaks the input-re
      - ss_cold
      - ff_cold
      - ff_hot
-   * - RF (trim array)
-     - 120
-     - 122
-     - 122
-     - 122
-     - 120
-   * - Splitter pair and loads
-     - 87
-     - 90
-     - 84
-     - 84
-     - 89
-   * - Offset loop
-     - 70
-     - 64
-     - 70
-     - 73
-     - 67
-   * - TIA devices
-     - 59
-     - 66
-     - 60
-     - 55
-     - 61
-   * - Splitter R_b and R_ref
-     - 47
-     - 46
-     - 52
-     - 51
-     - 45
-   * - TIA gate resistor R_G
-     - 35
-     - 33
-     - 38
-     - 39
-     - 34
-   * - Gain cell 1
-     - 33
-     - 36
-     - 31
-     - 30
-     - 34
-   * - Bias
-     - 29
-     - 31
-     - 32
-     - 29
-     - 28
-   * - Gain cell 2
-     - 15
-     - 17
-     - 13
-     - 13
-     - 16
+   * - tia devices
+     - 67.9
+     - 74.1
+     - 71.2
+     - 63.0
+     - 67.2
+   * - tia gate and cascode bias resistors
+     - 29.3
+     - 27.3
+     - 31.0
+     - 32.7
+     - 28.3
+   * - trim array (RF)
+     - 120.9
+     - 121.2
+     - 125.4
+     - 124.0
+     - 119.3
+   * - splitter R_b and R_ref
+     - 44.3
+     - 45.4
+     - 48.3
+     - 46.3
+     - 42.5
+   * - splitter pair and loads
+     - 67.1
+     - 68.1
+     - 66.1
+     - 66.3
+     - 67.1
+   * - gain cell 1
+     - 26.5
+     - 27.7
+     - 25.0
+     - 24.4
+     - 26.6
+   * - gain cell 2
+     - 15.0
+     - 16.4
+     - 12.9
+     - 12.6
+     - 15.6
+   * - offset loop
+     - 46.3
+     - 35.2
+     - 46.6
+     - 54.3
+     - 45.4
+   * - bias
+     - 26.4
+     - 28.3
+     - 28.6
+     - 25.9
+     - 25.1
    * - Total
-     - 189
-     - 193
-     - 192
-     - 190
-     - 190
+     - 174.2
+     - 175.2
+     - 179.6
+     - 177.0
+     - 171.8
 
-
-The receiver reads 201 to 219 nA at the trimmed codes 4 to 6 over the five corners (noise bench, extracted), against the 250 nA limit and a 220 nA target. A lower code means a lower RF and more of its noise, so ss_cold and ff_cold at code 4 are the worst. The levels run also checks that the kit's rppd and rhigh give 4kTR in .noise: the ratio of simulated to expected density is 1.000 for both at every corner.
+The receiver reads 158 to 174 nA at the trimmed codes 8 to 10 over the five corners (noise bench, extracted input core), against the 250 nA limit, and 201 to 219 nA before the cascode and the higher RF. The later stages' noise is referred through Z_T, so the splitter and the offset loop fell most. The levels run also checks that the kit's rppd and rhigh give 4kTR in .noise: the ratio of simulated to expected density is 1.000 for both at every corner.
 
 Offset loop noise and correction range
 --------------------------------------
 
-The error amplifier drives the correction pair in the splitter. The pair carries the loop's action up to its crossover, near 0.1 to 0.2 MHz, and the amplifier's noise reached the splitter's loads through it at full bandwidth. An rhigh of 37 um (about 100 kOhm) and a 1 pF MIM to vdd now sit between each amplifier output and its correction gate, so the mirror's noise is cut above about 1 MHz. The table gives each device's share in two bands.
+The error amplifier drives the correction pair in the splitter. The pair carries the loop's action up to its crossover, near 0.1 to 0.2 MHz, and the amplifier's noise reached the splitter's loads through it at full bandwidth. An rhigh of 37 um (about 100 kOhm) and a 1 pF MIM to vdd sit between each amplifier output and its correction gate, so the mirror's noise is cut above about 1 MHz. The table gives each device's share in two bands.
 
 .. list-table:: Offset-loop noise by device, input-referred nA rms below / above 1 MHz, code 8 (make levels, schematic)
    :header-rows: 1
@@ -284,44 +213,43 @@ The error amplifier drives the correction pair in the splitter. The pair carries
      - ff_cold
      - ff_hot
    * - Amplifier load M3, M4, each
-     - 37.1 / 18.2
-     - 34.8 / 15.2
-     - 35.3 / 21.5
-     - 36.7 / 22.7
-     - 36.7 / 16.2
-   * - Amplifier input pair M1, M2, each
-     - 21.1 / 10.3
-     - 19.2 / 8.4
-     - 20.3 / 12.2
-     - 21.1 / 12.9
-     - 20.2 / 9.0
+     - 23.8 / 11.5
+     - 18.2 / 7.9
+     - 22.9 / 13.8
+     - 26.7 / 16.2
+     - 24.0 / 10.5
    * - Correction pair M7, M8, each
-     - 1.2 / 23.7
-     - 1.2 / 24.2
-     - 1.0 / 21.6
-     - 1.1 / 22.5
-     - 1.2 / 24.6
+     - 1.0 / 18.3
+     - 1.1 / 18.2
+     - 0.9 / 17.0
+     - 1.0 / 17.8
+     - 1.1 / 18.6
+   * - Amplifier input pair M1, M2, each
+     - 13.5 / 6.9
+     - 9.9 / 4.6
+     - 13.3 / 8.3
+     - 15.6 / 9.7
+     - 13.2 / 6.1
    * - Filter resistors, each
-     - 9.4 / 0.8
-     - 8.4 / 0.5
-     - 9.0 / 1.2
-     - 9.6 / 1.4
-     - 8.9 / 0.6
+     - 8.6 / 0.6
+     - 6.7 / 0.3
+     - 8.3 / 0.9
+     - 9.4 / 1.1
+     - 8.2 / 0.4
    * - Low-pass resistors, each
-     - 7.7 / 5.2
-     - 7.3 / 4.5
-     - 6.6 / 5.3
-     - 7.3 / 5.8
-     - 7.8 / 4.8
+     - 6.8 / 4.7
+     - 6.5 / 4.3
+     - 5.9 / 4.8
+     - 6.4 / 5.1
+     - 6.9 / 4.4
    * - Loop in all
-     - 62.8 / 45.3
-     - 58.5 / 42.7
-     - 59.8 / 47.1
-     - 62.3 / 49.5
-     - 61.6 / 44.1
+     - 41.7 / 32.8
+     - 32.2 / 29.4
+     - 40.1 / 33.7
+     - 46.7 / 37.4
+     - 41.6 / 32.0
 
-
-Below 1 MHz the amplifier's own noise appears at the output as it would at its input, because the loop holds the filtered outputs to it, so only the input pair's area and the mirror's flicker noise reduce it. Above 1 MHz the low-pass leaves the correction pair's own drain noise as the largest term.
+Below 1 MHz the amplifier's own noise appears at the output as it would at its input, because the loop holds the filtered outputs to it, so only the input pair's area and the mirror's flicker noise reduce it. The input pair is 24 um by 2 um (6 fingers), 1.5 times the area of the former 16 um pair, which lowers its flicker noise and offset and raises its gm against the mirror's. A wider pair would do more for both, but the pair's gate sits at the outputs' common mode (0.94 to 1.05 V) and the mirror nodes one PMOS gate voltage below vdd, and a wider pair has a lower gate-source voltage, so its tail rises and its vds falls. At 64 um by 2 um the pair kept only 0.12 to 0.2 V of vds, the amplifier's gain (gm1/(gds2 + gds4)) fell to about 6 at ss_hot and the loop's DC gain to 7.1 there (Sensitivity, below). Above 1 MHz the low-pass leaves the correction pair's own drain noise as the largest term.
 
 The correction device M7, on the amplifier's high-impedance output, carries the loop's action, and M8 on the diode side is nearly a fixed current. An offset of the sign that turns M7 off is corrected only while M7 conducts. The pair carries twice the amplifier's load (100 uA a device) so that this range reaches about -25 mV at the splitter output, against -13 mV with a 1:1 mirror. The splitter's offset is about 6.5 mV sigma at its output by calculation, so the range holds about 4 sigma of the weak sign at tt and 3.5 sigma at ss_cold.
 
@@ -335,63 +263,95 @@ The correction device M7, on the amplifier's high-impedance output, carries the 
      - ff_cold
      - ff_hot
    * - -40
-     - 46.53
-     - 43.13
-     - 69.40
-     - 53.91
-     - 33.32
+     - 33.36
+     - 30.42
+     - 50.56
+     - 39.14
+     - 23.09
    * - -30
-     - 13.39
-     - 11.24
-     - 32.74
-     - 18.58
-     - 8.59
+     - 9.29
+     - 9.62
+     - 22.91
+     - 12.02
+     - 7.70
    * - -20
-     - 3.79
-     - 4.29
-     - 4.63
-     - 3.73
-     - 3.89
+     - 3.85
+     - 4.93
+     - 4.46
+     - 3.56
+     - 3.96
    * - -10
-     - 1.54
-     - 1.82
-     - 1.66
-     - 1.46
-     - 1.64
+     - 1.68
+     - 2.36
+     - 1.77
+     - 1.45
+     - 1.77
    * - 10
-     - -1.28
-     - -1.63
-     - -1.31
-     - -1.16
-     - -1.38
+     - -1.66
+     - -2.70
+     - -1.70
+     - -1.20
+     - -1.70
    * - 20
-     - -2.47
-     - -3.29
-     - -2.50
-     - -2.16
-     - -2.64
+     - -3.59
+     - -6.02
+     - -3.75
+     - -2.31
+     - -3.56
    * - 30
-     - -3.66
-     - -5.18
-     - -3.70
-     - -3.07
-     - -3.88
+     - -6.02
+     - -10.05
+     - -6.46
+     - -3.44
+     - -5.75
    * - 40
-     - -4.99
-     - -7.47
-     - -5.05
-     - -3.93
-     - -5.20
+     - -9.11
+     - -14.86
+     - -9.96
+     - -4.71
+     - -8.43
 
+The offset row holds 4.8 mV at 3 sigma over 30 samples (offset bench, tt), against 4.2 mV before the cascode, because the gain cells' lower gain lowered the loop's DC gain. The loop's DC gain is 12.5 to 31 (offset_loop bench). With the lower loop gain and 2 MOhm filter resistors, the outputs had not settled 22 us after enable at ss_cold_wcs and took 20.7 us at fs_hot (crossings), so the filter resistors were halved to 1 MOhm and the filter pole doubled to about 8 kHz. The phase margin is 67 to 85 degrees and the low cutoff 96 to 249 kHz (offset_loop and ac benches), and the transimpedance rises by 0.8 to 2.0 dB at 0.35 to 0.63 MHz (Baseline wander, below).
 
-The offset row holds 4.2 mV at 3 sigma over 30 samples (offset bench, tt). The loop's DC gain is 28 to 45 (offset_loop bench), its filter pole 3.3 to 5.6 kHz (``make blocks``), its phase margin 70 to 80 degrees and the low cutoff 99 to 204 kHz (offset_loop and ac benches).
+Baseline wander
+---------------
+
+Below its crossover the offset loop lifts the transimpedance where its gain is near 0.3 at about -130 degrees. At the trimmed codes the rise over the 20 MHz level is 1.34 dB at 0.45 MHz at tt, 0.77 dB at 0.35 MHz at ss_hot, 1.58 dB at 0.60 MHz at ss_cold, 2.02 dB at 0.63 MHz at ff_cold and 1.19 dB at 0.38 MHz at ff_hot (ac bench of the run that the README quotes), against 0.9 to 1.6 dB in the landed receiver. The rise follows the loop's crossover, which the 1 MOhm filter doubled for the start-up row at the crossings, so it was not reduced.
+
+The wander sweep (sweeps/wander.toml, ``make wander``) runs at tt and at ff_cold, the corner with the most low-frequency peaking, with code 8. It sends the function bench's PRBS7 at 20 uApp, a run of 72 ones, 24 pattern periods, a run of 72 zeros and 8 periods, and samples every bit at the best phase of the eye. The droop is the largest fall toward the threshold within a run, counted from the furthest level reached earlier in that run, because the first bit after an edge is sampled about 3.5 mV short of its settled level. The eye centre is the middle between the mean one and the mean zero over one pattern period, and the shift after a run is its largest change against the period ahead of the run. The runs are 24 periods apart because the eye centre keeps moving for 0.3 to 0.45 us after a run and takes 2 to 3 us to return.
+
+.. list-table:: Baseline wander at code 8 (wander sweep, input core extracted)
+   :header-rows: 1
+
+   * - Receiver, corner
+     - Droop, ones / zeros (mV)
+     - Eye-centre shift after, ones / zeros (mV)
+     - Bits in error
+   * - landed, tt
+     - 3.05 / 3.61
+     - 5.11 / 5.13
+     - 0 of 4449
+   * - landed, ff_cold
+     - 4.98 / 5.26
+     - 8.62 / 8.48
+     - 0 of 4449
+   * - present, tt
+     - 6.01 / 6.00
+     - 4.56 / 4.51
+     - 0 of 4449
+   * - present, ff_cold
+     - 6.05 / 5.77
+     - 8.54 / 8.52
+     - 0 of 4449
+
+The present receiver's runs droop by about 6 mV, against a half-eye of 67 to 71 mV over the whole record, and the largest shift after a run, 8.5 mV at ff_cold, is about 12% of it. No bit is in error at either corner. The present figures are from ``make wander`` on commit b5cddb3, and the landed ones from the same sweep on the landed receiver.
 
 TIA loop stability
 ------------------
 
-The tia_loop bench breaks the loop between the inverter's output and the trim array. The inverter's output resistance (1/G_ds, about 400 Ohm) is not small against RF, so a voltage injection alone leaves out RF's loading of vtia. The bench holds two copies of the core, one with a voltage injection (Tv = -v_return / v_forward) and one with a current injection at the same point (Ti = -i_return / i_forward), and forms T = (Tv Ti - 1)/(Tv + Ti + 2). Below 100 MHz the two readings agree (10.9 and 11.0 at 20 MHz at tt, code 8). Above it they part: at code 0 the voltage injection alone reads 105 degrees of margin and the double injection 71 to 74 degrees (tia_loop bench, extracted).
+The tia_loop bench breaks the loop between the inverter's output and the trim array. The inverter's output resistance (1/G_ds, about 850 Ohm with the cascode) is not small against RF, so a voltage injection alone leaves out RF's loading of vtia. The bench holds two copies of the core, one with a voltage injection (Tv = -v_return / v_forward) and one with a current injection at the same point (Ti = -i_return / i_forward), and forms T = (Tv Ti - 1)/(Tv + Ti + 2). Below 100 MHz the two readings agree. Above it they part: at code 0 the voltage injection alone reads 105 to 109 degrees of margin and the double injection 48.8 to 51.5 degrees (tia_loop bench, extracted).
 
-A third copy gives the TIA's closed-loop response to the photocurrent. At code 0 it peaks by 0.51 to 0.74 dB and at code 15 by 0.36 to 0.47 dB over the corners, against 0.24 to 0.38 dB and 0.23 to 0.34 dB for T/(1 + T) from the double injection. The closed loop's own transimpedance has the zero of RF and C_f and the input pole besides, so the two need not match, but both show a small peaking that fits a margin near 70 degrees rather than over 100. The worst margin over the 16 codes is 71.0 degrees at ss_hot (rx and input_core runs, extracted), against the 45 degree limit.
+A third copy gives the TIA's closed-loop response to the photocurrent. At code 0 it peaks by 2.2 to 2.7 dB and at code 15 by 0.29 to 0.37 dB over the corners, against 1.9 to 2.3 dB and 0.26 to 0.52 dB for T/(1 + T) from the double injection. The cascode raised the loop's gain from about 11 to 14 to 17 and its crossover with it, and the margin fell from 71 to 74 degrees before the cascode. Code 0 has the lowest RF and the highest crossover, and binds. The worst margin over the 16 codes is 48.8 degrees at ss_cold (rx and input_core runs, extracted), against the 45 degree limit. By calculation the cascode node's pole lies at 12 to 20 GHz and costs 2 to 4 degrees at code 0.
 
 Python model
 ------------
@@ -430,28 +390,29 @@ The TIA's terms follow equations 1 to 3 of the reference article as extended in 
 
     H(f) = Z_T A_s A_1 A_2 / (1 + T),   T = -L A_c A_1 A_2
 
-with T positive at DC, and each block's noise reaches the output through the stages that follow it and 1/(1 + T). The transfers are fitted in log magnitude and phase (Levenberg-Marquardt), and the densities by non-negative least squares in relative error, over 1 kHz to 1 GHz (the loop's density to 30 MHz, above which it is a floor under 1 nV/sqrt(Hz) that no shape holds and that adds under 1% at the output). Every fit has an rms log error of 0.03 or less, about 3%, at the five corners. The model's figures are the fitted parameters' only, with no constant tuned to the receiver's run.
+with T positive at DC, and each block's noise reaches the output through the stages that follow it and 1/(1 + T). The transfers are fitted in log magnitude and phase (Levenberg-Marquardt), and the densities by non-negative least squares in relative error, over 1 kHz to 1 GHz (the loop's density to 30 MHz, above which it is a floor under 1 nV/sqrt(Hz) that no shape holds and that adds under 1% at the output). Every transfer fit has an rms log error of 0.025 or less and every density fit 0.046 or less at the five corners. The largest are the TIA's, whose cascode adds a pole that the second-order form leaves out. The model's figures are the fitted parameters' only, with no constant tuned to the receiver's run.
 
-.. list-table:: Fitted blocks at tt, code 6 (model bench, extracted core)
+.. list-table:: Fitted blocks at tt, code 10 (model bench, extracted core)
    :header-rows: 1
 
    * - Block
      - Parameters
    * - TIA
-     - z0 = -833 Ohm, z_low = -788 Ohm, f_gate = 0.20 MHz, f_n = 1.39 GHz, Q = 0.55, white 4.5 pA/sqrt(Hz), capacitive term 5.0 pA/sqrt(Hz) at 1 GHz
+     - z0 = -1189 Ohm, z_low = -1148 Ohm, f_gate = 0.17 MHz, f_n = 1.03 GHz, Q = 0.88, white 3.9 pA/sqrt(Hz), capacitive term 5.6 pA/sqrt(Hz) at 1 GHz
    * - splitter
-     - a0 = -1.92, f_c = 62.6 kHz, f_p = 1.62 GHz, white 5.0 nV/sqrt(Hz) at the output
+     - a0 = -1.91, f_c = 62.4 kHz, f_p = 1.83 GHz, white 5.0 nV/sqrt(Hz) at the output
    * - correction input
-     - a0 = -0.41
+     - a0 = -0.42
    * - gain cells
-     - a0 = 2.25 and 2.25, f_p = 3.46 and 4.47 GHz, white 4.2 nV/sqrt(Hz) at the output
+     - a0 = 1.87 and 1.88, f_p = 1.45 and 1.52 GHz, white 3.6 nV/sqrt(Hz) at the output
    * - offset loop
-     - a0 = 17.0, f_filter = 4.0 kHz, f_amplifier = 0.50 MHz, so T0 = 35.5
+     - a0 = 14.0, f_filter = 7.9 kHz, f_amplifier = 0.53 MHz, so T0 = 20.8
 
-.. list-table:: Model against the transistors at the trimmed code (model bench; transistor figures from the noise, ac and eye benches of the same run)
+.. list-table:: Model against the transistors at the trimmed code (model bench; transistor figures from the same bench's .noise and ac runs and from the eye bench of the same run)
    :header-rows: 1
 
    * - Corner
+     - Code
      - Noise, model / transistors (nA)
      - Error (%)
      - Gain at 20 MHz (dBOhm)
@@ -459,42 +420,47 @@ with T positive at DC, and each block's noise reaches the output through the sta
      - Low cutoff (kHz)
      - Eye height at 20 uApp (mV)
    * - tt
-     - 201.6 / 201.2
-     - 0.18
-     - 78.16 / 78.02
-     - 771.7 / 765.7
-     - 136.4 / 133.1
-     - 160.4 / 154.0
+     - 10
+     - 162.1 / 157.5
+     - 2.92
+     - 78.06 / 78.00
+     - 829.8 / 777.6
+     - 150.3 / 147.7
+     - 159.6 / 155.5
    * - ss_hot
-     - 205.0 / 204.6
-     - 0.22
-     - 78.40 / 78.27
-     - 713.9 / 706.2
-     - 101.4 / 99.1
-     - 164.9 / 158.5
+     - 10
+     - 163.1 / 158.5
+     - 2.94
+     - 78.25 / 78.20
+     - 731.0 / 682.7
+     - 97.6 / 96.0
+     - 162.1 / 157.4
    * - ss_cold
-     - 218.3 / 219.0
-     - 0.34
-     - 78.38 / 78.23
-     - 900.6 / 908.1
-     - 198.1 / 192.9
-     - 165.2 / 161.3
+     - 8
+     - 177.9 / 174.4
+     - 2.00
+     - 78.19 / 78.10
+     - 963.2 / 927.8
+     - 221.6 / 216.7
+     - 161.6 / 158.5
    * - ff_cold
-     - 216.1 / 216.8
-     - 0.35
-     - 78.36 / 78.19
-     - 885.4 / 900.4
-     - 209.9 / 204.3
-     - 164.6 / 160.1
+     - 8
+     - 174.0 / 171.1
+     - 1.70
+     - 78.22 / 78.13
+     - 976.9 / 942.5
+     - 254.5 / 248.9
+     - 162.3 / 158.8
    * - ff_hot
-     - 208.2 / 208.4
-     - 0.10
-     - 78.12 / 77.97
-     - 716.4 / 720.0
-     - 108.7 / 105.9
-     - 158.6 / 153.4
+     - 9
+     - 164.2 / 160.7
+     - 2.22
+     - 78.03 / 77.95
+     - 738.5 / 694.5
+     - 121.3 / 118.9
+     - 158.9 / 153.9
 
-The model's gain is 0.13 to 0.17 dB above the transistors'. The block runs drive each block from an ideal source where the receiver has the previous stage's output resistance, which is the likely cause, and no run has separated it. The model's eye is 4 to 6 mV (2.5 to 4%) higher than the eye bench's, of which the gain difference is about 2%, and the model is linear where the transistor chain is not. The eye width is the same (0.97 to 0.98 UI).
+The model's gain is within 0.1 dB of the transistors' and its noise 1.7 to 2.9% above. Its bandwidth is 4 to 7% above the transistors', against 1% before the cascode, because the second-order TIA form leaves out the cascode node's pole and the TIA fit's error is largest near 1 GHz. The eye height is 3 to 5 mV (2 to 3%) above the eye bench's, and the eye width is the same (0.99 to 1.00 UI).
 
 .. list-table:: Input-referred noise to 1 GHz by block (model bench, nA rms)
    :header-rows: 1
@@ -506,69 +472,160 @@ The model's gain is 0.13 to 0.17 dB above the transistors'. The block runs drive
      - ff_cold
      - ff_hot
    * - TIA with RF
-     - 145.9
-     - 151.4
-     - 158.6
-     - 153.8
-     - 150.0
+     - 137.1
+     - 139.8
+     - 150.1
+     - 143.4
+     - 137.5
    * - splitter with R_b, R_ref and its share of the bias
-     - 108.8
-     - 111.1
-     - 118.2
-     - 118.0
-     - 114.2
+     - 71.0
+     - 72.3
+     - 79.0
+     - 78.5
+     - 73.8
    * - offset loop
-     - 76.5
-     - 69.8
-     - 83.1
-     - 87.0
-     - 76.7
+     - 40.6
+     - 31.0
+     - 45.3
+     - 52.6
+     - 41.6
    * - gain cell 1
-     - 37.0
-     - 39.7
-     - 37.3
-     - 36.3
-     - 39.6
+     - 24.6
+     - 25.7
+     - 25.5
+     - 24.9
+     - 25.9
    * - gain cell 2
-     - 16.7
-     - 18.4
-     - 15.5
-     - 15.2
-     - 18.4
+     - 13.8
+     - 15.1
+     - 13.1
+     - 12.8
+     - 15.1
 
 The model's breakdown counts the bias cell's noise with the block that it reaches in each block run, so it differs from the levels run's breakdown by device group at code 8.
 
-The planted fault offset_filter_cap cuts the offset filter's capacitance to a tenth. In a patched copy the model bench gave a low cutoff of 476.9 kHz at tt and 707.4 kHz at ff_cold (136.4 and 209.9 kHz clean), against 472.0 and 699.4 kHz from the ac bench of the same copy, so the model follows the fault through the loop's fitted f_filter.
+The planted fault offset_filter_cap cuts the offset filter's capacitance to a tenth. In a patched copy with the TIA and the trim array from their schematics, the model bench gave a low cutoff of 567.7 kHz at ff_cold (169 kHz clean, both with 2 MOhm filter resistors), against 557 kHz from the ac bench of the same copy, so the model follows the fault through the loop's fitted f_filter. The fault is caught by the offset loop's margin, which the same copy put at 41.8 to 66.3 degrees, below 60 at four corners, and whose bench is the shortest that sees it.
 
 Sensitivity
 ~~~~~~~~~~~
 
-The model predicts the PRBS7 response by FFT over one period of the pattern, with the bench's 125 ps edges, and reads its eye with the eye bench's own alignment and eye measurement. For the bit error ratio it takes each of the 127 bits at the best phase of the eye, the output noise integrated from 1 kHz to 10 GHz (2.0 to 2.3 mV rms) as a Gaussian sigma, and the residual offset at 3 sigma as an error of the decision threshold, which takes margin from one symbol and gives it to the other. The ratio is the mean over the bits, and the sensitivity is the amplitude where it reaches 1e-12 (Q = 7.03).
+The model predicts the PRBS7 response by FFT over one period of the pattern, with the bench's 125 ps edges, and reads its eye with the eye bench's own alignment and eye measurement. For the bit error ratio it takes each of the 127 bits at the best phase of the eye, the output noise integrated from 1 kHz to 10 GHz as a Gaussian sigma, and the residual offset at 3 sigma as an error of the decision threshold, which takes margin from one symbol and gives it to the other. The ratio is the mean over the bits, and the sensitivity is the amplitude where it reaches 1e-12 (Q = 7.03).
 
-The residual offset in the model is the error amplifier's input offset, from the kit's mismatch coefficients (sg13_lv threshold 3.9 and 2.2 mV um, current factor 0.5% and 0.33% um) over its devices' areas with M1 and M3's gm from the block run, and the open-loop offset of the splitter and gain-cell pairs divided by 1 + T0. It gives 4.1 to 4.4 mV at 3 sigma over the corners, against 4.2 mV from the offset bench's 30 samples at tt.
+The residual offset in the model is the error amplifier's input offset, from the kit's mismatch coefficients (sg13_lv threshold 3.9 and 2.2 mV um, current factor 0.5% and 0.33% um) over its devices' areas with M1 and M3's gm from the block run, and the open-loop offset of the splitter and gain-cell pairs divided by 1 + T0.
 
-The sensitivity is 4.5 to 4.8 uApp, worst at ss_cold, and 3.5 to 3.8 uApp without the offset, against the stretch row of 3 uApp and the budget of 2.8 uApp. Without intersymbol interference or offset the bound is 2 Q sigma_in, 2.8 to 3.1 uApp for the receiver's 201 to 219 nA, so with today's offset and eye the stretch row needs the noise near 115 nA, a little over half of today's. The offset loop and the splitter are the places where it can be found (the noise tables above). No attempt at the stretch row was made in this work, and the row stays printed as unmet.
+For the worst bit the sensitivity is
 
-Gain over process
-~~~~~~~~~~~~~~~~~
+    S = (2 Q sigma_out + 2 e_th) / (Z_mid (1 - k_isi))
 
-The model samples the kit's process spread of the rppd and rhigh sheets (3.3% and 8.33% at one sigma, from the kit's statistical library) and of the transistors. Each stage's gain is gm R_L, with gm following the constant-gm core's conductance, 73% rppd and 27% rhigh (the bias cell's R2 and R5), and R_L the rppd sheet. The TIA's gain follows RF. A transistor sample at z sigma moves each block's 20 MHz gain log-linearly toward its gain at the kit's ss or ff corner, placed at 3 sigma as the kit's resistor corners are, from block runs at those corners. These move each block by under 2%, because the core tracks the transistors. Every sample is then trimmed by the trim procedure, with the model's gain at code 8 as the tester's reading.
+where sigma_out is the output noise that the decision sees, e_th the residual offset at 3 sigma, Z_mid the mid-band transimpedance and k_isi the share of the worst bit's level lost to intersymbol interference. The model's mean over the bits reads 1 to 2% below this worst-bit form. The table gives each term at the worst corner of the landed receiver and of the present one.
 
-At tt, 20000 samples (``make records``, doc/model_records.txt) give 79.06 dBOhm mean and 0.79 dB sigma at code 8 before trim, and 77.95 dBOhm mean and 0.11 dB sigma after trim, between 77.73 and 78.30 dBOhm. 1.6% of the samples lie more than the table's span above the target and are rejected by the procedure, because the untrimmed gain is centred 1 dB above 78 dBOhm at code 8 so that the corners trim to the lower codes, which have the wider bandwidth.
+.. list-table:: Sensitivity budget at the worst corner (model bench)
+   :header-rows: 1
+
+   * - Term
+     - Landed receiver, ss_cold, code 4
+     - Present receiver, ss_cold, code 8
+   * - Output noise to 10 GHz, sigma_out (mV rms)
+     - 2.26
+     - 1.66
+   * - sigma_out over Z_mid (nA)
+     - 272
+     - 205
+   * - 2 Q sigma_out / Z_mid (uApp)
+     - 3.83
+     - 2.88
+   * - Residual offset e_th, 3 sigma (mV)
+     - 4.19
+     - 3.91
+   * - 2 e_th / Z_mid (uApp)
+     - 1.01
+     - 0.96
+   * - Worst bit's loss to intersymbol interference
+     - 1.4%
+     - 1.4%
+   * - Sensitivity, model's mean over the bits (uApp)
+     - 4.83
+     - 3.80
+   * - Sensitivity without the offset (uApp)
+     - 3.84
+     - 2.84
+
+Four levers were weighed against this budget.
+
+- Residual offset. The loop holds the filtered outputs at the amplifier's own offset, and divides the chain's by 1 + T0, so e_th = 3 (sigma_amp^2 (T0/(1 + T0))^2 + sigma_chain^2/(1 + T0)^2)^(1/2), with sigma_amp^2 = 2 sigma_vt1^2 + 2 (gm3/gm1)^2 sigma_vt3^2. The landed amplifier's pair (16 um by 2 um) ran at a lower gm than its PMOS mirror (gm3/gm1 = 1.77), so the mirror's threshold mismatch counted 1.77 times. A wider pair lowers both terms, but the pair sits between the outputs' common mode (0.90 to 1.05 V) and the mirror's gate voltage (vdd less 0.44 V), and a wider pair has a lower gate-source voltage, so its tail rises and its vds falls to 0.15 to 0.2 V, where its output conductance sets the amplifier's gain (gm1/(gds2 + gds4), 8 to 23). The cost is loop gain, and with it the chain's share.
+- Noise above 1 GHz. The decision integrates the output noise to 10 GHz. In the landed receiver 34% of sigma_out^2 lay above 1 GHz at tt: the TIA's capacitive term S_v (2 pi f C_T)^2 and the later stages' white noise through poles at 1.6 to 4.5 GHz. A pole near 1.3 to 2.5 GHz at the last stages removes most of it. The cost is bandwidth at ss_hot, where the 600 MHz row binds.
+- RF. The TIA's own 4kT/RF and every later stage's noise referred through Z_T (about 0.9 RF) fall as RF rises, but the TIA's time constant RF (C_T/(1 + A) + C_f) rises with it. In the landed TIA C_f was 105 fF, of which 68 fF was M2's gate-drain overlap reaching the input through C_p, so RF could not rise without losing the bandwidth row at ss_hot. A cascode on M2 moves that overlap to the cascode node. The cost is M2's headroom at 1.14 V and a second pole in the TIA loop, which lowers its margin at code 0.
+- Splitter, R_b and R_ref, bias cell. These are drawn cells whose noise (the noise tables above) falls with the input-referred weight 1/Z_T when RF rises. They were not changed.
+
+Three changes were made and run, each a commit with the model bench at the five corners and the locked rows at the corners that bind them (transistor figures on the extracted input core, except where noted).
+
+.. list-table:: Attempts at the stretch row (model bench sensitivity in uApp at tt, ss_hot, ss_cold, ff_cold, ff_hot)
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Sensitivity
+     - Rows at the corners that bind them
+     - Kept
+   * - Landed receiver
+     -
+     - 4.51, 4.53, 4.83, 4.77, 4.62
+     - offset 4.2 mV (tt), bandwidth 706.2 MHz (ss_hot), start-up 12.7 us (ss_hot)
+     -
+   * - 1a
+     - error amplifier pair 64 um by 2 um, filter resistors at twice the length to hold the loop's crossover
+     - 4.10, 4.31, 4.44, 4.34, 4.21
+     - start-up after enable 21.3 us at ss_hot, over the 20 us limit; bandwidth 698.7 MHz at ss_hot, because the kit's model puts half of the longer rhigh's body capacitance on each output
+     - no
+   * - 1
+     - error amplifier pair 64 um by 2 um, filter unchanged
+     - 4.09, 4.30, 4.42, 4.32, 4.20
+     - offset 3.07 mV (tt, 30 samples), offset-loop margin 71.3 to 84.7 degrees, start-up 16.4 us (ss_hot), bandwidth 706.3 MHz (ss_hot), low cutoff 214.6 kHz (ff_cold)
+     - yes, narrowed to 24 um in attempt 3
+   * - 2
+     - two turned-over 28 fF MIMs across each gain cell's outputs, poles from 3.5 and 4.5 GHz to 2.4 and 2.8 GHz
+     - 3.87, 4.07, 4.20, 4.11, 3.97
+     - bandwidth 648.9 MHz (ss_hot) and 661.7 MHz (ff_hot), eye 151.3 mV (ff_hot), no bit in error (tt)
+     - yes, enlarged in attempt 3
+   * - 3
+     - cascoded TIA, RF 1.135 times the landed array, gain-cell loads 180 Ohm, band-limit MIMs 125 fF, error amplifier pair 24 um by 2 um, and after the crossings offset filter resistors of 1 MOhm
+     - 3.45, 3.59, 3.80, 3.70, 3.45
+     - every row of rx.toml at the five corners (.ci/run on a clean clone of b5cddb3, input core extracted): bandwidth 682.7 MHz (ss_hot), TIA margin 48.8 degrees (ss_cold), noise 174.4 nA (ss_cold), offset 4.8 mV (tt), offset-loop margin 66.7 degrees (ff_cold), start-up 12.8 us (ss_hot)
+     - yes
+
+Attempt 1 took 0.4 uApp from the worst corner through the offset and the loop's low-frequency noise. The bias shift of its wider pair is what limits it: at 128 um by 4 um the pair's vds fell to 0.15 V at ss_hot, the amplifier's gain to 8.3 and the loop's DC gain to 15.7, so that size was not kept. Attempt 2 cut the noise above 1 GHz for 57 MHz of bandwidth at ss_hot, which left no bandwidth to centre the trim span (Gain over process and trim yield). Attempt 3 is the architecture change. The cascode gave the TIA about 40% more bandwidth at the same RF (block run at tt), and that bandwidth paid for RF 1.135 times the landed array's, for four codes of centring of the trim span, and for a band limit near 1.5 GHz in each gain cell. On the way, gain-cell loads of 180 Ohm raised the outputs' common mode by 40 mV and starved the 64 um error amplifier pair (loop gain 7.1 and offset 6.6 mV at ss_hot, sensitivity 3.98 uApp there, schematic TIA), so the pair was narrowed to 24 um.
+
+The stretch row is not met. The best figure is 3.80 uApp at ss_cold (.ci/run on a clean clone of b5cddb3, model, input core extracted), and 2.84 uApp without the offset. The budget above shows what remains. The offset's 0.96 uApp is mostly the chain's: the splitter pair (36 um by 0.13 um, 1.8 mV threshold sigma) gives 22.5 mV sigma at the output, divided by 1 + T0 with T0 = 24 at ss_cold. A larger splitter pair or a loop gain of 60 would halve that term, but the splitter is drawn and the amplifier's gain is held near 15 by its headroom. With today's offset the row needs sigma_out near 1.2 mV at ss_cold, where it is 1.66 mV, which is half of the noise power. RF could rise further only with less C_T or more A, since the TIA's margin at code 0 is 48.8 degrees against 45. The three attempts and this analysis are the record that the specification asks for before a stretch row is declared out of reach.
+
+Gain over process and trim yield
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model samples the kit's process spread of the rppd and rhigh sheets (3.3% and 8.33% at one sigma, from the kit's statistical library) and of the transistors. Each stage's gain is gm R_L, with gm following the constant-gm core's conductance, 73% rppd and 27% rhigh (the bias cell's R2 and R5), and R_L the rppd sheet. The TIA's gain follows RF. A transistor sample at z sigma moves each block's 20 MHz gain log-linearly toward its gain at the kit's ss or ff corner, placed at 3 sigma as the kit's resistor corners are, from block runs at those corners. These move each block by under 2%, because the core tracks the transistors.
+
+Mismatch is taken from the kit's own mismatch libraries. At tt the model bench runs the whole receiver's 20 MHz gain at code 8 and the tester condition without mismatch and over 40 seeds of the MOS and resistor mismatch sections, then over 16 of the same seeds with mismatch switched off (mm_ok = 0) in every device outside the bias cell. Mismatch moves the untrimmed gain by +0.16 dB on average with 0.51 dB sigma, and the bias core holds 98% of that variance (0.60 dB against 0.09 dB for the rest of the receiver, extracted bias cell). The schematic bias cell gives about twice the sigma, because the kit draws one length mismatch per instance and the extracted core has one instance per finger. Each of 20000 process samples takes a mismatch draw of that size, is trimmed by the shipped procedure with the model's gain at code 8 as the tester's reading, and counts toward the yield if the procedure accepts it and it lands within 1.5 dB of 78 dBOhm. The project's row trim_yield asks for 99.9% at tt.
+
+The landed receiver's untrimmed gain was centred 1.2 dB above 78 dBOhm at code 8, so that the corners trimmed to codes 4 to 6, where RF is low and the bandwidth high. With mismatch its yield was 95.5%, every loss a part that needed more correction than code 0 gives. The trim span about code 8 is -2.7 to +3.3 dB, and a shift of the centre bought more yield than a better matched core (records.py --yield-grid on that run: 99.86% with the centre 1.25 dB lower, 97.1% with the core's sigma halved). The array's resistors were scaled so that the centre sits near 77.5 dBOhm and the corners trim to codes 8 to 10. That alone cost 90 MHz at tt and left ss_hot and ff_hot at 595 and 587 MHz, because the units that are open at the higher codes add feedback capacitance, and it was kept only with the cascoded TIA (Sensitivity, attempt 3).
+
+At tt, 20000 samples give 77.49 dBOhm mean and 0.94 dB sigma at code 8 before trim with mismatch, 0.05% of the parts rejected and a trim yield of 99.95% (model bench, extracted input core). Over the process alone (``make records``, doc/model_records.txt) the gain at code 8 has 77.31 dBOhm mean and 0.79 dB sigma, and after trim 78.03 dBOhm mean and 0.13 dB sigma, between 77.73 and 78.38 dBOhm. Mismatch of the trim array's own steps and of the capacitors is not in the model.
+
+Sign-off run time
+-----------------
+
+Every after-trim bench first runs the trim procedure, whose two 20 MHz readings are transients of the whole receiver. At a 20 ps step they took about 140 s each at tt. At 200 ps (250 samples a period) the 10 uA reading moved from 86.6618 to 86.6607 mV (0.001%), against 86.6547 mV at 250 ps and 86.6331 mV at 500 ps, and the code and gain at tt stayed 6 and 78.02 dBOhm (trim bench, landed receiver). The PRBS7 decks step at 25 ps with 125 ps edges. At tt, code 6, the 5, 10, 20 and 25 ps steps gave 0 errors of 254 bits, eye heights of 153.999, 153.960, 153.997 and 154.040 mV and the same 0.97 UI width, in 421, 238, 141 and 107 s (landed receiver). The trim table is its own bench, so that the trim-array fault reruns only the 16-code table, and the start-up and offset-filter faults rerun the start-up and offset-loop benches, the shortest that catch them.
 
 Junction areas and wire loads
 -----------------------------
 
-Every MOS in the schematics leaves as, ad, ps and pd at 0, and the kit's model then computes them from w, ng and its diffusion lengths. The levels run prints them for the TIA devices: M1 has 8.8 um2 of source and 7.6 um2 of drain area and 7.3 fF of drain junction capacitance at tt, M2 has 39.5 and 38.0 um2. The extracted netlists carry the drawn areas instead.
+Every MOS in the schematics leaves as, ad, ps and pd at 0, and the kit's model then computes them from w, ng and its diffusion lengths. The levels run prints them for the TIA devices: M1 has 8.8 um2 of source and 7.6 um2 of drain area and 7.3 fF of drain junction capacitance at tt, M2 and M4 have 39.5 and 38.0 um2. The extracted netlists carry the drawn areas instead.
 
-The drawn cells (tia, trim_array, phase_splitter, bias) carry no estimated wire load of their own. The wires between cells are not drawn, so the hand-written levels keep the kit's estimated wire load (cparasitic) on each of them: 20 fF on the TIA input, 15 fF on vtia, 10 fF on each splitter output and 5 fF on each bias line. The schematic cells that are not drawn keep theirs: 10 fF on each gain-cell output and on the error amplifier's outputs, and 5 fF on the filter nodes. Input core layout gives the extracted capacitances.
+The drawn cells (tia, trim_array, phase_splitter, bias) carry no estimated wire load of their own. The wires between cells are not drawn, so the hand-written levels keep the kit's estimated wire load (cparasitic) on each of them: 20 fF on the TIA input, 15 fF on vtia, 10 fF on each splitter output and 5 fF on each bias line. The schematic cells that are not drawn keep theirs: 10 fF on each gain-cell output and on the error amplifier's outputs, and 5 fF on the filter nodes. Each gain cell also holds its band-limit capacitors, two turned-over 9 by 9 um MIMs across its outputs. Input core layout gives the extracted capacitances.
 
 Operating levels
 ----------------
 
-The levels run prints each TIA device's overdrive (vgt) and every tail's drain-source voltage against its saturation voltage at the five corners, with 12 uA of photocurrent at code 8. The tables below repeat its main lines.
+The levels run prints each device's overdrive (vgt) and drain-source voltage against its saturation voltage at the five corners, with 12 uA of photocurrent at code 8. The tables below repeat its main lines.
 
-.. list-table:: Overdrive and tail headroom, V (make levels, schematic)
+.. list-table:: Overdrive vgt, vds and vdsat (V), code 8, 12 uA (make levels, schematic)
    :header-rows: 1
 
    * - Device
@@ -577,55 +634,90 @@ The levels run prints each TIA device's overdrive (vgt) and every tail's drain-s
      - ss_cold
      - ff_cold
      - ff_hot
-   * - TIA M1 overdrive
-     - 0.183
-     - 0.172
-     - 0.188
-     - 0.213
-     - 0.190
-   * - TIA M3 overdrive
-     - 0.243
-     - 0.238
-     - 0.242
-     - 0.269
-     - 0.256
-   * - TIA M2 overdrive
-     - 0.183
-     - 0.182
-     - 0.186
-     - 0.199
-     - 0.187
-   * - Error amplifier tail vds / vdsat
-     - 0.486 / 0.160
-     - 0.403 / 0.185
-     - 0.395 / 0.146
-     - 0.551 / 0.149
-     - 0.456 / 0.188
-   * - Splitter tail vds / vdsat
-     - 0.305 / 0.195
-     - 0.289 / 0.222
-     - 0.269 / 0.193
-     - 0.330 / 0.191
-     - 0.317 / 0.222
-   * - Gain cell 1 tail vds / vdsat
-     - 0.405 / 0.195
-     - 0.335 / 0.222
-     - 0.264 / 0.193
-     - 0.458 / 0.191
-     - 0.418 / 0.222
-   * - Gain cell 2 tail vds / vdsat
-     - 0.391 / 0.195
-     - 0.324 / 0.222
-     - 0.264 / 0.193
-     - 0.443 / 0.191
-     - 0.401 / 0.222
-   * - Output common mode
-     - 0.974
-     - 0.915
-     - 0.908
-     - 1.008
-     - 0.899
-
+   * - tia M1
+     - +0.163 vds 0.588 / 0.193
+     - +0.152 vds 0.600 / 0.194
+     - +0.167 vds 0.650 / 0.178
+     - +0.192 vds 0.576 / 0.204
+     - +0.170 vds 0.516 / 0.217
+   * - tia M3
+     - +0.223 vds 0.588 / 0.221
+     - +0.218 vds 0.600 / 0.227
+     - +0.222 vds 0.650 / 0.207
+     - +0.248 vds 0.576 / 0.232
+     - +0.236 vds 0.516 / 0.247
+   * - tia M2
+     - +0.175 vds 0.313 / 0.206
+     - +0.174 vds 0.267 / 0.217
+     - +0.179 vds 0.238 / 0.195
+     - +0.190 vds 0.359 / 0.212
+     - +0.179 vds 0.328 / 0.231
+   * - tia M4
+     - +0.177 vds 0.299 / 0.208
+     - +0.175 vds 0.273 / 0.218
+     - +0.179 vds 0.251 / 0.196
+     - +0.194 vds 0.326 / 0.216
+     - +0.184 vds 0.296 / 0.234
+   * - splitter pair
+     - +0.158 vds 0.685 / 0.189
+     - +0.156 vds 0.639 / 0.195
+     - +0.188 vds 0.639 / 0.188
+     - +0.178 vds 0.695 / 0.196
+     - +0.151 vds 0.602 / 0.206
+   * - splitter tail
+     - +0.184 vds 0.305 / 0.195
+     - +0.207 vds 0.289 / 0.222
+     - +0.196 vds 0.270 / 0.193
+     - +0.189 vds 0.330 / 0.191
+     - +0.203 vds 0.317 / 0.222
+   * - gain cell 1 pair
+     - +0.103 vds 0.607 / 0.163
+     - +0.093 vds 0.620 / 0.167
+     - +0.121 vds 0.686 / 0.153
+     - +0.124 vds 0.594 / 0.167
+     - +0.094 vds 0.522 / 0.182
+   * - gain cell 1 tail
+     - +0.184 vds 0.409 / 0.195
+     - +0.207 vds 0.338 / 0.222
+     - +0.196 vds 0.266 / 0.193
+     - +0.189 vds 0.461 / 0.191
+     - +0.203 vds 0.422 / 0.222
+   * - gain cell 2 pair
+     - +0.106 vds 0.584 / 0.164
+     - +0.096 vds 0.593 / 0.168
+     - +0.125 vds 0.646 / 0.155
+     - +0.126 vds 0.567 / 0.168
+     - +0.096 vds 0.500 / 0.183
+   * - gain cell 2 tail
+     - +0.184 vds 0.430 / 0.195
+     - +0.207 vds 0.363 / 0.222
+     - +0.196 vds 0.303 / 0.193
+     - +0.189 vds 0.486 / 0.191
+     - +0.203 vds 0.443 / 0.222
+   * - error amp tail
+     - +0.119 vds 0.555 / 0.160
+     - +0.137 vds 0.477 / 0.185
+     - +0.113 vds 0.459 / 0.146
+     - +0.112 vds 0.622 / 0.149
+     - +0.138 vds 0.534 / 0.188
+   * - correction p
+     - +0.079 vds 0.210 / 0.139
+     - +0.079 vds 0.212 / 0.159
+     - +0.074 vds 0.231 / 0.127
+     - +0.079 vds 0.235 / 0.131
+     - +0.081 vds 0.221 / 0.161
+   * - trim switch n
+     - +0.126 vds 0.000 / 0.172
+     - +0.029 vds 0.001 / 0.147
+     - -0.056 vds 0.001 / 0.106
+     - +0.241 vds 0.000 / 0.232
+     - +0.220 vds 0.000 / 0.240
+   * - trim switch p
+     - +0.071 vds 0.000 / 0.156
+     - +0.063 vds 0.001 / 0.166
+     - +0.069 vds 0.001 / 0.139
+     - +0.093 vds 0.000 / 0.163
+     - +0.096 vds 0.000 / 0.192
 
 .. list-table:: Tail drain-source voltage above vdsat, mV (make levels, schematic)
    :header-rows: 1
@@ -636,33 +728,32 @@ The levels run prints each TIA device's overdrive (vgt) and every tail's drain-s
      - ss_cold
      - ff_cold
      - ff_hot
-   * - Splitter tail
+   * - splitter tail
      - 110
      - 67
      - 77
      - 139
      - 95
-   * - Gain cell 1 tail
-     - 210
-     - 113
-     - 71
-     - 267
-     - 196
-   * - Gain cell 2 tail
-     - 196
-     - 103
-     - 71
-     - 252
-     - 179
-   * - Error amplifier tail
-     - 327
-     - 218
-     - 248
-     - 403
-     - 268
+   * - gain cell 1 tail
+     - 214
+     - 116
+     - 73
+     - 270
+     - 200
+   * - gain cell 2 tail
+     - 235
+     - 141
+     - 110
+     - 295
+     - 221
+   * - error amp tail
+     - 396
+     - 292
+     - 313
+     - 473
+     - 346
 
-
-Every tail keeps 67 mV or more above its vdsat at every corner, against 50 mV asked. The gain-cell pairs are 80 um wide at 1 mA a side, so their gate-source voltage leaves the next tail its headroom at ss_hot, and their loads drop 0.22 V. The error amplifier's input pair (16 um by 2 um) sits low enough on its gate voltage to leave its tail 218 mV. The output common mode is 0.90 to 1.01 V.
+Every tail keeps 67 mV or more above its vdsat at every corner, against 50 mV asked. The gain-cell pairs are 80 um wide at 1 mA a side, so their gate-source voltage leaves the next tail its headroom at ss_cold, and their loads drop 0.18 V. The output common mode is 0.94 to 1.05 V.
 
 .. list-table:: Gain of each stage at 20 MHz, code 8 (make levels, schematic)
    :header-rows: 1
@@ -674,39 +765,39 @@ Every tail keeps 67 mV or more above its vdsat at every corner, against 50 mV as
      - ff_cold
      - ff_hot
    * - TIA (Ohm)
-     - 914
-     - 1014
-     - 824
-     - 821
-     - 1007
-   * - Phase splitter
+     - 1084
+     - 1200
+     - 982
+     - 976
+     - 1193
+   * - phase splitter
      - 1.90
-     - 1.87
+     - 1.86
      - 2.02
      - 2.02
      - 1.89
-   * - Gain cell 1
-     - 2.25
-     - 2.19
-     - 2.43
-     - 2.43
-     - 2.19
-   * - Gain cell 2
-     - 2.25
-     - 2.18
-     - 2.43
-     - 2.42
-     - 2.19
+   * - gain cell 1
+     - 1.87
+     - 1.82
+     - 2.01
+     - 2.03
+     - 1.83
+   * - gain cell 2
+     - 1.88
+     - 1.82
+     - 2.03
+     - 2.03
+     - 1.84
 
 Trim table at ss_cold against tt
 --------------------------------
 
-The levels run also takes the 20 MHz transimpedance of all 16 codes at tt and at ss_cold. Relative to code 8, the two tables differ by 0.044 dB at most, against half the smallest step at tt, 0.154 dB. The shipped table, from the array's law, lies within 0.15 dB of the tt table at every code. The trim bench takes the same 16-code table on the drawn array at each corner's tester condition, and the project's row trim_table holds its largest difference from the shipped steps to 0.3 dB.
+The levels run also takes the 20 MHz transimpedance of all 16 codes at tt and at ss_cold. Relative to code 8, the two tables differ by 0.073 dB at most, against half the smallest step at tt, 0.155 dB. The shipped table, from the array's law, lies within 0.16 dB of the tt table at every code. The table bench takes the same 16-code table on the drawn array at each corner's tester condition, and the project's row trim_table holds its largest difference from the shipped steps to 0.3 dB (0.10 to 0.17 dB, extracted).
 
 Temperature drift after trim
 ----------------------------
 
-A part is trimmed once at the tester condition (1.2 V, 27 C) and keeps its code over supply and temperature, and the trim bench does the same at each process corner. The bias core's gm-setting devices run at the pairs' length and the splitter pair's current density, a quarter of the core resistor's conductance is rhigh, and the tail reference follows the gain cells' tail level (Bias cell, section Constant-gm core). At code 8 the 20 MHz transimpedance drifts by at most 0.24 dB from the tester condition to the ends of the ranges, for tt, ss, ff, sf and fs with their passives (receiver.drift in the levels run, schematic), against 1.40 dB with the former core. After trim the gain reads 77.97 to 78.27 dBOhm over the five corners (trim bench, extracted).
+A part is trimmed once at the tester condition (1.2 V, 27 C) and keeps its code over supply and temperature, and the trim bench does the same at each process corner. The bias core's gm-setting devices run at the pairs' length and the splitter pair's current density, a quarter of the core resistor's conductance is rhigh, and the tail reference follows the gain cells' tail level (Bias cell, section Constant-gm core). At code 8 the 20 MHz transimpedance drifts by at most 0.34 dB from the tester condition to the ends of the ranges, for tt, ss, ff, sf and fs with their passives (receiver.drift in the levels run, schematic), against 1.40 dB with the former core. After trim the gain reads 77.95 to 78.20 dBOhm over the five corners (trim bench, extracted input core).
 
 Levels run output
 -----------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two readings of the receiver's plan against the specification found the cases below by hand calculation. Rows 1 to 10 are the findings of the first, which were fixed in the plan before design. Rows 11 to 13 are the cases of the second, which held for the plan and were fixed in the design. Rows 14 to 18 are the findings of a review of the landed receiver, each shown by a run or by reading the netlists. Rows 19 to 26 are the cases that a fresh review found against the two changes of the correction path and the bias core. It was given only the specification and the changed description and worked by calculation from the kit's model cards and process specification, without simulation. Each case is answered here with a run. Each row gives the case, its severity, how the design answers it and the run that covers it. Figures are from the runs named in the last column, on the schematic or the extracted cells as those runs say.
+Two readings of the receiver's plan against the specification found the cases below by hand calculation. Rows 1 to 10 are the findings of the first, which were fixed in the plan before design. Rows 11 to 13 are the cases of the second, which held for the plan and were fixed in the design. Rows 14 to 18 are the findings of a review of the landed receiver, each shown by a run or by reading the netlists. Rows 19 to 26 are the cases that a fresh review found against the two changes of the correction path and the bias core. Rows 27 to 30 are the cases that a fresh review found against the cascoded TIA and the changes that came with it. It too was given only the requirement and a description of the change and worked by calculation from the kit's model files, without simulation, and rows 31 to 33 answer findings of a review of the landed receiver's run time, low-frequency peaking and trim span. It was given only the specification and the changed description and worked by calculation from the kit's model cards and process specification, without simulation. Each case is answered here with a run. Each row gives the case, its severity, how the design answers it and the run that covers it. Figures are from the runs named in the last column, on the schematic or the extracted cells as those runs say.
 
 Before the repairs of rows 14 to 18, every bench of signoff/rx.toml was run at the two corners that the five locked corners added or changed (``signoff sim signoff/rx.toml BENCH --corner ff_hot`` and ``--corner ss_cold``, on the landed schematics). The noise row missed at ff_hot, where the part trims to code 1, and the gain row held with 0.06 dB to spare at ss_cold.
 
@@ -178,3 +178,38 @@ Before the repairs of rows 14 to 18, every bench of signoff/rx.toml was run at t
      - minor
      - The Bias cell notes state the density of each stage, and the drift table shows the tracking that results.
      - ``python3 -m receiver.drift``
+   * - 27
+     - The offset loop's low cutoff, taken as (1 + T0) times the filter pole with 2 MOhm at 0.75 of nominal and 5.37 pF, reaches 594 kHz at a cold low-resistance corner if the loop gain of 31 is there.
+     - blocks low cutoff if it held
+     - The filter's two MIMs sit across fp and fn in both directions, so each side sees twice their 10 pF and the pole is about a quarter of the reviewer's. The ac bench reads 96 to 249 kHz at the five corners with the 1 MOhm resistors that followed (row 29), and 77 to 248 kHz at the crossings.
+     - row low_cutoff at every corner; make crossings
+   * - 28
+     - With vbc at half of vbp, M2's vds follows half of the supply and of the PMOS threshold, and leaves 30 to 80 mV over vdsat at 1.14 V and ss, while M4 has 0.27 to 0.40 V. M2 at low vds also carries 15 to 30% less than 25 times its replica.
+     - costs margin
+     - The levels run showed 12 and 14 mV over vdsat for M2 at ss_cold and ss_hot with the half divider. The divider went to 0.4 of vbp, which leaves M2 43 and 50 mV and M4 55 mV at those corners. M2 carries 2.1 mA at tt, 16% under 25 times the replica, and the design notes say so.
+     - levels run (tia M2 and M4 vds over vdsat)
+   * - 29
+     - The raised common mode (180 Ohm loads) and a wider error amplifier pair together take 56 to 76 mV from the pair's vds, to 0.09 to 0.26 V.
+     - costs margin
+     - Found in the runs too: with the 64 um pair the loop gain fell to 7.1 at ss_hot. The pair went to 24 um, the loop gain is 12.5 to 31 and the offset 4.8 mV at 3 sigma. With the lower loop gain the start-up failed at two crossings with 2 MOhm filter resistors, which went to 1 MOhm.
+     - offset_loop and offset benches; make crossings
+   * - 30
+     - With the rppd heads, the fixed resistor grew 1.165 times and the units 1.136 times, so the unit-to-fixed ratio with the switch fell from 14.67 to 14.26 and the trim's prediction is off by 0.14 dB at code 15.
+     - minor
+     - The fixed resistor went to 6.38 um, which restores the ratio. The table bench reads 0.10 to 0.17 dB against the shipped steps.
+     - row trim_table at every corner
+   * - 31
+     - CI took 55 minutes against the 30 that the specification aims at: the tester's readings stepped at 20 ps and every after-trim bench ran them, the PRBS7 decks stepped at 5 ps, and the crossings ran in CI.
+     - costs CI time
+     - Tester at 200 ps and PRBS7 at 25 ps, each shown at tt to give the same figures, the trim table as its own bench, each fault on the shortest bench that catches it, the crossings in sweeps/. .ci/run passed in 1031 s on a clean clone of b5cddb3.
+     - .ci/run; design notes, Sign-off run time
+   * - 32
+     - The transimpedance rises 0.9 to 1.6 dB near 0.4 MHz, where the offset loop's gain is near 0.3 at about -130 degrees, and its effect on data with long runs was not shown.
+     - costs margin
+     - The wander sweep sends runs of 72 equal bits between PRBS7 stretches at tt and ff_cold. On the landed receiver it read 3.6 and 5.3 mV of droop, 5.1 and 8.6 mV of eye-centre shift after a run, and no bit in error. The peaking was not reduced: the 1 MOhm filter that the crossings' start-up needs raises it to 0.8 to 2.0 dB, and the wander on the present receiver is recorded in the design notes (Baseline wander).
+     - make wander
+   * - 33
+     - Magic printed about 26,000 lines into the CI log.
+     - minor
+     - Magic's output goes to build/layout/raw/CELL.log, and the make rule prints its tail when Magic writes no GDS.
+     - make layout in .ci/run

@@ -79,3 +79,28 @@ Low-cutoff fault too small to catch
 -----------------------------------
 
 The circuit fault that must move a model figure was first a quarter-area slip of the offset filter's capacitors (half the side). The low cutoff rose from 99 to 204 kHz to 220 to 448 kHz over the five corners (ac bench, extracted core) and stayed inside the 500 kHz limit, because the coupling corner and the loop's second pole do not scale with the filter capacitor. The planted slip is a decimal one (l = 5.77 um rather than 57.7 um), which is caught at ss_cold (663 kHz) and ff_cold (699 kHz).
+
+Error amplifier pair too wide for its headroom
+----------------------------------------------
+
+An error amplifier pair of 64 um by 2 um cut the amplifier's offset sigma from 1.18 to 0.62 mV but did not raise the loop's gain, because the pair's vds is only 0.16 to 0.21 V: its gate sits at the outputs' common mode and a wider pair sits higher on its tail. At 128 um by 4 um the amplifier's gain fell to 8.3 at ss_hot. After the gain-cell loads went to 180 Ohm and the common mode rose by 40 mV, the 64 um pair left a loop gain of 7.1 and an offset of 6.6 mV at 3 sigma at ss_hot (model bench, schematic TIA). The pair went to 24 um by 2 um.
+
+Longer offset filter resistors
+------------------------------
+
+Doubling the filter resistors, to keep the loop's crossover with a wider pair, left the receiver unsettled until 21.3 us after enable at ss_hot, over the 20 us row, and took 7.5 MHz of bandwidth at ss_hot, because the kit's rhigh model puts half of the body's capacitance at each terminal, which is on the outputs. The resistors stayed at 2 MOhm. With the cascoded receiver's lower loop gain, 2 MOhm then failed the start-up row at two crossings (still 21 mV off 22 us after enable at ss_cold_wcs, 20.7 us at fs_hot), and the resistors went to 1 MOhm.
+
+Trim span centred without bandwidth to spare
+--------------------------------------------
+
+Scaling every resistor of the trim array to 0.84 centred the untrimmed gain in the trim span and moved the corners four codes up to the same RF, but the bandwidth fell from 649 to 595 MHz at ss_hot and to 587 MHz at ff_hot. The units that are open at the higher codes couple their mid nodes to out and add feedback capacitance. The centring was kept only with the cascoded TIA, whose bandwidth pays for it.
+
+Cascode gate at half of vbp
+---------------------------
+
+With vbc at half of vbp, M2 kept only 12 and 14 mV over its vdsat at ss_cold and ss_hot, because vbc follows vbp while M2's source follows vdd. The divider went to 0.4 of vbp, which leaves 43 and 50 mV.
+
+Start-up fault unseen at ss_cold after the cascode
+--------------------------------------------------
+
+With the cascoded TIA, the start-up bench's reference operating point did not converge at ss_cold with the start-up fault planted, so the fault's row gave no value there and the faults check did not count it as caught, although the row missed at the other four corners. The bench now also sets the cascode nodes vbc and d2 for that operating point. The healthy figures are unchanged, and the faulted row reads a value at every corner.

@@ -53,7 +53,7 @@ Ports
 Filter
 ------
 
-Each output line passes through an rhigh resistor (w = 0.5 um, l = 75 um, b = 7, about 2 MOhm at tt) to fp or fn. Two 5 pF MIM capacitors (57.7 um square) connect fp to fn, turned over against each other so that both nodes carry the same bottom-plate parasitic. The differential pole is 1/(2 pi 2R C) with C = 10 pF, 4.0 kHz at tt and 3.3 to 5.6 kHz over the corners. The common mode sees only the wiring and the amplifier's gates, so it follows the output at once.
+Each output line passes through an rhigh resistor (w = 0.5 um, l = 75 um, b = 3, about 1 MOhm at tt) to fp or fn. Two 5 pF MIM capacitors (57.7 um square) connect fp to fn, turned over against each other so that both nodes carry the same bottom-plate parasitic. The differential pole is 1/(2 pi 2R C) with C = 10 pF, 7.9 kHz at tt (model bench fit). The resistors were 2 MOhm until the cascoded receiver's lower loop gain made the outputs settle too slowly after enable at two crossings (design notes, Offset loop noise and correction range). The common mode sees only the wiring and the amplifier's gates, so it follows the output at once.
 
 A PMOS switch (w = 2 um, l = 0.13 um) across each resistor is closed by stb during the start-up window. An NMOS of the same size in parallel, driven by st, barely conducts at the 1 V level. It is there because its gate edge offsets the PMOS feedthrough when the window closes. The filt run takes the excursion of fp in either direction as the window closes, 0.6 to 0.9 mV, common to fp and fn. With the switches closed, fp - fn settles to 1% of a 100 mV input difference within 220 ns, well inside the 1.5 us window.
 
@@ -73,7 +73,7 @@ The amplifier is a five-transistor OTA with a low-pass at each output. M1 (gate 
      - Sizing reason
    * - M1, M2
      - sg13_lv_nmos
-     - 16 um, 2 um, 4 fingers
+     - 24 um, 2 um, 6 fingers
      - 32 um2 for an offset sigma of 1.2 mV and less flicker noise, and a low gate voltage over the tail
    * - M3, M4
      - sg13_lv_pmos
@@ -105,7 +105,7 @@ The loop's DC gain is T0 = A G_c, where A is the amplifier's gain from inp - inn
 
 T0, the phase margin, the low cutoff and the residual offset come from the receiver's signoff benches, which close the loop through every cell. The offset_loop bench prints T0 as the loop gain's magnitude at 10 Hz.
 
-.. list-table:: Loop figures from the signoff benches (signoff run signoff/rx.toml, extracted input core)
+.. list-table:: Loop figures from the signoff benches (.ci/run on a clean clone of b5cddb3, extracted input core)
    :header-rows: 1
 
    * - Figure
@@ -116,33 +116,33 @@ T0, the phase margin, the low cutoff and the residual offset come from the recei
      - ff_hot
      - Bench
    * - T0
-     - 35.8
-     - 27.6
-     - 40.3
-     - 45.2
-     - 31.5
+     - 20.9
+     - 12.5
+     - 23.9
+     - 31.0
+     - 19.0
      - offset_loop
    * - Phase margin (deg)
-     - 76.1
-     - 80.5
-     - 72.6
-     - 70.5
-     - 78.5
+     - 76.3
+     - 85.1
+     - 72.5
+     - 66.7
+     - 78.4
      - offset_loop
    * - Low cutoff (kHz)
-     - 133
-     - 99
-     - 193
-     - 204
-     - 106
+     - 148
+     - 96
+     - 217
+     - 249
+     - 119
      - ac
 
-The residual output offset is 4.2 mV at 3 sigma over 30 mismatch samples at tt (offset bench). The amplifier's own offset is 3.6 mV at 3 sigma at tt, so most of the residual is now the amplifier's, and the open-loop output offset over (1 + T0) is small.
+The residual output offset is 4.8 mV at 3 sigma over 30 mismatch samples at tt (offset bench). The model puts the amplifier's own offset at 2.9 mV at 3 sigma and the open-loop output offset over (1 + T0) at 2.6 mV at tt, because the gain cells' lower gain in the cascoded receiver lowered T0.
 
 Simulated figures
 -----------------
 
-The block figures are from the xschem netlists of the two cells (schematic, with the estimated wire loads) on the PDK's models, at the five locked corners. ``make blocks`` runs the three testbenches below at every corner and prints the table. Their decks are offset_ota.sp, offset_vos.sp and offset_filt.sp in benches/blocks.
+The block figures are from the xschem netlists of the two cells (schematic, with the estimated wire loads) on the PDK's models, at the five locked corners. They were taken with the former sizes, a 16 um by 2 um input pair and 2 MOhm filter resistors, and ``make blocks`` was not rerun for the 24 um pair and 1 MOhm resistors, so the loop figures above from the sign-off run are the ones that hold. ``make blocks`` runs the three testbenches below at every corner and prints the table. Their decks are offset_ota.sp, offset_vos.sp and offset_filt.sp in benches/blocks.
 
 Every testbench drives vbi from a diode-connected unit device (w = 10 um, l = 0.5 um, ng = 2) on an ideal 50 uA. It loads eo and ed each with the gate of a correction device (sg13_lv_pmos, w = 200 um, l = 0.7 um, ng = 20) whose source is at vdd and whose drain is held at 1.0 V. The amplifier's input sits at the receiver's output common mode at the corner, as the levels run (``make levels``) gives it (first row of the table).
 
@@ -299,4 +299,4 @@ The amplifier's DC gain is 23.8 to 25.4 dB at the receiver's output common mode,
 
 At ss_hot the amplifier's gain falls from 23.8 dB at the operating point to 16.0 dB at a 1.0 V input common mode, so an output common mode that drifts up at ss costs loop gain.
 
-The phase margin (70 to 80 degrees) and the low cutoff (99 to 204 kHz) meet the worst-corner budgets of 75 degrees and 350 kHz except the margin at ff_cold and ss_cold, and they meet the specification's limits of 60 degrees and 500 kHz at every corner. The residual offset of 4.2 mV meets the specification's 30 mV and the 15 mV budget.
+The phase margin (67 to 85 degrees) and the low cutoff (96 to 249 kHz) meet the worst-corner budget of 350 kHz, miss the 75 degree budget at ff_cold and ss_cold, and meet the specification's limits of 60 degrees and 500 kHz at every corner. The residual offset of 4.8 mV meets the specification's 30 mV and the 15 mV budget.

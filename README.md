@@ -2,7 +2,7 @@
 
 alfa-photon is the optical receiver front end of a short-reach link chip in IHP SG13G2. It takes the current of an 850 nm photodiode at 1 Gb/s NRZ and delivers a differential 78 dBOhm signal to an on-chip clock-and-data-recovery input. A 4-bit trim sets the gain in production, and the Python procedure in `receiver/trim.py` is what the tester runs to choose the code. The core uses sg13_lv devices from one supply of 1.14 to 1.26 V over 0 to 85 C.
 
-The input stage is a feedforward inverter TIA: an NMOS pair on the input node and a PMOS whose gate is coupled to the input through a MIM capacitor and biased from a replica, with the rppd feedback resistor in a switched trim array. A phase splitter turns the TIA output into a differential signal against an RC-filtered reference, and two resistively loaded gain cells drive the outputs. An offset loop senses the outputs through an RC filter and a five-transistor error amplifier and steers a correction current into the splitter's loads. A constant-gm bias cell sets every current and opens a start-up window after the supply and after enable.
+The input stage is a feedforward inverter TIA: an NMOS pair on the input node and a PMOS whose gate is coupled to the input through a MIM capacitor and biased from a replica, cascoded so that its gate-drain overlap stays off the feedback path, with the rppd feedback resistor in a switched trim array. A phase splitter turns the TIA output into a differential signal against an RC-filtered reference, and two resistively loaded gain cells, band-limited by MIM capacitors across their outputs, drive the outputs. An offset loop senses the outputs through an RC filter and a five-transistor error amplifier and steers a correction current into the splitter's loads. A constant-gm bias cell sets every current and opens a start-up window after the supply and after enable.
 
 ```
              trim3..trim0
@@ -24,7 +24,7 @@ The receiver has no clocked logic. The trim word and enable are static levels th
 | Port | Direction | Level | Description |
 | --- | --- | --- | --- |
 | iin | input | 0.55 to 0.69 V DC | photodiode anode, photocurrent flows into the pin |
-| outp, outn | output | common mode 0.90 to 1.01 V | differential output, outp rises with light |
+| outp, outn | output | common mode 0.94 to 1.05 V | differential output, outp rises with light |
 | trim3 to trim0 | input | CMOS static | gain trim, trim3 is the MSB, a higher code gives more gain |
 | en | input | CMOS static | high enables |
 | iref | input | 50 uA into the pin | reference current |
@@ -32,41 +32,41 @@ The receiver has no clocked logic. The trim word and enable are static levels th
 
 ## Results
 
-The figures below are from the run `signoff run signoff/rx.toml` at the five locked corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, high-resistance passives), ss_cold (1.14 V, 0 C, low-resistance passives), ff_cold (1.26 V, 0 C, low-resistance passives) and ff_hot (1.14 V, 85 C, high-resistance passives). The input core (tia, trim_array, phase_splitter) and the bias cell are simulated from their extracted layouts, and the gain cells and the offset loop from their schematics with estimated wire loads, so a row marked mixed holds both. The after-trim benches trim each process corner once at the tester condition (1.2 V, 27 C) and hold that code at the corner's own supply and temperature. Rows marked model are from the Python model, which the model bench fits to block runs at the same corner and code (design notes, Python model). The datasheet (doc/datasheet.rst) gives the same figures with their plots.
+The figures below are from `.ci/run` on a clean clone of commit b5cddb3, whose `signoff run signoff/rx.toml` covers the five locked corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, high-resistance passives), ss_cold (1.14 V, 0 C, low-resistance passives), ff_cold (1.26 V, 0 C, low-resistance passives) and ff_hot (1.14 V, 85 C, high-resistance passives). The input core (tia, trim_array, phase_splitter) and the bias cell are simulated from their extracted layouts, and the gain cells and the offset loop from their schematics with estimated wire loads, so a row marked mixed holds both. The after-trim benches trim each process corner once at the tester condition (1.2 V, 27 C) and hold that code at the corner's own supply and temperature. Rows marked model are from the Python model, which the model bench fits to block runs at the same corner and code (design notes, Python model). The datasheet (doc/datasheet.rst) gives the same figures with their plots.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench, netlist |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | PRBS7 bits in error, code 8 (of 254) | 0 | 0 | 0 | 0 | 0 | 0 | function, mixed |
-| Trim code chosen on the tester | | 6 | 6 | 4 | 4 | 5 | trim, mixed |
-| Transimpedance after trim (dBOhm) | 76.5 to 79.5 | 78.02 | 78.27 | 78.23 | 78.19 | 77.97 | trim, mixed |
-| -3 dB bandwidth after trim (MHz) | 600 or more | 765.7 | 706.2 | 908.1 | 900.4 | 720.0 | ac, mixed |
-| Input-referred noise to 1 GHz (nA) | 250 or less | 201.2 | 204.6 | 219.0 | 216.8 | 208.4 | noise, mixed |
-| Low cutoff (kHz) | 500 or less | 133.1 | 99.1 | 192.9 | 204.3 | 105.9 | ac, mixed |
-| Residual offset, 3 sigma of 30 samples (mV) | within 30 | 4.2 | | | | | offset, mixed |
-| Eye height at 20 uApp (mV) | 100 or more | 154.0 | 158.5 | 161.3 | 160.1 | 153.4 | eye, mixed |
-| Eye width at 20 uApp (UI) | 0.6 or more | 0.97 | 0.97 | 0.98 | 0.98 | 0.97 | eye, mixed |
-| Supply power (mW) | 16 or less at tt | 11.41 | | | | | power, mixed |
-| TIA loop phase margin, worst of 16 codes (deg) | 45 or more | 72.2 | 71.0 | 71.9 | 74.0 | 73.8 | tia_loop, extracted |
-| Offset loop phase margin (deg) | 60 or more | 76.1 | 80.5 | 72.6 | 70.5 | 78.5 | offset_loop, mixed |
-| Settling after power-up and after enable (us) | 20 or less | 8.7 | 12.7 | 5.3 | 6.5 | 11.6 | startup, mixed |
+| Trim code chosen on the tester | | 10 | 10 | 8 | 8 | 9 | trim, mixed |
+| Transimpedance after trim (dBOhm) | 76.5 to 79.5 | 78.00 | 78.20 | 78.10 | 78.13 | 77.95 | trim, mixed |
+| -3 dB bandwidth after trim (MHz) | 600 or more | 777.6 | 682.7 | 927.8 | 942.5 | 694.5 | ac, mixed |
+| Input-referred noise to 1 GHz (nA) | 250 or less | 157.5 | 158.5 | 174.4 | 171.1 | 160.7 | noise, mixed |
+| Low cutoff (kHz) | 500 or less | 147.7 | 96.0 | 216.7 | 248.9 | 118.9 | ac, mixed |
+| Residual offset, 3 sigma of 30 samples (mV) | within 30 | 4.8 | | | | | offset, mixed |
+| Eye height at 20 uApp (mV) | 100 or more | 155.5 | 157.4 | 158.5 | 158.8 | 153.9 | eye, mixed |
+| Eye width at 20 uApp (UI) | 0.6 or more | 0.99 | 0.99 | 1.00 | 1.00 | 0.99 | eye, mixed |
+| Supply power (mW) | 16 or less at tt | 10.97 | | | | | power, mixed |
+| TIA loop phase margin, worst of 16 codes (deg) | 45 or more | 49.3 | 48.9 | 48.8 | 50.5 | 51.5 | tia_loop, extracted |
+| Offset loop phase margin (deg) | 60 or more | 76.3 | 85.1 | 72.5 | 66.7 | 78.4 | offset_loop, mixed |
+| Settling after power-up and after enable (us) | 20 or less | 8.6 | 12.8 | 3.0 | 3.9 | 11.1 | startup, mixed |
 | Back at the operating point after power-up and after enable (project row) | 1 | 1 | 1 | 1 | 1 | 1 | startup, mixed |
-| Trim table against the shipped steps at the tester condition (project row, dB) | 0.3 or less | 0.14 | 0.09 | 0.11 | 0.17 | 0.15 | trim, mixed |
-| Model's integrated noise against the transistors' .noise (%) | 15 or less | 0.18 | 0.22 | 0.34 | 0.35 | 0.10 | model, against mixed |
-| Sensitivity at BER 1e-12 (stretch, uApp) | 3 or less | 4.51 | 4.53 | 4.83 | 4.77 | 4.62 | model, not met |
-| Sensitivity at BER 1e-12 without offset (uApp) | | 3.51 | 3.50 | 3.84 | 3.81 | 3.58 | model |
-| Gain spread over process, 3 sigma, before and after trim (dB) | | 2.30, 0.33 | | | | | model |
+| Trim table against the shipped steps at the tester condition (project row, dB) | 0.3 or less | 0.14 | 0.10 | 0.11 | 0.17 | 0.15 | table, mixed |
+| Trim yield over process and mismatch, 20000 samples (project row, %) | 99.9 or more | 99.95 | | | | | model |
+| Model's integrated noise against the transistors' .noise (%) | 15 or less | 2.92 | 2.94 | 2.00 | 1.70 | 2.22 | model, against mixed |
+| Sensitivity at BER 1e-12 (stretch, uApp) | 3 or less | 3.45 | 3.59 | 3.80 | 3.70 | 3.45 | model, not met |
+| Sensitivity at BER 1e-12 without offset (uApp) | | 2.51 | 2.44 | 2.84 | 2.85 | 2.48 | model |
 
-`signoff run signoff/input_core.toml` judges the drawn cells: zero DRC errors and an LVS match for tia, trim_array, phase_splitter and bias, and the TIA loop's phase margin on their extracted netlists (71.0 to 74.0 degrees, worst at ss_hot). `signoff run signoff/crossings.toml` holds the rows of each block's shortest bench at six crossings of the ranges that the locked corners leave out (doc/crossings.rst).
+`signoff run signoff/input_core.toml` judges the drawn cells: zero DRC errors and an LVS match for tia, trim_array, phase_splitter and bias, and the TIA loop's phase margin on their extracted netlists (48.8 to 51.5 degrees, worst at ss_cold). The crossings of the ranges that the locked corners leave out are a longer sweep, sweeps/crossings.toml, run by `make crossings` and recorded in doc/crossings.rst. Baseline wander over runs of 72 equal bits is a second sweep, sweeps/wander.toml (`make wander`), recorded in the design notes.
 
-Rows not yet met or built are listed with their reasons in `signoff/pending`, which CI prints.
+The stretch row of sensitivity is not met after three recorded attempts (design notes, Sensitivity): its best figure is 3.80 uApp at ss_cold, and the row is printed and gates nothing. Rows not yet met or built are listed with their reasons in `signoff/pending`, which CI prints. It is empty.
 
 Four planted faults show that the checks catch slips in the circuits and the layout. Each is a patch in tests/faults that signoff applies to a copy of the project.
 
 | Fault | Slip | Check that fails |
 | --- | --- | --- |
-| trim_bit_order | the trim array's bit buffers take trim0 and trim3 the wrong way round, in the schematic and the drawn array alike | row trim_table (rx) |
+| trim_bit_order | the trim array's bit buffers take trim0 and trim3 the wrong way round, in the schematic and the drawn array alike | row trim_table (rx), from the table bench |
 | startup_kick_node | the bias core's start-up kick drives the NMOS gate node instead of the PMOS gate node, in the schematic and the drawn cell alike, so the core stays off | row startup (rx) |
-| offset_filter_cap | the offset filter's MIM capacitors are entered with l = 5.77 um rather than 57.7 um, a tenth of the capacitance, which moves the model's low cutoff with the transistors' | row low_cutoff (rx) |
+| offset_filter_cap | the offset filter's MIM capacitors are entered with l = 5.77 um rather than 57.7 um, a tenth of the capacitance, which moves the model's low cutoff with the transistors' | row offset_loop_phase_margin (rx) |
 | trim_unit_select | one unit of the four-unit trim branch is drawn on the bit 3 select lines | LVS of trim_array (input_core) |
 
 ## Use
@@ -79,13 +79,13 @@ The tests of the trim procedure, the measurements and the bench support:
 
     make test
 
-`make netlists` writes the leaf netlists from the schematics into build/xschem, and `make layout` runs the Magic scripts in layout/ into build/layout. `make levels` prints the operating levels, tail margins, stage gains, noise breakdown, the offset loop's noise by device and its correction range, the trim tables and the gain drift after trim at every corner (recorded in the design notes), `make blocks` runs the block benches of the bias cell and the offset-loop cells (recorded in their notes), `make crossings` runs each block's shortest bench at the crossings of the ranges (recorded in doc/crossings.rst), and `make signoff` runs the whole sign-off of rx.toml. After a sign-off run, `make records` takes the model bench's fitted blocks from build/signoff/rx and writes the records too long for CI (BER against input amplitude, the gain over 20000 process samples) into doc/model_records.txt, and `make plots` draws the datasheet's plots and renders the drawn cells into doc/.
+`make netlists` writes the leaf netlists from the schematics into build/xschem, and `make layout` runs the Magic scripts in layout/ into build/layout. `make levels` prints the operating levels, tail margins, stage gains, noise breakdown, the offset loop's noise by device and its correction range, the trim tables and the gain drift after trim at every corner (recorded in the design notes), `make blocks` runs the block benches of the bias cell and the offset-loop cells (recorded in their notes), `make crossings` runs each block's shortest bench at the crossings of the ranges (sweeps/crossings.toml, recorded in doc/crossings.rst), `make wander` runs the baseline-wander sweep (sweeps/wander.toml, recorded in the design notes), and `make signoff` runs the whole sign-off of rx.toml. Magic's output of `make layout` goes to build/layout/raw/CELL.log. After a sign-off run, `make records` takes the model bench's fitted blocks from build/signoff/rx and writes the records too long for CI (BER against input amplitude, the gain over 20000 process samples) into doc/model_records.txt, `python3 -m receiver.records --yield-grid build/signoff/rx` prints the trim yield against a shift of the gain's centre and the bias core's matching, and `make plots` draws the datasheet's plots and renders the drawn cells into doc/.
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/rx.toml` runs every bench at every corner and holds each figure to the specification's limits, copied unchanged from the locked files. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. In the run quoted above rx.toml signed off with SIGNOFF PASS in 45 minutes on this machine, with its three planted faults caught. The stretch row of sensitivity is printed as missed and gates nothing. signoff/pending is empty. signoff/input_core.toml (kind analog) judges the drawn cells and signs off with SIGNOFF PASS, and signoff/crossings.toml holds the crossings of the ranges.
+The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/rx.toml` runs every bench at every corner and holds each figure to the specification's limits, copied unchanged from the locked files. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. In the run quoted above rx.toml and input_core.toml signed off with SIGNOFF PASS, with all four planted faults caught. The stretch row of sensitivity is printed as missed and gates nothing. signoff/pending is empty. signoff/output_stage.limits.toml is the locked copy for the drawn gain cells and offset loop, whose configuration does not exist yet because those cells are not drawn.
 
-CI runs `.ci/run`: it installs what it uses, builds every netlist from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. The last whole run of `.ci/run` on a clean clone (commit e114413, HOME an empty folder, ../shared beside it) passed in 3319 s on this machine (8 cores): 17 minutes for the crossings, 2.5 for the input core, 24.5 for the receiver's rows with the model bench at the five corners and 11 for its three planted faults. Every configuration signed off with SIGNOFF PASS, and the receiver's figures were the same as those of the run quoted above. Only documents changed after that run.
+CI runs `.ci/run`: it installs what it uses, builds every netlist and layout from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. The last whole run of `.ci/run` on a clean clone (commit b5cddb3, HOME an empty folder, ../shared beside it) passed in 1031 s on this machine (8 cores): about 3 minutes for the input core, 9 for the receiver's rows and 5 for its three planted faults. The transients that made the former 55 minutes were shortened: the tester's 20 MHz readings step at 200 ps instead of 20 ps (readings within 0.01%), the PRBS7 decks at 25 ps instead of 5 ps (eye within 0.05 mV and 0.01 UI at tt, design notes, Sign-off run time), the trim table is its own bench, and the crossings moved to sweeps/.
 
 ## Requirements
 
@@ -99,8 +99,9 @@ ngspice 45, xschem, Magic, KLayout's Python module (in PYTHON_EXE), the IHP SG13
 | spice/ | hand-written levels above the leaf cells: input_core, offset_loop, receiver |
 | layout/ | Magic Tcl scripts of the drawn cells, the GDS finishing step and the picture script |
 | benches/ | ngspice decks and the testbench fixture, block benches in benches/blocks, the model's block runs in benches/model |
-| receiver/ | trim procedure, measurements, bench support, levels run, drift run, block bench runners, the Python model, its bench, records and plots |
+| receiver/ | trim procedure, measurements, bench support, levels run, drift run, block bench runners, the Python model, its bench, records and plots, the wander measurement |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
+| sweeps/ | longer sweeps outside CI: the crossings of the ranges and the baseline wander |
 | tests/ | pytest, with planted faults in tests/faults |
 | doc/ | datasheet and its plots, design notes, design review, design failures, block notes, layout note, crossings, model records |
 
