@@ -431,21 +431,6 @@ def sample_values(log, what):
         raise SimError(f"{what}: {error}") from None
 
 
-def tester_deck(title, body, text, netlist, nodeset=None):
-    return "\n".join([
-        title,
-        text,
-        f".include {netlist}",
-        f".include {ROOT / 'spice' / 'receiver.spice'}",
-        f".include {ROOT / 'benches' / 'fixture.sp'}",
-        f".param code={trim.NOMINAL_CODE} enable=1 supply_ramp=0 enable_low=0",
-        f".include {nodeset}" if nodeset else "",
-        body,
-        ".end",
-        "",
-    ])
-
-
 def mismatch_statistics(nominal_db, whole_db, core_db):
     """Mean shift and sigma of the whole receiver's samples, and the bias core's share of their variance.
     The core set repeats the first seeds of the whole set, so the core's variance is taken against the
@@ -478,9 +463,9 @@ def mismatch_runs():
     core_netlist.write_text(core_only(netlist.read_text()))
     text = header(tester=True)
 
-    nominal = sample_values(run("mismatch_nominal", tester_deck(
-        "receiver at the tester condition without mismatch", (BLOCKS / "mismatch_nominal.cir").read_text(), text,
-        netlist)), "mismatch_nominal")
+    nominal = sample_values(run("mismatch_nominal", deck(
+        "receiver at the tester condition without mismatch", (BLOCKS / "mismatch_nominal.cir").read_text(),
+        trim.NOMINAL_CODE, header_text=text, netlist=netlist)), "mismatch_nominal")
 
     # each sample starts from the nominal operating point, which takes its op from about 300 iterations of
     # gmin stepping to a few
@@ -488,16 +473,16 @@ def mismatch_runs():
     voltages = operating_point(folder / "mismatch_op.raw")
     nodeset.write_text("".join(f".nodeset {name}={value:.9g}\n" for name, value in voltages.items()))
 
-    body = (BLOCKS / "mismatch_sample.cir").read_text()
+    body = f".include {nodeset}\n" + (BLOCKS / "mismatch_sample.cir").read_text()
     whole, core = [], []
     for seed in range(1, MISMATCH_SAMPLES + 1):
         name = f"mismatch_{seed}"
-        whole.append(sample_values(run(name, tester_deck(f"receiver mismatch sample {seed}", body,
-                                                         mismatch_header(text, seed), netlist, nodeset)), name))
+        whole.append(sample_values(run(name, deck(f"receiver mismatch sample {seed}", body, trim.NOMINAL_CODE,
+                                                  header_text=mismatch_header(text, seed), netlist=netlist)), name))
     for seed in range(1, CORE_SAMPLES + 1):
         name = f"mismatch_core_{seed}"
-        values = sample_values(run(name, tester_deck(f"bias core mismatch sample {seed}", body,
-                                                     mismatch_header(text, seed), core_netlist, nodeset)), name)
+        values = sample_values(run(name, deck(f"bias core mismatch sample {seed}", body, trim.NOMINAL_CODE,
+                                              header_text=mismatch_header(text, seed), netlist=core_netlist)), name)
         # the bias cell's draws must repeat for the pairing. the rest of the receiver moves vbn by tens of uV,
         # and another draw in the cell would move it by mV
         if abs(values["vbn"] - whole[seed - 1]["vbn"]) > PAIRING_TOLERANCE:

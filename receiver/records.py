@@ -76,12 +76,12 @@ def yield_grid(run_folder):
     except (KeyError, TypeError) as error:
         raise RecordError(f"the model record at {TYPICAL} has no mismatch runs ({error}): run the model bench "
                           f"at {TYPICAL}") from None
-    grid = {}
-    for scale in CORE_SCALES:
-        scaled = model.core_scaled(mismatch, share, scale)
-        grid[scale] = [model.trim_yield(*arguments, scaled, YIELD_SAMPLES, YIELD_SEED, centre=centre,
-                                        centre_shift_db=float(shift)).percent for shift in CENTRE_SHIFTS_DB]
-    middle = model.trim_yield(*arguments, mismatch, YIELD_SAMPLES, YIELD_SEED, centre=centre)
+    results = {scale: [model.trim_yield(*arguments, model.core_scaled(mismatch, share, scale), YIELD_SAMPLES,
+                                        YIELD_SEED, centre=centre, centre_shift_db=float(shift))
+                       for shift in CENTRE_SHIFTS_DB] for scale in CORE_SCALES}
+    grid = {scale: [result.percent for result in rows] for scale, rows in results.items()}
+    # the unshifted cell at full matching is the model bench's own sample set
+    middle = results[1.0][int(np.flatnonzero(CENTRE_SHIFTS_DB == 0)[0])]
     centre_dbohm = float(np.mean(middle.before))
     lines = [f"Trim yield at {TYPICAL} over process and mismatch, {YIELD_SAMPLES} samples, seed {YIELD_SEED} (%)",
              f"  mismatch {statistics['sigma_db']:.3f} dB sigma and {statistics['shift_db']:+.3f} dB mean shift, "

@@ -42,15 +42,16 @@ def header(tester=False):
     return text
 
 
-def deck(title, body, code, tester=False, enable=1):
-    netlist = Path(_environment("SIGNOFF_NETLIST"))
+def deck(title, body, code, tester=False, enable=1, header_text=None, netlist=None):
+    """A receiver deck on the testbench fixture; header_text and netlist replace the corner's own."""
+    netlist = Path(_environment("SIGNOFF_NETLIST") if netlist is None else netlist)
     if not netlist.is_file():
         raise SimError(f"netlist {netlist} is missing")
     if not (isinstance(code, int) and 0 <= code <= 15):
         raise SimError(f"trim code {code!r} is outside 0 to 15")
     return "\n".join([
         title,
-        header(tester),
+        header(tester) if header_text is None else header_text,
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'receiver.spice'}",
         f".include {ROOT / 'benches' / 'fixture.sp'}",
