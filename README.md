@@ -85,7 +85,7 @@ The tests of the trim procedure, the measurements and the bench support:
 
 The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/rx.toml` runs every bench at every corner and holds each figure to the specification's limits, copied unchanged from the locked files. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. In the run quoted above rx.toml and input_core.toml signed off with SIGNOFF PASS, with all four planted faults caught. The stretch row of sensitivity is printed as missed and gates nothing. signoff/pending is empty. signoff/output_stage.limits.toml is the locked copy for the drawn gain cells and offset loop, whose configuration does not exist yet because those cells are not drawn.
 
-CI runs `.ci/run`: it installs what it uses, builds every netlist and layout from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. The last whole run of `.ci/run` on a clean clone (commit b5cddb3, HOME an empty folder, ../shared beside it) passed in 1031 s on this machine (8 cores): about 3 minutes for the input core, 9 for the receiver's rows and 5 for its three planted faults. The transients that made the former 55 minutes were shortened: the tester's 20 MHz readings step at 200 ps instead of 20 ps (readings within 0.01%), the PRBS7 decks at 25 ps instead of 5 ps (eye within 0.05 mV and 0.01 UI at tt, design notes, Sign-off run time), the trim table is its own bench, and the crossings moved to sweeps/.
+CI runs `.ci/run`: it installs what it uses, builds every netlist and layout from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. The last whole run of `.ci/run` on a clean clone (commit b5cddb3, HOME an empty folder, ../shared beside it) passed in 1031 s on this machine (8 cores): about 3 minutes for the input core, 9 for the receiver's rows and 5 for its three planted faults. After a refactor of the model bench's deck building (commit 578b58d) it ran whole again on a clean clone and passed in 1042 s with the same figures. The transients that made the former 55 minutes were shortened: the tester's 20 MHz readings step at 200 ps instead of 20 ps (readings within 0.01%), the PRBS7 decks at 25 ps instead of 5 ps (eye within 0.05 mV and 0.01 UI at tt, design notes, Sign-off run time), the trim table is its own bench, and the crossings moved to sweeps/.
 
 ## Requirements
 
