@@ -10,6 +10,10 @@ xbias vdd 0 iref vdd vbn vbi vbp vb st stb bias
 xcore iin vdd 0 0 0 vbp vb stb vbn cp cn sp sn vdd 0 input_core
 xgain1 sp sn vbn g1p g1n vdd 0 gain_cell
 xgain2 g1p g1n vbn outp outn vdd 0 gain_cell
+xwire_g1p g1p 0 cparasitic C=10f
+xwire_g1n g1n 0 cparasitic C=10f
+xwire_outp outp 0 cparasitic C=10f
+xwire_outn outn 0 cparasitic C=10f
 cload_p outp 0 80f
 cload_n outn 0 80f
 * the filter's 1 MOhm input sees the cells' 250 Ohm output

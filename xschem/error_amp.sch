@@ -47,14 +47,6 @@ C {lab_pin.sym} 780 200 0 0 {name=l22 lab=vbi}
 C {lab_pin.sym} 820 230 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 820 200 0 1 {name=l24 lab=vss}
 T {second unit, 100 uA in all} 860 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 -100 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 -130 0 1 {name=l25 lab=eo}
-C {lab_pin.sym} 1600 -70 0 1 {name=l26 lab=vss}
-T {wire to the correction pair} 1660 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 100 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 70 0 1 {name=l27 lab=ed}
-C {lab_pin.sym} 1600 130 0 1 {name=l28 lab=vss}
-T {wire to the correction pair} 1660 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1200 -200 0 0 {name=R1 w=0.5u l=37u b=0 m=1 model=rhigh body=vss spiceprefix=X}
 C {lab_pin.sym} 1200 -230 0 1 {name=l29 lab=mo}
 C {lab_pin.sym} 1200 -170 0 1 {name=l30 lab=eo}

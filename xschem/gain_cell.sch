@@ -38,14 +38,6 @@ C {sg13g2_pr/rppd.sym} 350 0 0 0 {name=R2 w=4e-6 l=2.49e-6 model=rppd body=vss s
 T {matches R1} 390 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 350 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 350 30 0 1 {name=l16 lab=outp}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-T {output wire} 640 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 -30 0 1 {name=l17 lab=outp}
-C {lab_pin.sym} 600 30 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 750 0 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-T {output wire} 790 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 750 -30 0 1 {name=l19 lab=outn}
-C {lab_pin.sym} 750 30 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C3 w=9u l=9u m=1 model=cap_cmim spiceprefix=X}
 T {band limit: 125 fF each way puts the cell's pole near 1.3 GHz, so the noise above 1 GHz is cut} 940 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 -30 0 1 {name=l21 lab=outp}

@@ -52,11 +52,3 @@ C {lab_pin.sym} -1620 300 0 0 {name=l22 lab=st}
 C {lab_pin.sym} -1580 330 0 1 {name=l23 lab=fn}
 C {lab_pin.sym} -1580 300 0 1 {name=l24 lab=vss}
 T {same as M3} -1540 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 1 {name=l25 lab=fp}
-C {lab_pin.sym} 1600 30 0 1 {name=l26 lab=vss}
-T {wire to error_amp} 1660 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 300 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 270 0 1 {name=l27 lab=fn}
-C {lab_pin.sym} 1600 330 0 1 {name=l28 lab=vss}
-T {wire to error_amp} 1660 250 0 0 0.2 0.2 {}
