@@ -1,5 +1,5 @@
 CELLS := tia trim_array phase_splitter gain_cell offset_filter error_amp bias
-DRAWN := tia trim_array phase_splitter bias
+DRAWN := tia trim_array phase_splitter gain_cell offset_filter error_amp bias
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3

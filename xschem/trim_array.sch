@@ -207,3 +207,18 @@ C {lab_pin.sym} 1720 1120 0 0 {name=l154 lab=selb3}
 C {lab_pin.sym} 1780 1040 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 1780 1160 0 0 {name=l156 lab=vss}
 T {a bit at 1 opens its branch: bit k switches 2^k units} 0 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 1400 0 0 {name=C1 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+T {16 fF across RF while bit 3 is low: the zero that keeps 52 deg at code 0} -160 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} -200 1370 0 0 {name=l157 lab=out}
+C {lab_pin.sym} -200 1430 0 0 {name=l158 lab=cf}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1400 0 0 {name=MNF l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {unit switch, at the input end so its junctions add to C_T and not to vtia} 140 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 1370 0 1 {name=l159 lab=cf}
+C {lab_pin.sym} 80 1400 0 0 {name=l160 lab=sel3}
+C {lab_pin.sym} 120 1430 0 1 {name=l161 lab=in}
+C {lab_pin.sym} 120 1400 0 1 {name=l162 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1550 0 0 {name=MPF l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1520 0 1 {name=l163 lab=in}
+C {lab_pin.sym} 80 1550 0 0 {name=l164 lab=selb3}
+C {lab_pin.sym} 120 1580 0 1 {name=l165 lab=cf}
+C {lab_pin.sym} 120 1550 0 1 {name=l166 lab=vdd}
