@@ -29,13 +29,17 @@ def tester(amplitude_a):
     return measure.amplitude(time[keep], (outp - outn)[keep], F_TESTER)
 
 
-def trimmed_code():
+def trimmed():
     # a shipped part is trimmed once on the tester and keeps its code in the field, so every
     # after-trim bench trims at 1.2 V and 27 C and measures at the corner's own supply and temperature
     result = trim.trim(tester)
     print(f"# trim at the tester condition: {result.gain_dbohm:.2f} dBOhm at code 8, readings "
           f"{result.reading_low_v * 1e3:.3f} and {result.reading_high_v * 1e3:.3f} mV, code {result.code}")
-    return result.code
+    return result
+
+
+def trimmed_code():
+    return trimmed().code
 
 
 def response(code):
@@ -71,11 +75,27 @@ def bench_table():
 
 
 def bench_ac():
-    code = trimmed_code()
-    frequency, h = response(code)
-    figure("code", code)
-    figure("bw_mhz", measure.bandwidth(frequency, h, F_TESTER) / 1e6)
+    result = trimmed()
+    frequency, h = response(result.code)
+    figure("code", result.code)
+    bandwidth = measure.bandwidth(frequency, h, F_TESTER)
+    figure("bw_mhz", bandwidth / 1e6)
     figure("f_low_khz", measure.low_cutoff(frequency, h, F_TESTER) / 1e3)
+
+    # mismatch moves a part's gain about the corner's nominal part, and the trim sends it to another code
+    spread = 3 * trim.GAIN_SIGMA_DB
+    low, high = trim.spread_codes(result.gain_dbohm, spread)
+    bandwidths = {result.code: bandwidth}
+    for code in range(low, high + 1):
+        if code not in bandwidths:
+            frequency, h = response(code)
+            bandwidths[code] = measure.bandwidth(frequency, h, F_TESTER)
+    worst = min(bandwidths, key=bandwidths.get)
+    print(f"# parts {spread:.2f} dB either side of this one trim to codes {low} to {high}; bandwidth (MHz) "
+          + ", ".join(f"{code}: {bandwidths[code] / 1e6:.1f}" for code in sorted(bandwidths)))
+    figure("spread_low_code", low)
+    figure("spread_high_code", high)
+    figure("bw_spread_mhz", bandwidths[worst] / 1e6)
 
 
 def bench_noise():

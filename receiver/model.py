@@ -54,7 +54,8 @@ def second_order(f, f_natural, q):
 # each block is a gain with its poles and a noise density. the tia's density is an input current,
 # the others' are output voltages with their own input held quiet.
 
-TIA = ("z0", "z_low", "f_gate", "f_natural", "q", "white", "flicker", "bias_flicker", "gate", "capacitive")
+TIA = ("z0", "z_low", "f_gate", "f_natural", "q", "f_cascode", "white", "flicker", "bias_flicker", "gate",
+       "capacitive")
 SPLITTER = ("a0", "f_coupling", "f_pole", "white", "flicker", "bias")
 CORRECTION = ("a0",)
 GAIN_CELL = ("a0", "f_pole", "white", "flicker")
@@ -64,9 +65,12 @@ BLOCKS = {"tia": TIA, "splitter": SPLITTER, "correction": CORRECTION, "gain1": G
 
 
 def tia_response(f, p):
-    """Closed-loop transimpedance. Below f_gate the PMOS gate follows its bias and the gain falls to z_low."""
+    """Closed-loop transimpedance: the input and output poles of the inverter loop as a second-order pair, and
+    the pole of the cascode node, through which M2's current reaches vtia. Below f_gate the PMOS gate follows
+    its bias and the gain falls to z_low."""
     s = 1j * np.asarray(f, dtype=float) / p["f_gate"]
-    return p["z0"] * (p["z_low"] / p["z0"] + s) / (1 + s) * second_order(f, p["f_natural"], p["q"])
+    return (p["z0"] * (p["z_low"] / p["z0"] + s) / (1 + s) * second_order(f, p["f_natural"], p["q"])
+            * pole(f, p["f_cascode"]))
 
 
 def tia_noise(f, p):

@@ -212,10 +212,11 @@ def fit_blocks(data):
 
     # tia
     z20 = value_at(f, data["tia"], model.F_REFERENCE).real
-    initial = {"z0": z20, "z_low": data["tia"][0].real, "f_gate": 4e5,
-               "f_natural": 1.2 * measure.bandwidth(f, data["tia"], model.F_REFERENCE), "q": 0.6}
-    tia, rms = fit_response(f, data["tia"], model.tia_response, initial, ["z0", "z_low", "f_gate", "f_natural", "q"],
-                            (F_LOW, 5e9))
+    bandwidth = measure.bandwidth(f, data["tia"], model.F_REFERENCE)
+    initial = {"z0": z20, "z_low": data["tia"][0].real, "f_gate": 4e5, "f_natural": 1.2 * bandwidth, "q": 0.6,
+               "f_cascode": 5 * bandwidth}
+    tia, rms = fit_response(f, data["tia"], model.tia_response, initial,
+                            ["z0", "z_low", "f_gate", "f_natural", "q", "f_cascode"], (F_LOW, 10e9))
     report.append(("tia", rms))
     noise_f, power = data["tia_noise"]
     gate = lambda x: 1 / (1 + (x / tia["f_gate"]) ** 2)
@@ -527,7 +528,12 @@ def sheet_resistance(section, name):
 
 
 def bench_model():
-    code = bench.trimmed_code()
+    result = bench.trimmed()
+    code = result.code
+    spread = 3 * trim.GAIN_SIGMA_DB
+    low, high = trim.spread_codes(result.gain_dbohm, spread)
+    print(f"# parts {spread:.2f} dB (3 sigma of {trim.GAIN_SIGMA_DB} dB) either side of this one trim to codes "
+          f"{low} to {high}")
     levels = main_levels(code)
     measured_na, receiver_f, receiver_h = transistor_noise()
 
@@ -556,7 +562,10 @@ def bench_model():
     if abs(turn) > math.radians(30):
         raise SimError(f"the model's 20 MHz phase is {math.degrees(turn):.0f} deg from the transistors'")
     figure("gain_dbohm", 20 * math.log10(receiver.gain_ohm()))
-    figure("bw_mhz", measure.bandwidth(grid, h, model.F_REFERENCE) / 1e6)
+    bandwidth = measure.bandwidth(grid, h, model.F_REFERENCE)
+    bandwidth_transistors = measure.bandwidth(receiver_f, receiver_h, model.F_REFERENCE)
+    figure("bw_mhz", bandwidth / 1e6)
+    figure("bw_error_pct", 100 * abs(bandwidth - bandwidth_transistors) / bandwidth_transistors)
     figure("f_low_khz", measure.low_cutoff(grid, h, model.F_REFERENCE) / 1e3)
     loop_dc = receiver.loop_gain(np.array([10.0]))[0].real
     figure("loop_gain_dc", loop_dc)

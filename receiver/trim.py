@@ -13,6 +13,9 @@ AMPLITUDE_LOW_A = 5e-6
 AMPLITUDE_HIGH_A = 10e-6
 RATIO_TOLERANCE = 0.1
 
+# one sigma of the untrimmed gain's mismatch at a corner, held by the model bench's row mismatch_sigma
+GAIN_SIGMA_DB = 0.55
+
 TABLE_PATH = Path(__file__).with_name("trim_table.csv")
 TABLE_HEADER = "code,relative_db"
 TABLE_COMMENT = "# written by python3 -m receiver.trim --table"
@@ -152,6 +155,22 @@ def trim(measure, table=None):
     predicted = [gain_dbohm + step - nominal for step in table]
     code = min(range(CODE_COUNT), key=lambda index: abs(predicted[index] - TARGET_DBOHM))
     return TrimResult(code, gain_dbohm, predicted[code], low, high)
+
+
+def spread_codes(gain_dbohm, spread_db, table=None):
+    """Lowest and highest code that the procedure picks for parts whose gain at code 8 lies up to spread_db
+    above and below gain_dbohm, kept within the 16 codes."""
+    table = load_table() if table is None else check_table(table)
+    if isinstance(gain_dbohm, bool) or not isinstance(gain_dbohm, numbers.Real) or not math.isfinite(gain_dbohm):
+        raise TrimError(f"gain is not a finite number: {gain_dbohm!r}")
+    if isinstance(spread_db, bool) or not isinstance(spread_db, numbers.Real) or not 0 <= spread_db < 10:
+        raise TrimError(f"spread must lie from 0 to 10 dB: {spread_db!r}")
+    nominal = table[NOMINAL_CODE]
+
+    def pick(gain):
+        return min(range(CODE_COUNT), key=lambda index: abs(gain + table[index] - nominal - TARGET_DBOHM))
+
+    return pick(gain_dbohm + spread_db), pick(gain_dbohm - spread_db)
 
 
 def format_table(values):

@@ -8,7 +8,7 @@ from receiver import measure, model, model_bench, trim
 
 def flat_blocks():
     return {
-        "tia": {"z0": 1000.0, "z_low": 1000.0, "f_gate": 1.0, "f_natural": 1e15, "q": 0.5, "white": 0.0,
+        "tia": {"z0": 1000.0, "z_low": 1000.0, "f_gate": 1.0, "f_natural": 1e15, "q": 0.5, "f_cascode": 1e15, "white": 0.0,
                 "flicker": 0.0, "bias_flicker": 0.0, "gate": 0.0, "capacitive": 0.0},
         "splitter": {"a0": 2.0, "f_coupling": 1e-6, "f_pole": 1e15, "white": 0.0, "flicker": 0.0, "bias": 0.0},
         "correction": {"a0": 0.0},
@@ -444,3 +444,18 @@ def test_mismatch_statistics_of_known_samples():
                                      (78.0, [78.0] * 4, [78.0] * 2)):
         with pytest.raises(model_bench.SimError):
             model_bench.mismatch_statistics(nominal, samples, paired)
+
+
+def test_tia_cascode_pole_at_its_frequency():
+    tia = dict(flat_blocks()["tia"], f_gate=1e-3, f_cascode=2e9)
+    h = model.tia_response(np.array([2e7, 2e9]), tia)
+    assert abs(h[0]) == pytest.approx(1000.0, rel=1e-3)
+    assert abs(h[1]) == pytest.approx(1000.0 / math.sqrt(2), rel=1e-3)
+    assert math.degrees(np.angle(h[1])) == pytest.approx(-45.0, abs=0.1)
+
+
+def test_tia_refuses_a_missing_cascode_pole():
+    blocks = flat_blocks()
+    del blocks["tia"]["f_cascode"]
+    with pytest.raises(model.ModelError):
+        model.Receiver.from_blocks(blocks)

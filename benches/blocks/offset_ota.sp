@@ -51,12 +51,12 @@ echo "result drain_ff $&drain_ff"
 
 * tail voltage and gain against input common mode, gain from +-1 mV of input difference
 alter vdifference dc = 0.5m
-dc vcommon 0.5 1.26 5m
+dc vcommon 0.3 1.26 5m
 let upper = v(eo) - v(ed)
 * ngspice numbers its plots itself, so the first sweep is read back by name
 set upper_plot = $curplot
 alter vdifference dc = -0.5m
-dc vcommon 0.5 1.26 5m
+dc vcommon 0.3 1.26 5m
 let tail = v(xamp.tail)
 let sweep_gain = db(({$upper_plot}.upper - (v(eo) - v(ed)))/2m)
 meas dc range_low when tail=0.15 cross=1
