@@ -42,6 +42,68 @@ stack 2 4 [expr {$fixed - 0.25}] [expr {$bottom - 0.25}] [expr {$fixed + 0.25}] 
 rect m4 [expr {$fixed - 0.25}] [expr {$out_bottom + 0.05}] [expr {$fixed + 0.25}] $bottom
 rect via3 [expr {$fixed - 0.2}] [expr {$out_bottom + 0.1}] [expr {$fixed + 0.2}] [expr {$out_top - 0.1}]
 
+# feedback branch C1, MNF and MPF in the free corner above the bit buffers.
+# The switch hangs from the in bus, so that its junctions load in rather
+# than the amplifier output, and out reaches the top plate of C1 from the
+# left dummy's Metal4 riser.
+set xf_p [expr {$first - 5.4}]
+set xf_n [expr {$first - 2.6}]
+set yf_p [expr {$in_bottom - 2.62}]
+set yf_n [expr {$in_bottom - 3.12}]
+device sg13_lv_nmos MNF $xf_n $yf_n w 6 l 0.13 nf 1 guard 0 topc 0 botc 1 viasrc 0 viadrn 0
+device sg13_lv_pmos MPF $xf_p $yf_p w 5 l 0.13 nf 4 guard 0 topc 0 botc 1 conn_gates 1 viasrc 0 viadrn 0
+
+# well tie, fed from the vdd rail
+set tap_x [expr {$xf_p - 2.7}]
+rect nwell [expr {$tap_x - 0.31}] [expr {$yf_p - 2.715}] [expr {$xf_p + 1.48}] [expr {$yf_p + 2.905}]
+tap n $tap_x [expr {$yf_p - 2.4}] [expr {$tap_x + 0.8}] [expr {$yf_p + 2.5}]
+rect m1 [expr {$tap_x + 0.1}] [expr {$vdd_top - 0.3}] [expr {$tap_x + 0.7}] [expr {$yf_p - 2.3}]
+
+# in: the even pmos strips and the right nmos strip up into the bus
+rect m3 [expr {$xf_p - 1.32}] $in_bottom [expr {$first + $trim(pitch) - 0.5}] $in_top
+foreach x [list [expr {$xf_p - 1.02}] $xf_p [expr {$xf_p + 1.02}] [expr {$xf_n + 0.255}]] {
+    rect m2 [expr {$x - 0.1}] [expr {$yf_p - 0.7}] [expr {$x + 0.1}] [expr {$in_top - 0.05}]
+    rect via1 [expr {$x - 0.1}] [expr {$yf_p - 0.65}] [expr {$x + 0.1}] [expr {$in_bottom - 0.145}]
+    rect via2 [expr {$x - 0.1}] [expr {$in_bottom + 0.1}] [expr {$x + 0.1}] [expr {$in_top - 0.1}]
+}
+
+# cf: the odd pmos strips and the left nmos strip to a bar over the lower
+# halves, and down to the bottom plate of C1
+set cf_bottom [expr {$yf_p - 2.2}]
+set cf_top [expr {$yf_p - 1.0}]
+rect m3 [expr {$xf_p - 0.75}] $cf_bottom [expr {$xf_n - 0.1}] $cf_top
+foreach x [list [expr {$xf_p - 0.51}] [expr {$xf_p + 0.51}] [expr {$xf_n - 0.255}]] {
+    rect m2 [expr {$x - 0.1}] [expr {$cf_bottom + 0.05}] [expr {$x + 0.1}] [expr {$cf_top - 0.05}]
+    rect via1 [expr {$x - 0.1}] [expr {$cf_bottom + 0.1}] [expr {$x + 0.1}] [expr {$cf_top - 0.1}]
+    rect via2 [expr {$x - 0.1}] [expr {$cf_bottom + 0.1}] [expr {$x + 0.1}] [expr {$cf_top - 0.1}]
+}
+set xc [expr {$first - 3.0}]
+set yc [expr {$in_bottom - 7.12}]
+set gate_y [expr {$yc - 2.7}]
+device cap_cmim C1 $xc $yc w 3 l 3
+stack 3 5 [expr {$xf_p + 1.3}] $cf_bottom [expr {$xf_n - 0.55}] $cf_top
+rect m5 [expr {$xf_p + 1.3}] [expr {$yc + 2.0}] [expr {$xf_n - 0.55}] $cf_bottom
+
+# out: the top plate across to the dummy's riser. Magic wants 1.12 um
+# between a TopVia1 and the MIM contact, hence C1 sits 3 um from the riser.
+via_stack $first $yc 4 6
+rect m6 $xc [expr {$yc - 0.82}] [expr {$first + 0.66}] [expr {$yc + 0.82}]
+
+# gates: sel3 on Metal4 up from the drain riser of its buffer (bit 3's
+# first inverter below) and under C1 to the nmos, away from the out riser,
+# and selb3 down to its line
+set sel_x [expr {1.0 + 3.2 * 3 + 0.305}]
+rect m4 [expr {$sel_x - 0.15}] [expr {$trim(pmos) + 0.2}] [expr {$sel_x + 0.15}] [expr {$gate_y + 0.15}]
+rect m3 [expr {$sel_x - 0.15}] [expr {$gate_y - 0.15}] [expr {$xf_n + 0.15}] [expr {$gate_y + 0.15}]
+rect via3 [expr {$sel_x - 0.1}] [expr {$gate_y - 0.1}] [expr {$sel_x + 0.1}] [expr {$gate_y + 0.1}]
+rect m2 [expr {$xf_n - 0.1}] [expr {$gate_y - 0.15}] [expr {$xf_n + 0.1}] [expr {$yf_n - 3.0}]
+rect via2 [expr {$xf_n - 0.1}] [expr {$gate_y - 0.1}] [expr {$xf_n + 0.1}] [expr {$gate_y + 0.1}]
+set selb [lindex $trim(selb) 3]
+set selb_x [expr {$xf_n - 0.8}]
+rect m2 [expr {$xf_p + 0.9}] [expr {$yf_p - 2.725}] [expr {$selb_x + 0.1}] [expr {$yf_p - 2.525}]
+rect m2 [expr {$selb_x - 0.1}] [expr {$selb - 0.15}] [expr {$selb_x + 0.1}] [expr {$yf_p - 2.525}]
+rect via2 [expr {$selb_x - 0.1}] [expr {$selb - 0.1}] [expr {$selb_x + 0.1}] [expr {$selb + 0.1}]
+
 # bit buffers: the first inverter of each pair makes sel from the trim bit,
 # the second makes selb from sel
 set yn 7.0
