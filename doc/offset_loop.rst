@@ -142,12 +142,12 @@ The residual output offset is 4.8 mV at 3 sigma over 30 mismatch samples at tt (
 Simulated figures
 -----------------
 
-The block figures are from the xschem netlists of the two cells (schematic, with the estimated wire loads) on the PDK's models, at the five locked corners. They were taken with the former sizes, a 16 um by 2 um input pair and 2 MOhm filter resistors, and ``make blocks`` was not rerun for the 24 um pair and 1 MOhm resistors, so the loop figures above from the sign-off run are the ones that hold. ``make blocks`` runs the three testbenches below at every corner and prints the table. Their decks are offset_ota.sp, offset_vos.sp and offset_filt.sp in benches/blocks.
+The block figures are from the xschem netlists of the two cells with the 24 um by 2 um input pair and 1 MOhm filter resistors (schematic, without the wiring that the drawn cells add) on the PDK's models, at the five locked corners, from ``make blocks`` on the cells of commit f930263, with the common-mode sweep from 0.3 V. The loop figures above come from the sign-off run on the extracted cells. ``make blocks`` runs the three testbenches below at every corner and prints the table. Their decks are offset_ota.sp, offset_vos.sp and offset_filt.sp in benches/blocks.
 
 Every testbench drives vbi from a diode-connected unit device (w = 10 um, l = 0.5 um, ng = 2) on an ideal 50 uA. It loads eo and ed each with the gate of a correction device (sg13_lv_pmos, w = 200 um, l = 0.7 um, ng = 20) whose source is at vdd and whose drain is held at 1.0 V. The amplifier's input sits at the receiver's output common mode at the corner, as the levels run (``make levels``) gives it (first row of the table).
 
 ``ota``
-   Operating point and AC from 1 Hz to 1 GHz, with the input difference split evenly between inp and inn. Gains are read at 1 Hz, and the output pole is where eo falls 3 dB below its 1 Hz gain. An AC drive of 1 GHz on one correction device's drain gives its capacitance. Two DC sweeps of the input common mode from 0.5 to 1.26 V in 5 mV steps, at +1 mV and -1 mV of input difference, give the tail voltage and the gain against common mode. The input range runs from the common mode at which the tail reaches 0.15 V to the highest at which the gain is still 20 dB.
+   Operating point and AC from 1 Hz to 1 GHz, with the input difference split evenly between inp and inn. Gains are read at 1 Hz, and the output pole is where eo falls 3 dB below its 1 Hz gain. An AC drive of 1 GHz on one correction device's drain gives its capacitance. Two DC sweeps of the input common mode from 0.3 to 1.26 V in 5 mV steps, at +1 mV and -1 mV of input difference, give the tail voltage and the gain against common mode. The input range runs from the common mode at which the tail reaches 0.15 V to the highest at which the gain is still 20 dB.
 
 ``vos``
    The ``ota`` testbench on the corner's mismatch library, 30 samples with ``.option seed`` 1 to 30. The offset is the input difference at which eo equals ed, from a DC sweep from -30 to 30 mV in 0.2 mV steps.
@@ -173,123 +173,123 @@ Every testbench drives vbi from a diode-connected unit device (w = 10 um, l = 0.
      - 0.899
      - ota
    * - DC gain, eo - ed over inp - inn (dB)
-     - 24.8
-     - 23.8
-     - 25.3
+     - 24.9
+     - 23.6
      - 25.4
-     - 24.2
+     - 25.6
+     - 24.3
      - ota
    * - DC gain at 1.0 V input common mode (dB)
-     - 24.1
-     - 16.0
-     - 18.4
-     - 25.4
-     - 18.6
+     - 24.0
+     - 13.6
+     - 16.3
+     - 25.7
+     - 16.9
      - ota
    * - Output pole at eo (MHz)
-     - 0.50
-     - 0.44
-     - 0.62
-     - 0.62
-     - 0.43
+     - 0.52
+     - 0.46
+     - 0.65
+     - 0.65
+     - 0.45
      - ota
    * - eo and ed at balance (V)
-     - 0.771
-     - 0.700
-     - 0.657
-     - 0.864
-     - 0.792
+     - 0.770
+     - 0.699
+     - 0.656
+     - 0.863
+     - 0.791
      - ota
    * - Input pair drain-source voltage (V)
-     - 0.274
-     - 0.286
-     - 0.255
-     - 0.304
-     - 0.321
+     - 0.239
+     - 0.245
+     - 0.223
+     - 0.271
+     - 0.280
      - ota
    * - Input pair saturation voltage (V)
-     - 0.205
-     - 0.238
-     - 0.186
-     - 0.190
-     - 0.240
+     - 0.183
+     - 0.213
+     - 0.166
+     - 0.169
+     - 0.214
      - ota
    * - Correction device current, each (uA)
-     - 98.8
-     - 90.5
-     - 87.1
-     - 106.0
-     - 98.6
+     - 100.5
+     - 92.4
+     - 88.7
+     - 107.6
+     - 100.5
      - ota
    * - Correction device drain capacitance (fF)
      - 107.0
-     - 133.3
-     - 115.9
+     - 133.9
+     - 116.1
      - 101.3
-     - 132.5
+     - 133.1
      - ota
    * - Tail drain-source voltage at 0.9 V input (V)
-     - 0.435
-     - 0.402
-     - 0.396
-     - 0.469
-     - 0.471
+     - 0.468
+     - 0.441
+     - 0.426
+     - 0.500
+     - 0.511
      - ota
    * - Input common-mode range (V)
-     - 0.55 to 1.05
-     - 0.58 to 0.97
-     - 0.60 to 0.99
-     - 0.52 to 1.14
-     - 0.50 to 0.99
+     - 0.52 to 1.04
+     - 0.54 to 0.96
+     - 0.57 to 0.98
+     - 0.48 to 1.13
+     - 0.46 to 0.98
      - ota
    * - Input offset, sigma of 30 samples (mV)
-     - 1.21
-     - 1.22
-     - 1.21
-     - 1.20
-     - 1.21
+     - 1.00
+     - 1.02
+     - 1.00
+     - 0.99
+     - 1.01
      - vos
    * - Filter resistor (kOhm)
-     - 1959
-     - 2139
-     - 1562
-     - 1562
-     - 2138
+     - 978
+     - 1068
+     - 781
+     - 781
+     - 1068
      - filt
    * - Filter pole (kHz)
-     - 4.0
-     - 3.3
-     - 5.6
-     - 5.6
-     - 3.3
+     - 8.0
+     - 6.7
+     - 11.1
+     - 11.1
+     - 6.6
      - filt
    * - DC transfer, fp - fn over outp - outn
-     - 0.9990
-     - 0.9996
-     - 0.9998
-     - 0.9981
-     - 0.9961
+     - 0.9994
+     - 0.9997
+     - 0.9999
+     - 0.9989
+     - 0.9979
      - filt
    * - DC current into outp, switches open (pA)
-     - 77
-     - 29
-     - 21
-     - 193
-     - 291
+     - 84
+     - 31
+     - 24
+     - 209
+     - 305
      - filt
    * - Settling of fp - fn to 1% (ns)
-     - 140
-     - 218
-     - 181
+     - 141
+     - 219
+     - 182
      - 95
-     - 142
+     - 143
      - filt
    * - Peak common-mode excursion of fp at window close (mV)
-     - 0.64
-     - 0.75
-     - 0.91
-     - 0.58
-     - 0.57
+     - 0.55
+     - 0.62
+     - 0.78
+     - 0.52
+     - 0.50
      - filt
 
 Limits

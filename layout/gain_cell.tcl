@@ -9,7 +9,7 @@ set tail_l 0.5
 set tail_nf 36
 set load_w 4.0           ;# R1, R2
 set load_l 2.49
-set cap_side 7.0         ;# C3, C4
+set cap_side 6.0         ;# C3, C4
 
 set cell gain_cell
 

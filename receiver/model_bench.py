@@ -91,6 +91,8 @@ def blocks_at(code, levels, process=None):
 
     def block(name, load="", **extra):
         body = (BLOCKS / f"{name}.cir").read_text()
+        for key, value in extra.get("names", {}).items():
+            body = body.replace(f"{{{key}}}", value)
         files = re.findall(r"wrdata (\S+)", body)
         for file in files:
             body = body.replace(file, file.replace(".txt", f"{tag}{extra.get('suffix', '')}.txt"))
@@ -114,11 +116,35 @@ def blocks_at(code, levels, process=None):
     if process is not None:
         return data
     data["tia_table"] = code_table(block("tia_table"), "tia block", trim.CODE_COUNT)
-    log = block("offset_loop")
+    log = block("offset_loop", names=amplifier_devices())
     data["loop_f"], (data["loop"],) = response(f"loop_ac{tag}.txt")
     data["loop_noise"] = density(f"loop_noise{tag}.txt")
     data["devices"] = devices_of(log)
     return data
+
+
+def amplifier_devices(netlist=None):
+    """One finger of the error amplifier's input pair and one of its mirror's diode, by their instance
+    names in the netlist that the bench simulates, drawn or not."""
+    path = Path(os.environ.get("SIGNOFF_NETLIST", "")) if netlist is None else Path(netlist)
+    if not path.is_file():
+        raise SimError(f"netlist {path} is missing")
+    match = re.search(r"(?msi)^\.subckt\s+error_amp\b.*?^\.ends", path.read_text())
+    if not match:
+        raise SimError(f"{path.name} has no subcircuit error_amp")
+    names = {}
+    for line in match[0].splitlines():
+        fields = line.lower().split()
+        if len(fields) < 6 or not fields[0].startswith("x"):
+            continue
+        drain, gate, source, _, kind = fields[1:6]
+        if kind == "sg13_lv_nmos" and gate == "inp" and "pair" not in names:
+            names["pair"] = fields[0]
+        if kind == "sg13_lv_pmos" and gate == "md" and "md" in (drain, source) and "mirror" not in names:
+            names["mirror"] = fields[0]
+    if set(names) != {"pair", "mirror"}:
+        raise SimError(f"{path.name}: error_amp has no nmos on inp and pmos diode on md")
+    return names
 
 
 def devices_of(log):

@@ -459,3 +459,41 @@ def test_tia_refuses_a_missing_cascode_pole():
     del blocks["tia"]["f_cascode"]
     with pytest.raises(model.ModelError):
         model.Receiver.from_blocks(blocks)
+
+
+# error amplifier devices by name, drawn or not
+
+AMPLIFIER_DRAWN = """.subckt error_amp inp inn eo ed vbi vdd vss
+X0 tail tail tail vss sg13_lv_nmos w=4u l=2u
+X6 md inp tail vss sg13_lv_nmos w=4u l=2u
+X7 mo inn tail vss sg13_lv_nmos w=4u l=2u
+X9 vdd vdd vdd vdd sg13_lv_pmos w=5u l=0.7u
+X10 vdd md md vdd sg13_lv_pmos w=5u l=0.7u
+X11 mo md vdd vdd sg13_lv_pmos w=5u l=0.7u
+.ends
+"""
+
+
+def test_amplifier_devices_of_a_drawn_cell(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(AMPLIFIER_DRAWN)
+    assert model_bench.amplifier_devices(path) == {"pair": "x6", "mirror": "x10"}
+
+
+def test_amplifier_devices_of_the_schematic(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt error_amp inp inn eo ed vbi vdd vss\nXM3 md md vdd vdd sg13_lv_pmos w=100u l=0.7u\n"
+                    "XM1 md inp tail vss sg13_lv_nmos w=24u l=2u\n.ends error_amp\n")
+    assert model_bench.amplifier_devices(path) == {"pair": "xm1", "mirror": "xm3"}
+
+
+def test_amplifier_devices_missing_fail(tmp_path):
+    path = tmp_path / "cells.spice"
+    with pytest.raises(model_bench.SimError):
+        model_bench.amplifier_devices(path)
+    path.write_text(AMPLIFIER_DRAWN.replace("X10 vdd md md", "X10 vdd vdd md"))
+    with pytest.raises(model_bench.SimError):
+        model_bench.amplifier_devices(path)
+    path.write_text(AMPLIFIER_DRAWN.replace("error_amp", "other_amp"))
+    with pytest.raises(model_bench.SimError):
+        model_bench.amplifier_devices(path)

@@ -38,11 +38,11 @@ C {sg13g2_pr/rppd.sym} 350 0 0 0 {name=R2 w=4e-6 l=2.49e-6 model=rppd body=vss s
 T {matches R1} 390 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 350 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 350 30 0 1 {name=l16 lab=outp}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C3 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
-T {band limit, 80 fF each way: with the drawn outputs' 50 fF it cuts the noise above 1 GHz and leaves 600 MHz at the 3 sigma trim codes} 940 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C3 w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
+T {band limit, 59 fF each way: with the drawn outputs' 50 fF it cuts the noise above 1 GHz and leaves 600 MHz at the 3 sigma trim codes} 940 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 -30 0 1 {name=l21 lab=outp}
 C {lab_pin.sym} 900 30 0 1 {name=l22 lab=outn}
-C {sg13g2_pr/cap_cmim.sym} 1050 0 0 0 {name=C4 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1050 0 0 0 {name=C4 w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
 T {turned over against C3 so that both outputs see the same bottom plate} 1090 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1050 -30 0 1 {name=l23 lab=outn}
 C {lab_pin.sym} 1050 30 0 1 {name=l24 lab=outp}

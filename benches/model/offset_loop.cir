@@ -8,10 +8,10 @@ xsplit vtia vb stb vbn cp cn sp sn vdd 0 phase_splitter
 .control
 op
 echo "level cp $&v(cp) cn $&v(cn)"
-let gm_pair = @n.xloop.xamp.xm1.nsg13_lv_nmos[gm]
-let id_pair = @n.xloop.xamp.xm1.nsg13_lv_nmos[ids]
-let gm_mirror = @n.xloop.xamp.xm3.nsg13_lv_pmos[gm]
-let id_mirror = @n.xloop.xamp.xm3.nsg13_lv_pmos[ids]
+let gm_pair = @n.xloop.xamp.{pair}.nsg13_lv_nmos[gm]
+let id_pair = @n.xloop.xamp.{pair}.nsg13_lv_nmos[ids]
+let gm_mirror = @n.xloop.xamp.{mirror}.nsg13_lv_pmos[gm]
+let id_mirror = @n.xloop.xamp.{mirror}.nsg13_lv_pmos[ids]
 echo "device $&gm_pair $&id_pair $&gm_mirror $&id_mirror"
 ac dec 40 10 10g
 let lreal = real(v(cp) - v(cn))
