@@ -38,13 +38,13 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl) layout/finish_gds.py
 	@test -s build/layout/raw/$*.gds || { tail -20 build/layout/raw/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
 	$(PYTHON_EXE) layout/finish_gds.py build/layout/raw/$*.gds $@
 
-# doc/input_core.png is generated from the drawn cells, the other plots from a
+# doc/layout.png is generated from the drawn cells, the other plots from a
 # sign-off run of rx.toml and the model's records
 RUN ?= build/signoff/rx
 RECORDS ?= build/model/records.json
 
 plots: layout records
-	$(PYTHON_EXE) layout/render.py doc/input_core.png $(LAYOUTS)
+	$(PYTHON_EXE) layout/render.py doc/layout.png $(LAYOUTS)
 	$(PYTHON) -m receiver.plots $(RUN) $(RECORDS) doc
 
 # records too long for CI, from the model bench's runs in $(RUN): BER against

@@ -278,7 +278,7 @@ Input core layout
 
 The TIA, the trim array and the phase splitter are drawn in Magic, with the bias cell, and each passes DRC with no error and matches its schematic in LVS (``signoff run signoff/input_core.toml``). The receiver's benches above simulate their extracted netlists.
 
-.. image:: input_core.png
+.. image:: layout.png
    :alt: tia, trim_array, phase_splitter and bias as drawn
 
 .. list-table:: Drawn cells (signoff/input_core.toml, extracted)

@@ -349,9 +349,56 @@ The present receiver's runs droop by about 6 mV, against a half-eye of 67 to 71 
 TIA loop stability
 ------------------
 
-The tia_loop bench breaks the loop between the inverter's output and the trim array. The inverter's output resistance (1/G_ds, about 850 Ohm with the cascode) is not small against RF, so a voltage injection alone leaves out RF's loading of vtia. The bench holds two copies of the core, one with a voltage injection (Tv = -v_return / v_forward) and one with a current injection at the same point (Ti = -i_return / i_forward), and forms T = (Tv Ti - 1)/(Tv + Ti + 2). Below 100 MHz the two readings agree. Above it they part: at code 0 the voltage injection alone reads 105 to 109 degrees of margin and the double injection 48.8 to 51.5 degrees (tia_loop bench, extracted).
+The tia_loop bench breaks the loop between the inverter's output and the trim array. The inverter's output resistance (1/G_ds, about 850 Ohm with the cascode) is not small against RF, so a voltage injection alone leaves out RF's loading of vtia. The bench holds two copies of the core, one with a voltage injection (Tv = -v_return / v_forward) and one with a current injection at the same point (Ti = -i_return / i_forward), and forms T = (Tv Ti - 1)/(Tv + Ti + 2). Below 100 MHz the two readings agree. Above it they part, and the voltage injection alone reads about 55 degrees more margin at code 0 than the double injection. A third copy gives the TIA's closed-loop response to the photocurrent, for its peaking.
 
-A third copy gives the TIA's closed-loop response to the photocurrent. At code 0 it peaks by 2.2 to 2.7 dB and at code 15 by 0.29 to 0.37 dB over the corners, against 1.9 to 2.3 dB and 0.26 to 0.52 dB for T/(1 + T) from the double injection. The cascode raised the loop's gain from about 11 to 14 to 17 and its crossover with it, and the margin fell from 71 to 74 degrees before the cascode. Code 0 has the lowest RF and the highest crossover, and binds. The worst margin over the 16 codes is 48.8 degrees at ss_cold (rx and input_core runs, extracted), against the 45 degree limit. By calculation the cascode node's pole lies at 12 to 20 GHz and costs 2 to 4 degrees at code 0.
+The loop gain is
+
+    T(s) = A(s) beta(s),   A(s) = -(G_m - s C_gd) / (G_o + s C_o),   beta(s) = (1 + s RF C_f) / (1 + s RF (C_T + C_f))
+
+with G_o = G_ds + 1/RF the conductance at vtia, C_o its capacitance, C_gd the overlap of M1 and M3 from in to vtia and C_T the capacitance at the input. M2's current reaches vtia through the cascode node d2, whose pole gm4/C_d2 is near 9 GHz (gm4 about 20 mS, C_d2 about 350 fF with M2's drain, M4's source and 73 fF of wiring). A fit of T(s) at ss_cold, code 0, on the extracted cells of the landed design gives T0 = 25.8, an input pole at 57 MHz (C_T with C_gd multiplied by the gain), a pole-zero pair at 354 and 415 MHz that the trim array's units make with the capacitance of their switches, and an output pole at 1.1 GHz. The loop crosses unity near 1 GHz at -132.8 degrees, so the margin was 48.8 degrees, with 2.2 dB of peaking.
+
+The cascode raised A from 11.9 to 17.9 at tt and took M2's 68 fF of gate-drain overlap off C_f, so the loop crosses higher and has lost the zero that C_f gave it. The cascode node itself is not the cause: 10 fF more on d2 moved the margin by under 0.1 degree. Each lever was run on the extracted core at ss_cold, codes 0 and 15 (TIA bandwidths from the bench's third copy):
+
+.. list-table:: Levers of the TIA loop at ss_cold (tia_loop bench at codes 0, 8 and 15, extracted core)
+   :header-rows: 1
+
+   * - Change
+     - Margin at code 0 (deg)
+     - Effect elsewhere
+   * - Landed design
+     - 48.8
+     - 53.5 at code 8, 61.4 at code 15, TIA bandwidth 1.03 GHz at code 15
+   * - 10 fF more on vtia, 50 fF more on in, 10 fF more on d2
+     - 48.6, 48.7, 48.8
+     - none that matters, so C_o, C_T and the cascode pole are not the binding terms alone
+   * - The trim array replaced by an ideal 700 Ohm resistor
+     - 58.1
+     - the array's parasitics cost 9 degrees at code 0; at code 15 an ideal resistor gives 1.35 GHz where the array gives 0.85 GHz (ss_hot)
+   * - The ideal resistor with 300 fF on vtia, directly and through 1 kOhm
+     - 47.6, 64.1
+     - capacitance on vtia behind a resistance helps, directly on vtia it costs
+   * - M4 at half its width
+     - 50.5
+     - T0 falls from 25.5 to 23.1
+   * - Every unit's switch at the input end
+     - 62.3
+     - TIA bandwidth at code 13 falls from 0.94 to 0.76 GHz at ss_hot, because fifteen open switches load the input
+   * - The select lines held by 10 pF, or fed through 100 kOhm
+     - 40.4, 44.9
+     - the switches' gate capacitance, half floating, already acts as a snubber on vtia
+   * - A fixed C_f of 10, 20 and 30 fF across RF
+     - 51.1, 53.4, 55.6
+     - TIA bandwidth at code 15 falls from 1.03 to 0.89 and 0.79 GHz (20 and 30 fF)
+   * - 16 fF across RF switched in while bit 3 is low, switch at the input end (kept)
+     - 56.3
+     - 54.3 at code 8, the worst code, 62.4 at code 15, TIA bandwidth at code 15 unchanged
+   * - The same with a 26 fF MIM and the switch at the output end
+     - 54.6
+     - 59.2 with the switch at the input end: the switch's junctions on vtia cost 4.6 degrees
+
+A capacitor across RF puts a zero at 1/(2 pi RF C_f) into beta(s), and the zero is worth most where RF is lowest. The codes 0 to 7 have bit 3 low and RF at most 1.3 times its code-0 value, so the trim array holds C1 (a 3 um MIM, 16 fF) from out to a node cf and a switch like a unit's from cf to in, closed while bit 3 is low. The switch sits at the input end, where its junctions add to C_T instead of loading vtia, and C1's bottom plate is on cf. At the codes 8 to 15, where the bandwidth is scarce, C1 hangs on in through the open switch and the 4.3 fF of its strips, about 3 fF in series.
+
+Three attempts were recorded against the margin's budget of 52 degrees at every code and corner and 50 degrees at the crossings: a fixed C_f (20 fF gives 53.4 degrees at code 0 but costs 14% of the TIA's bandwidth at code 15, where the bandwidth over the trim spread binds), the switches of every unit at the input end (62.3 degrees, but 19% of the TIA's bandwidth at code 13), and the C_f switched with bit 3, which was kept. The worst margin over the 16 codes is now at code 8, the lowest code without C1. The figures of the kept design at the five corners are in the README's results, and those at the crossings in doc/crossings.rst.
 
 Python model
 ------------
@@ -607,6 +654,13 @@ Mismatch is taken from the kit's own mismatch libraries. At tt the model bench r
 The landed receiver's untrimmed gain was centred 1.2 dB above 78 dBOhm at code 8, so that the corners trimmed to codes 4 to 6, where RF is low and the bandwidth high. With mismatch its yield was 95.5%, every loss a part that needed more correction than code 0 gives. The trim span about code 8 is -2.7 to +3.3 dB, and a shift of the centre bought more yield than a better matched core (records.py --yield-grid on that run: 99.86% with the centre 1.25 dB lower, 97.1% with the core's sigma halved). The array's resistors were scaled so that the centre sits near 77.5 dBOhm and the corners trim to codes 8 to 10. That alone cost 90 MHz at tt and left ss_hot and ff_hot at 595 and 587 MHz, because the units that are open at the higher codes add feedback capacitance, and it was kept only with the cascoded TIA (Sensitivity, attempt 3).
 
 At tt, 20000 samples give 77.49 dBOhm mean and 0.94 dB sigma at code 8 before trim with mismatch, 0.05% of the parts rejected and a trim yield of 99.95% (model bench, extracted input core). Over the process alone (``make records``, doc/model_records.txt) the gain at code 8 has 77.31 dBOhm mean and 0.79 dB sigma, and after trim 78.03 dBOhm mean and 0.13 dB sigma, between 77.73 and 78.38 dBOhm. Mismatch of the trim array's own steps and of the capacitors is not in the model.
+
+Bandwidth over the trim spread
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bandwidth row is read at the code that the nominal part of each corner picks, but mismatch moves a part's untrimmed gain by 0.53 dB at one sigma (model bench at tt), and the trim sends a part that lies low to a higher code. The TIA's time constant RF (C_T/(1 + A) + C_f) grows with RF, and each unit that is open at a high code adds its mid node's 5 fF of coupling to out in series with its rppd, so the receiver loses about 6% of its bandwidth per code above code 11. The project row bandwidth_trim_spread reads the bandwidth at every code from the one that a part 3 sigma high picks to the one that a part 3 sigma low picks. The ac bench takes the span from its own tester readings with one sigma of 0.55 dB (receiver/trim.py, GAIN_SIGMA_DB), and the row mismatch_sigma holds the model's mismatch sigma within that value. The model bench prints the same span at each corner.
+
+The lever was the band limit in the gain cells. Their MIMs were sized as 125 fF each way on the schematic's 10 fF estimate of output wiring, and the drawn cell carries 50 fF on each output (mostly the pair's drain strips against the tail) and 8 fF between them. With the drawn gain cells and 9 um MIMs the receiver read 628.4 MHz at ss_hot, code 10, against 682.7 MHz with the schematic gain cells. At 7 um (79 fF) the span at ss_hot ran from code 6 to code 14 with 583.6 MHz at code 14. At 6 um (59 fF) it reads 619.5 MHz there, 659.6 MHz at code 13 and 755.7 MHz at code 10 (ac bench, ss_hot, every cell extracted). The cost is noise above 1 GHz, which the stretch row of sensitivity sees. Less coupling from the units' mid nodes to out would buy the same bandwidth in the array instead, and was not tried.
 
 Sign-off run time
 -----------------

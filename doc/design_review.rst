@@ -213,3 +213,28 @@ Before the repairs of rows 14 to 18, every bench of signoff/rx.toml was run at t
      - minor
      - Magic's output goes to build/layout/raw/CELL.log, and the make rule prints its tail when Magic writes no GDS.
      - make layout in .ci/run
+   * - 34
+     - The cascode leaves the TIA loop 48.8 degrees at code 0 and ss_cold, and 46.3 degrees at ss_cold_wcs, so an input pad, a longer input wire or a photodiode a little under 0.5 pF takes it below 45.
+     - blocks margin
+     - A 16 fF MIM across RF, switched in with a unit's switch at the input end while bit 3 is low (design notes, TIA loop stability, with the levers and three recorded attempts). The worst code moves to code 8, 54.7 degrees at ss_cold (signoff sim, every cell extracted), against a budget of 52 at the locked corners and 50 at the crossings.
+     - row tia_phase_margin at every corner; make crossings
+   * - 35
+     - The bandwidth row is read at the nominal part's code, but mismatch sends a low part three or four codes higher, where the open units' feedback capacitance costs about 6% a code: 611 MHz at code 13 at ss_hot on the former gain cells.
+     - blocks bandwidth of some parts
+     - The project row bandwidth_trim_spread reads every code that 3 sigma of mismatch reaches, and the row mismatch_sigma holds the sigma that it assumes. The drawn gain cells carry 50 fF on each output against the 10 fF estimate, which took ss_hot from 682.7 to 628.4 MHz, and their band-limit MIMs went from 9 um to 6 um: 619.5 MHz at code 14, ss_hot (design notes, Bandwidth over the trim spread).
+     - rows bandwidth_trim_spread and mismatch_sigma
+   * - 36
+     - The model's bandwidth read 4 to 7% above the transistors', because its TIA is a second-order form without the cascode node's pole.
+     - minor
+     - The TIA's transfer in the model carries the cascode pole f_cascode, fitted with the others up to 10 GHz. The model's bandwidth is 1.0% from the transistors' at ss_cold and 2.4% at tt (signoff sim of the model bench).
+     - row model_bandwidth at every corner
+   * - 37
+     - The offset-loop block figures were from the 16 um pair and the 2 MOhm filter, and the layout note's table of net capacitances from an extraction of an older TIA.
+     - minor
+     - ``make blocks`` was run again on the present cells, after its amplifier bench swept the common mode from 0.3 V, since the 24 um pair's tail stays above 0.15 V down to 0.5 V at ff_cold and the bench found no lower end of its range. Every net of the layout note was extracted again from the present layouts.
+     - make blocks; signoff extract
+   * - 38
+     - The model bench read the error amplifier's operating point from devices named by the schematic, which the extracted cell does not have.
+     - blocks the model rows once the amplifier is drawn
+     - The bench finds one finger of the input pair and one of the mirror's diode by their nets in the netlist that it simulates, with tests on a drawn and a schematic netlist.
+     - row model_noise at every corner; tests/test_model.py

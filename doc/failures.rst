@@ -104,3 +104,23 @@ Start-up fault unseen at ss_cold after the cascode
 --------------------------------------------------
 
 With the cascoded TIA, the start-up bench's reference operating point did not converge at ss_cold with the start-up fault planted, so the fault's row gave no value there and the faults check did not count it as caught, although the row missed at the other four corners. The bench now also sets the cascode nodes vbc and d2 for that operating point. The healthy figures are unchanged, and the faulted row reads a value at every corner.
+
+Drawn gain cells slower than their schematic
+--------------------------------------------
+
+With the gain cells drawn, the receiver's bandwidth at ss_hot fell from 682.7 to 628.4 MHz at code 10 (ac bench, every cell extracted). Each output of the drawn cell carries 50 fF, mostly the pair's drain strips against the tail band, where the schematic had estimated 10 fF, and the band-limit MIMs had been sized on that estimate. The MIMs went from 9 um to 6 um, which counts the drawn wiring as part of the band limit.
+
+Bandwidth over the trim spread missed at 7 um
+---------------------------------------------
+
+With the band-limit MIMs at 7 um the new row bandwidth_trim_spread read 583.6 MHz at code 14, ss_hot, because one sigma of 0.55 dB sends a 3 sigma part four codes above the nominal code 10. At 6 um it reads 619.5 MHz there.
+
+Offset amplifier bench without the lower end of its range
+---------------------------------------------------------
+
+``make blocks`` stopped at ff_cold: the 24 um pair's tail stays above 0.15 V for every input common mode down to 0.5 V, so the measurement of the range's lower end found no crossing and ngspice failed. The common-mode sweep now starts at 0.3 V.
+
+Model bench on the drawn error amplifier
+----------------------------------------
+
+With the error amplifier drawn, the model bench stopped on ``no such device n.xloop.xamp.xm1``: its deck named the input pair and the mirror by their schematic instances. The bench now takes one finger of each from the netlist it simulates, by its nets.
