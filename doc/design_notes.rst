@@ -413,7 +413,7 @@ receiver/model.py holds the receiver as a cascade of its blocks, each a gain wit
      - Noise density
      - Block run
    * - TIA with its trim array on the photodiode
-     - Z_T(f) = z0 (z_low/z0 + jf/f_gate) / (1 + jf/f_gate) / (1 + jf/(Q f_n) - (f/f_n)^2)
+     - Z_T(f) = z0 (z_low/z0 + jf/f_gate) / (1 + jf/f_gate) / (1 + jf/(Q f_n) - (f/f_n)^2) / (1 + jf/f_cascode)
      - input current: white + flicker/f + (bias_flicker/f + gate) / (1 + (f/f_gate)^2) + capacitive f^2
      - tia.cir, loaded by the splitter and gain cell 1, correction gates at the receiver's levels
    * - phase splitter
@@ -437,7 +437,7 @@ The TIA's terms follow equations 1 to 3 of the reference article as extended in 
 
     H(f) = Z_T A_s A_1 A_2 / (1 + T),   T = -L A_c A_1 A_2
 
-with T positive at DC, and each block's noise reaches the output through the stages that follow it and 1/(1 + T). The transfers are fitted in log magnitude and phase (Levenberg-Marquardt), and the densities by non-negative least squares in relative error, over 1 kHz to 1 GHz (the loop's density to 30 MHz, above which it is a floor under 1 nV/sqrt(Hz) that no shape holds and that adds under 1% at the output). Every transfer fit has an rms log error of 0.025 or less and every density fit 0.046 or less at the five corners. The largest are the TIA's, whose cascode adds a pole that the second-order form leaves out. The model's figures are the fitted parameters' only, with no constant tuned to the receiver's run.
+with T positive at DC, and each block's noise reaches the output through the stages that follow it and 1/(1 + T). The transfers are fitted in log magnitude and phase (Levenberg-Marquardt), and the densities by non-negative least squares in relative error, over 1 kHz to 1 GHz (the loop's density to 30 MHz, above which it is a floor under 1 nV/sqrt(Hz) that no shape holds and that adds under 1% at the output). Every transfer fit has an rms log error of 0.025 or less and every density fit 0.046 or less at the five corners. The TIA's transfer holds the second-order pair of the inverter loop and the pole of the cascode node d2, through which M2's current reaches vtia, and is fitted up to 10 GHz, where that pole shows. The model's figures are the fitted parameters' only, with no constant tuned to the receiver's run.
 
 .. list-table:: Fitted blocks at tt, code 10 (model bench, extracted core)
    :header-rows: 1

@@ -269,18 +269,22 @@ proc join_stripes {x0 y0 l nf nets band_list} {
     }
 }
 
-# Gate pads to an m1 bus above and one below.  Every pad grows outward to
-# the minimum Metal1 area, and those listed reach their side's bus.  Returns
-# the lower and upper y of the bottom bus, then of the top bus.
-proc gate_buses {x0 y0 w l nf top_gates bottom_gates} {
+# Gate pads to an m1 bus above and, when gates are listed for it, one
+# below.  Every pad grows outward to the minimum Metal1 area, and those
+# listed reach their side's bus; the others stop gap um short of it (wide
+# pads of a long gate need 0.22 um, M1.e).  Returns the lower and upper y of
+# the bottom bus, then of the top bus.
+proc gate_buses {x0 y0 w l nf top_gates bottom_gates {gap 0.2}} {
     set pad [expr {$w / 2.0 + 0.22}]
     set half [pad_half $l]
-    set inner [expr {$pad + 0.48}]
+    set inner [expr {$pad + 0.28 + $gap}]
     set outer [expr {$inner + 0.4}]
     set x1 [expr {$x0 + [gate_x 0 $nf $l] - $half}]
     set x2 [expr {$x0 + [gate_x [expr {$nf - 1}] $nf $l] + $half}]
     rect m1 $x1 [expr {$y0 + $inner}] $x2 [expr {$y0 + $outer}]
-    rect m1 $x1 [expr {$y0 - $inner}] $x2 [expr {$y0 - $outer}]
+    if {[llength $bottom_gates] > 0} {
+        rect m1 $x1 [expr {$y0 - $inner}] $x2 [expr {$y0 - $outer}]
+    }
     for {set j 0} {$j < $nf} {incr j} {
         set x [expr {$x0 + [gate_x $j $nf $l]}]
         foreach side {1 -1} gates [list $top_gates $bottom_gates] {
@@ -323,4 +327,16 @@ proc draw_pair {type x0 y0 w l n} {
     tie_dummy $x0 $y0 $w $l $nf 0 0
     tie_dummy $x0 $y0 $w $l $nf [expr {$nf - 1}] $nf
     return [list $buses $band_list]
+}
+
+# lower left corner to the origin, then the drc count and the gds
+proc close_cell {cell} {
+    select top cell
+    set extent [box values]
+    select area
+    move to 0 0
+    select top cell
+    puts "$cell: [box values], drawn at $extent"
+    writeall force
+    finish_cell $cell
 }

@@ -38,32 +38,6 @@ proc alternating_pattern {n} {
     return [list $diffusions $gates]
 }
 
-# Gate pads to an m1 bus above and, when gates are listed for it, one
-# below, gap um clear of the pads that stop short. gate_buses keeps 0.2 um,
-# less than the 0.22 um that the wide pads of a 2 um gate need (M1.e).
-proc pair_buses {x0 y0 w l nf top_gates bottom_gates gap} {
-    set pad [expr {$w / 2.0 + 0.22}]
-    set half [pad_half $l]
-    set inner [expr {$pad + 0.28 + $gap}]
-    set outer [expr {$inner + 0.4}]
-    set x1 [expr {$x0 + [gate_x 0 $nf $l] - $half}]
-    set x2 [expr {$x0 + [gate_x [expr {$nf - 1}] $nf $l] + $half}]
-    rect m1 $x1 [expr {$y0 + $inner}] $x2 [expr {$y0 + $outer}]
-    if {[llength $bottom_gates] > 0} {
-        rect m1 $x1 [expr {$y0 - $inner}] $x2 [expr {$y0 - $outer}]
-    }
-    for {set j 0} {$j < $nf} {incr j} {
-        set x [expr {$x0 + [gate_x $j $nf $l]}]
-        foreach side {1 -1} gates [list $top_gates $bottom_gates] {
-            set reach [expr {$j in $gates ? $inner : $pad + 0.28}]
-            rect m1 [expr {$x - $half}] [expr {$y0 + $side * ($pad - 0.08)}] \
-                [expr {$x + $half}] [expr {$y0 + $side * $reach}]
-        }
-    }
-    return [list [expr {$y0 - $outer}] [expr {$y0 - $inner}] \
-        [expr {$y0 + $inner}] [expr {$y0 + $outer}]]
-}
-
 # draw_pair on a given pattern. With split the A gates take the upper bus
 # and the B gates the lower one, otherwise every gate is on the upper bus.
 proc matched_pair {type x0 y0 w l pattern split gap} {
@@ -81,7 +55,7 @@ proc matched_pair {type x0 y0 w l pattern split gap} {
             lappend bottom $j
         }
     }
-    set buses [pair_buses $x0 $y0 $w $l $nf $top $bottom $gap]
+    set buses [gate_buses $x0 $y0 $w $l $nf $top $bottom $gap]
     tie_dummy $x0 $y0 $w $l $nf 0 0
     tie_dummy $x0 $y0 $w $l $nf [expr {$nf - 1}] $nf
     return [list $buses $band_list]
@@ -250,13 +224,5 @@ foreach side {-1 1} {
 rect m6 [expr {-$cap_x - $plate}] [expr {$cap_y + $plate - 0.2}] [expr {$cap_x + $plate}] $ring_top
 port_label vdd m6 -1.0 [expr {$ring_top - 1.0}] 1.0 $ring_top
 
-# lower left corner to the origin
-select top cell
-set extent [box values]
-select area
-move to 0 0
-select top cell
-puts "$cell: [box values], drawn at $extent"
-finish_cell $cell
-writeall force
+close_cell $cell
 quit -noprompt

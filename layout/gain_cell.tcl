@@ -165,13 +165,5 @@ port_label outn m4 [expr {$right - 0.4}] $outn_bottom $right $outn_top
 port_label vdd m4 [expr {$left + 1.0}] [expr {$top - 0.4}] [expr {$left + 3.0}] $top
 port_label vss m3 [expr {$left + 1.0}] 0 [expr {$left + 3.0}] 0.4
 
-# lower left corner to the origin
-select top cell
-set extent [box values]
-select area
-move to 0 0
-select top cell
-puts "$cell: [box values], drawn at $extent"
-writeall force
-finish_cell $cell
+close_cell $cell
 quit -noprompt

@@ -176,13 +176,5 @@ port_label vdd m1 0 [expr {$y - 0.5}] 0.4 [expr {$y + 0.5}]
 tap p [expr {$ptap_x - 0.4}] 0 [expr {$ptap_x + 0.4}] [expr {$row_p + 1.0}]
 port_label vss m1 [expr {$ptap_x - 0.4}] 0 [expr {$ptap_x + 0.4}] 0.4
 
-# lower left corner to the origin
-select top cell
-set extent [box values]
-select area
-move to 0 0
-select top cell
-puts "$cell: [box values], drawn at $extent"
-writeall force
-finish_cell $cell
+close_cell $cell
 quit -noprompt

@@ -259,13 +259,5 @@ foreach side {-1 1} {
 # vtia
 port_label vtia m6 [expr {-$cap_x - 1}] [expr {$cap_y - 1}] [expr {-$cap_x + 1}] [expr {$cap_y + 1}]
 
-# lower left corner to the origin
-select top cell
-set extent [box values]
-select area
-move to 0 0
-select top cell
-puts "$cell: [box values], drawn at $extent"
-writeall force
-gds write $cell
+close_cell $cell
 quit -noprompt

@@ -2,7 +2,7 @@
 
 alfa-photon is the optical receiver front end of a short-reach link chip in IHP SG13G2. It takes the current of an 850 nm photodiode at 1 Gb/s NRZ and delivers a differential 78 dBOhm signal to an on-chip clock-and-data-recovery input. A 4-bit trim sets the gain in production, and the Python procedure in `receiver/trim.py` is what the tester runs to choose the code. The core uses sg13_lv devices from one supply of 1.14 to 1.26 V over 0 to 85 C.
 
-The input stage is a feedforward inverter TIA: an NMOS pair on the input node and a PMOS whose gate is coupled to the input through a MIM capacitor and biased from a replica, cascoded so that its gate-drain overlap stays off the feedback path, with the rppd feedback resistor in a switched trim array. A phase splitter turns the TIA output into a differential signal against an RC-filtered reference, and two resistively loaded gain cells, band-limited by MIM capacitors across their outputs, drive the outputs. An offset loop senses the outputs through an RC filter and a five-transistor error amplifier and steers a correction current into the splitter's loads. A constant-gm bias cell sets every current and opens a start-up window after the supply and after enable.
+The input stage is a feedforward inverter TIA: an NMOS pair on the input node and a PMOS whose gate is coupled to the input through a MIM capacitor and biased from a replica, cascoded so that its gate-drain overlap stays off the feedback path, with the rppd feedback resistor in a switched trim array that also switches a small feedback capacitor in at the low codes. A phase splitter turns the TIA output into a differential signal against an RC-filtered reference, and two resistively loaded gain cells, band-limited by MIM capacitors across their outputs, drive the outputs. An offset loop senses the outputs through an RC filter and a five-transistor error amplifier and steers a correction current into the splitter's loads. A constant-gm bias cell sets every current and opens a start-up window after the supply and after enable.
 
 ```
              trim3..trim0
@@ -60,7 +60,7 @@ The figures below are from `.ci/run` on a clean clone of commit b5cddb3, whose `
 
 The stretch row of sensitivity is not met after three recorded attempts (design notes, Sensitivity): its best figure is 3.80 uApp at ss_cold, and the row is printed and gates nothing. Rows not yet met or built are listed with their reasons in `signoff/pending`, which CI prints. It is empty.
 
-Four planted faults show that the checks catch slips in the circuits and the layout. Each is a patch in tests/faults that signoff applies to a copy of the project.
+Five planted faults show that the checks catch slips in the circuits and the layout. Each is a patch in tests/faults that signoff applies to a copy of the project.
 
 | Fault | Slip | Check that fails |
 | --- | --- | --- |
@@ -68,6 +68,7 @@ Four planted faults show that the checks catch slips in the circuits and the lay
 | startup_kick_node | the bias core's start-up kick drives the NMOS gate node instead of the PMOS gate node, in the schematic and the drawn cell alike, so the core stays off | row startup (rx) |
 | offset_filter_cap | the offset filter's MIM capacitors are entered with l = 5.77 um rather than 57.7 um, a tenth of the capacitance, which moves the model's low cutoff with the transistors' | row offset_loop_phase_margin (rx) |
 | trim_unit_select | one unit of the four-unit trim branch is drawn on the bit 3 select lines | LVS of trim_array (input_core) |
+| gain_load_output | the gain cell's load R1 is drawn down to the outp band instead of the outn band, so both loads hang on outp | LVS of gain_cell (output_stage) |
 
 ## Use
 
@@ -79,7 +80,7 @@ The tests of the trim procedure, the measurements and the bench support:
 
     make test
 
-`make netlists` writes the leaf netlists from the schematics into build/xschem, and `make layout` runs the Magic scripts in layout/ into build/layout. `make levels` prints the operating levels, tail margins, stage gains, noise breakdown, the offset loop's noise by device and its correction range, the trim tables and the gain drift after trim at every corner (recorded in the design notes), `make blocks` runs the block benches of the bias cell and the offset-loop cells (recorded in their notes), `make crossings` runs each block's shortest bench at the crossings of the ranges (sweeps/crossings.toml, recorded in doc/crossings.rst), `make wander` runs the baseline-wander sweep (sweeps/wander.toml, recorded in the design notes), and `make signoff` runs the whole sign-off of rx.toml. Magic's output of `make layout` goes to build/layout/raw/CELL.log. After a sign-off run, `make records` takes the model bench's fitted blocks from build/signoff/rx and writes the records too long for CI (BER against input amplitude, the gain over 20000 process samples) into doc/model_records.txt, `python3 -m receiver.records --yield-grid build/signoff/rx` prints the trim yield against a shift of the gain's centre and the bias core's matching, and `make plots` draws the datasheet's plots and renders the drawn cells into doc/.
+`make netlists` writes the leaf netlists from the schematics into build/xschem, and `make layout` runs the Magic scripts in layout/ into build/layout. `make levels` prints the operating levels, tail margins, stage gains, noise breakdown, the offset loop's noise by device and its correction range, the trim tables and the gain drift after trim at every corner (recorded in the design notes), `make blocks` runs the block benches of the bias cell and the offset-loop cells (recorded in their notes), `make crossings` runs each block's shortest bench at the crossings of the ranges (sweeps/crossings.toml, recorded in doc/crossings.rst), `make wander` runs the baseline-wander sweep (sweeps/wander.toml, recorded in the design notes), and `make signoff` runs the whole sign-off of rx.toml. Magic's output of `make layout` goes to build/layout/raw/CELL.log. After a sign-off run, `make records` takes the model bench's fitted blocks from build/signoff/rx and writes the records too long for CI (BER against input amplitude, the gain over 20000 process samples) into doc/model_records.txt, `python3 -m receiver.records --yield-grid build/signoff/rx` prints the trim yield against a shift of the gain's centre and the bias core's matching, and `make plots` draws the datasheet's plots and renders the drawn cells into doc/layout.png.
 
 ## Sign-off
 
@@ -103,7 +104,7 @@ ngspice 45, xschem, Magic, KLayout's Python module (in PYTHON_EXE), the IHP SG13
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | sweeps/ | longer sweeps outside CI: the crossings of the ranges and the baseline wander |
 | tests/ | pytest, with planted faults in tests/faults |
-| doc/ | datasheet and its plots, design notes, design review, design failures, block notes, layout note, crossings, model records |
+| doc/ | datasheet and its plots, design notes, design review, design failures, block notes, layout note and picture, crossings, model records |
 
 ## Reference
 
