@@ -150,8 +150,14 @@ def post_tia_loop():
         margins.append(measure.phase_margin(frequency, loop))
         if code in PEAKING_CODES:
             closed = loop / (1 + loop)
+            # the voltage injection alone is printed beside the loop for comparison; with the feedback
+            # capacitor in, its ratio can stay above 1 up to the sweep's end and has no margin to read
+            try:
+                alone = f"{measure.phase_margin(frequency, voltage_ratio):.1f} deg"
+            except measure.MeasureError:
+                alone = "no downward crossing"
             print(f"# code {code}: margin {margins[-1]:.1f} deg (voltage injection alone "
-                  f"{measure.phase_margin(frequency, voltage_ratio):.1f}), low-frequency loop gain {abs(loop[0]):.2f}, "
+                  f"{alone}), low-frequency loop gain {abs(loop[0]):.2f}, "
                   f"peaking {measure.peaking_db(frequency, z_real + 1j * z_imag):.2f} dB closed loop, "
                   f"{measure.peaking_db(frequency, closed):.2f} dB from T/(1+T)")
     margin, code = measure.worst(margins, "min")
