@@ -124,3 +124,13 @@ Model bench on the drawn error amplifier
 ----------------------------------------
 
 With the error amplifier drawn, the model bench stopped on ``no such device n.xloop.xamp.xm1``: its deck named the input pair and the mirror by their schematic instances. The bench now takes one finger of each from the netlist it simulates, by its nets.
+
+Filter fault no longer reaching a bench
+---------------------------------------
+
+With the offset filter drawn, the planted fault that entered its MIMs at a tenth of their length in the schematic alone was not caught (.ci/run on 2f9261c): every bench simulates the extracted filter, so the slip reached none. The fault now makes a decimal slip in the filter's resistors in the schematic and in the layout script alike, which keeps the drawn cell connected and matched to its schematic, and the offset loop's margin falls to 28.5 degrees at ff_cold and 37.2 at tt (signoff sim in a patched copy).
+
+TIA loop bench stopped on its own comparison
+--------------------------------------------
+
+The same run gave no TIA margin at tt: with the feedback capacitor in at code 0, the voltage injection alone, which the bench prints beside the loop for comparison, stays above 1 up to the end of the sweep, and the margin measurement refused it. The double-injection loop itself read 54.9 degrees at code 8 there. The bench now prints that the voltage injection has no downward crossing.
