@@ -140,7 +140,7 @@ C1 (MIM, 35 by 35 um) is charged by M32 and M33, two fingers of M12 in series. T
 Simulated figures
 -----------------
 
-All figures come from the xschem netlist of the cell (schematic, with its estimated wire loads) on the PDK's models, at tt (1.2 V, 27 C, mos_tt, res_typ, cap_typ), ss_hot (1.14 V, 85 C, mos_ss, res_wcs, cap_wcs), ss_cold (1.14 V, 0 C, mos_ss, res_bcs, cap_bcs), ff_cold (1.26 V, 0 C, mos_ff, res_bcs, cap_bcs) and ff_hot (1.14 V, 85 C, mos_ff, res_wcs, cap_wcs). ``make blocks`` runs the three testbenches below at every corner, the mismatch run at tt only, and prints the tables. The figures below are from its bias part, ``python3 -m receiver.bias_bench``, on the netlist of this core. Their decks are bias_tran.sp, bias_op.sp and bias_mc.sp in benches/blocks.
+All figures come from the xschem netlist of the cell (schematic) on the PDK's models, at tt (1.2 V, 27 C, mos_tt, res_typ, cap_typ), ss_hot (1.14 V, 85 C, mos_ss, res_wcs, cap_wcs), ss_cold (1.14 V, 0 C, mos_ss, res_bcs, cap_bcs), ff_cold (1.26 V, 0 C, mos_ff, res_bcs, cap_bcs) and ff_hot (1.14 V, 85 C, mos_ff, res_wcs, cap_wcs). ``make blocks`` runs the three testbenches below at every corner, the mismatch run at tt only, and prints the tables. The figures below are from its bias part, ``python3 -m receiver.bias_bench``, on the netlist of this core. Their decks are bias_tran.sp, bias_op.sp and bias_mc.sp in benches/blocks.
 
 The testbenches model iref as an ideal 50 uA source from vdd in parallel with 1 MOhm and drive en through 1 kOhm. They load vbn with 1.5 pF, vbi with 50 fF, vb with 8 pF, vbp with 200 kOhm to 1.5 pF and st and stb with 50 fF. A tail unit at 0.25 V of drain-source voltage probes vbn and vbi, a second tail unit with its drain 0.85 V below vdd probes vbn as a gain cell's tail sees it, a replica PMOS whose drain is forced to vbp probes vbp, and a diode-connected sg13_lv_nmos (w = 10 um, l = 0.13 um) at 400 uA gives the reference for vb. The probes run from their own supply, so the supply currents are those of the cell and the reference source, and they carry no mismatch (mm_ok = 0).
 

@@ -82,7 +82,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures are from the ``signoff run signoff/rx.toml`` of ``.ci/run`` on a clean clone of commit b5cddb3, at the five corners of the specification: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, high-resistance passives), ss_cold (1.14 V, 0 C, low-resistance passives), ff_cold (1.26 V, 0 C, low-resistance passives) and ff_hot (1.14 V, 85 C, high-resistance passives). Each process corner is trimmed once at the tester condition (1.2 V, 27 C) and keeps its code at its own supply and temperature, so the gain figures include the drift after trim. Min and max are over the five corners and Typ is tt. The Source column says where a figure comes from. Mixed means that the input core (tia, trim_array, phase_splitter) and the bias cell are simulated from their extracted layouts and the gain cells and the offset loop from their schematics, model means the Python model, fitted to block runs at the same corner.
+The figures are from the ``signoff run signoff/rx.toml`` of ``.ci/run`` on a clean clone of commit da3649b, at the five corners of the specification: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, high-resistance passives), ss_cold (1.14 V, 0 C, low-resistance passives), ff_cold (1.26 V, 0 C, low-resistance passives) and ff_hot (1.14 V, 85 C, high-resistance passives). Each process corner is trimmed once at the tester condition (1.2 V, 27 C) and keeps its code at its own supply and temperature, so the gain figures include the drift after trim. Min and max are over the five corners and Typ is tt. The Source column says where a figure comes from. Extracted means that every leaf cell is simulated from its extracted layout, with estimated loads on the wires between cells only, and model means the Python model, fitted to block runs of the extracted cells at the same corner.
 
 .. list-table:: Electrical characteristics, after trim
    :header-rows: 1
@@ -97,110 +97,122 @@ The figures are from the ``signoff run signoff/rx.toml`` of ``.ci/run`` on a cle
      - 8
      - 10
      - 10
-     -
-     - trim bench, mixed
+     - 
+     - trim bench, extracted
    * - Differential transimpedance at 20 MHz (dBOhm)
      - 77.95
-     - 78.00
+     - 78.01
      - 78.20
      - 76.5 to 79.5
-     - trim bench, mixed
+     - trim bench, extracted
    * - -3 dB bandwidth (MHz)
-     - 682.7
-     - 777.6
-     - 942.5
+     - 755.7
+     - 856.4
+     - 1024.0
      - 600 or more
-     - ac bench, mixed
+     - ac bench, extracted
+   * - -3 dB bandwidth over the codes that 3 sigma of mismatch reaches (MHz)
+     - 619.5
+     - 698.1
+     - 875.2
+     - 600 or more (project row)
+     - ac bench, extracted
    * - Low cutoff (kHz)
-     - 96.0
-     - 147.7
-     - 248.9
+     - 95.8
+     - 147.1
+     - 247.7
      - 500 or less
-     - ac bench, mixed
+     - ac bench, extracted
    * - Input-referred noise, 1 kHz to 1 GHz (nA rms)
-     - 157.5
-     - 157.5
-     - 174.4
+     - 164.3
+     - 164.3
+     - 180.0
      - 250 or less
-     - noise bench, mixed
+     - noise bench, extracted
    * - Residual output offset, 3 sigma over 30 samples at tt (mV)
-     -
-     - 4.8
-     -
+     - 
+     - -5.3 to 4.3
+     - 
      - within 30
-     - offset bench, mixed
+     - offset bench, extracted
    * - PRBS7 eye height at 20 uApp (mV)
-     - 153.9
-     - 155.5
-     - 158.8
+     - 154.2
+     - 155.8
+     - 159.0
      - 100 or more
-     - eye bench, mixed
+     - eye bench, extracted
    * - PRBS7 eye width at 20 uApp (UI)
      - 0.99
      - 0.99
      - 1.00
      - 0.6 or more
-     - eye bench, mixed
+     - eye bench, extracted
    * - PRBS7 bits in error at code 8 (of 254)
      - 0
      - 0
      - 0
      - 0
-     - function bench, mixed
+     - function bench, extracted
    * - Supply power (mW)
-     -
+     - 
      - 10.97
-     -
+     - 
      - 16 or less at tt
-     - power bench, mixed
+     - power bench, extracted
    * - TIA loop phase margin, worst of 16 codes (deg)
-     - 48.8
-     - 49.3
-     - 51.5
+     - 54.7
+     - 54.9
+     - 57.6
      - 45 or more
      - tia_loop bench, extracted
    * - Offset loop phase margin (deg)
-     - 66.7
+     - 66.8
      - 76.3
      - 85.1
      - 60 or more
-     - offset_loop bench, mixed
+     - offset_loop bench, extracted
    * - Settling after power-up and after enable (us)
      - 3.0
-     - 8.6
+     - 8.7
      - 12.8
      - 20 or less
-     - startup bench, mixed
+     - startup bench, extracted
    * - Trim array against the shipped steps (dB)
      - 0.10
      - 0.14
      - 0.17
      - 0.3 or less
-     - table bench, mixed
+     - table bench, extracted
    * - Trim yield over process and mismatch at tt (%)
-     -
+     - 
      - 99.95
-     -
+     - 
      - 99.9 or more
      - model bench at tt, model
    * - Sensitivity at BER 1e-12, 3 sigma offset as threshold error (uApp)
-     - 3.45
-     - 3.45
-     - 3.80
+     - 3.53
+     - 3.53
+     - 3.86
      - 3 or less (stretch)
      - model bench, model
    * - Sensitivity at BER 1e-12 without offset (uApp)
-     - 2.44
-     - 2.51
-     - 2.85
-     -
+     - 2.62
+     - 2.68
+     - 3.01
+     - 
      - model bench, model
    * - Noise of the model against the transistors (%)
-     - 1.70
-     - 2.92
-     - 2.94
+     - 0.40
+     - 1.37
+     - 1.37
      - 15 or less
-     - model bench, model and mixed
+     - model bench, model and extracted
+   * - Bandwidth of the model against the transistors (%)
+     - 0.20
+     - 1.48
+     - 1.60
+     - 5 or less (project row)
+     - model bench, model and extracted
    * - Gain spread over process before trim, 3 sigma (dB)
      -
      - 2.36
@@ -214,22 +226,22 @@ The figures are from the ``signoff run signoff/rx.toml`` of ``.ci/run`` on a cle
      -
      - model bench at tt, model
 
-The stretch sensitivity of 3 uApp is not met after three recorded attempts. The model's figure is 3.45 to 3.80 uApp, with 2.44 to 2.85 uApp of it from the noise and intersymbol interference and the rest from the residual offset taken as an error of the decision threshold (design notes, Sensitivity).
+The stretch sensitivity of 3 uApp is not met after three recorded attempts. The model's figure is 3.53 to 3.86 uApp, with 2.62 to 3.01 uApp of it from the noise and intersymbol interference and the rest from the residual offset taken as an error of the decision threshold (design notes, Sensitivity). It was 3.45 to 3.80 uApp before the gain cells' band limit was cut to hold the bandwidth over the trim spread.
 
 .. image:: transimpedance.png
    :alt: differential transimpedance against frequency at the five corners
 
-Differential transimpedance at the trimmed code at the five corners, from the ac bench of the same run (mixed). The rise of 0.8 to 2.0 dB at 0.35 to 0.63 MHz comes from the offset loop. There its loop gain has fallen to about 0.3 with a phase near -130 degrees, so 1 + T is smaller than 1. Its effect on long runs of equal bits is recorded in the design notes (Baseline wander): about 6 mV of droop over 72 bits and no bit in error.
+Differential transimpedance at the trimmed code at the five corners, from the ac bench (extracted), run again with ``signoff sim signoff/rx.toml ac`` after the bench kept the trimmed code's response apart from the other codes it reads, with the same figures as the run above. The rise of 0.8 to 2.0 dB at 0.35 to 0.60 MHz comes from the offset loop. There its loop gain has fallen to about 0.3 with a phase near -130 degrees, so 1 + T is smaller than 1. Its effect on long runs of equal bits is recorded in the design notes (Baseline wander): about 6 mV of droop over 72 bits and no bit in error.
 
 .. image:: noise_density.png
    :alt: input-referred noise density at the five corners
 
-Output noise density of the noise bench over the 20 MHz transimpedance (mixed). Inside the passband this is the input-referred noise current density. Below about 1 MHz the offset loop removes signal and not all of its own noise, so the curve there is not an input noise that a photocurrent would meet.
+Output noise density of the noise bench over the 20 MHz transimpedance (extracted). Inside the passband this is the input-referred noise current density. Below about 1 MHz the offset loop removes signal and not all of its own noise, so the curve there is not an input noise that a photocurrent would meet.
 
 .. image:: eye.png
    :alt: PRBS7 eye at 20 uApp at the worst corner
 
-The PRBS7 eye at 20 uApp at the corner with the lowest eye height, from the eye bench (mixed).
+The PRBS7 eye at 20 uApp at the corner with the lowest eye height, from the eye bench (extracted).
 
 .. image:: gain_spread.png
    :alt: gain over process before and after trim
@@ -271,15 +283,15 @@ The offset loop and the splitter's reference remove DC, so the gain is measured 
 
 The procedure raises ``TrimError`` and returns no code when a reading is missing, not a number, not finite or not positive, when the two readings differ from the ratio of the drive amplitudes (2) by more than 0.1, which points to a unit slip or a clipped output, and when the correction lies beyond the span of the table, which rejects the part. A table that is missing, garbled or not increasing is refused in the same way.
 
-The trim bench runs this procedure on the transistor receiver at every corner. The trim table row holds the drawn array's 16 steps at the tester condition within 0.17 dB of the shipped table at every corner (trim bench, mixed), half a step is about 0.15 dB.
+The trim bench runs this procedure on the transistor receiver at every corner. The trim table row holds the drawn array's 16 steps at the tester condition within 0.17 dB of the shipped table at every corner (trim bench, extracted), half a step is about 0.15 dB.
 
-Input core layout
------------------
+Layout
+------
 
-The TIA, the trim array and the phase splitter are drawn in Magic, with the bias cell, and each passes DRC with no error and matches its schematic in LVS (``signoff run signoff/input_core.toml``). The receiver's benches above simulate their extracted netlists.
+Every leaf cell is drawn in Magic: the TIA, the trim array and the phase splitter, the gain cell, the offset filter, the error amplifier and the bias cell. Each passes DRC with no error and matches its schematic in LVS (``signoff run signoff/input_core.toml`` and ``signoff run signoff/output_stage.toml``), and the receiver's benches above simulate their extracted netlists. The cells take 38,200 um2 in all, with the gain cell counted twice (output_stage run of the same .ci/run).
 
 .. image:: layout.png
-   :alt: tia, trim_array, phase_splitter and bias as drawn
+   :alt: tia, trim_array, phase_splitter, gain_cell, offset_filter, error_amp and bias as drawn
 
 .. list-table:: Drawn cells (signoff/input_core.toml, extracted)
    :header-rows: 1

@@ -311,7 +311,7 @@ The correction device M7, on the amplifier's high-impedance output, carries the 
      - -4.71
      - -8.43
 
-The offset row holds 4.8 mV at 3 sigma over 30 samples (offset bench, tt), against 4.2 mV before the cascode, because the gain cells' lower gain lowered the loop's DC gain. The loop's DC gain is 12.5 to 31 (offset_loop bench). With the lower loop gain and 2 MOhm filter resistors, the outputs had not settled 22 us after enable at ss_cold_wcs and took 20.7 us at fs_hot (crossings), so the filter resistors were halved to 1 MOhm and the filter pole doubled to about 8 kHz. The phase margin is 67 to 85 degrees and the low cutoff 96 to 249 kHz (offset_loop and ac benches), and the transimpedance rises by 0.8 to 2.0 dB at 0.35 to 0.63 MHz (Baseline wander, below).
+The offset row held 4.8 mV at 3 sigma over 30 samples (offset bench, tt, commit b5cddb3), against 4.2 mV before the cascode, because the gain cells' lower gain lowered the loop's DC gain. The loop's DC gain is 12.5 to 31 (offset_loop bench). With the lower loop gain and 2 MOhm filter resistors, the outputs had not settled 22 us after enable at ss_cold_wcs and took 20.7 us at fs_hot (crossings), so the filter resistors were halved to 1 MOhm and the filter pole doubled to about 8 kHz. The phase margin is 67 to 85 degrees and the low cutoff 96 to 249 kHz (offset_loop and ac benches), and the transimpedance rises by 0.8 to 2.0 dB at 0.35 to 0.63 MHz (Baseline wander, below).
 
 Baseline wander
 ---------------
@@ -439,21 +439,23 @@ The TIA's terms follow equations 1 to 3 of the reference article as extended in 
 
 with T positive at DC, and each block's noise reaches the output through the stages that follow it and 1/(1 + T). The transfers are fitted in log magnitude and phase (Levenberg-Marquardt), and the densities by non-negative least squares in relative error, over 1 kHz to 1 GHz (the loop's density to 30 MHz, above which it is a floor under 1 nV/sqrt(Hz) that no shape holds and that adds under 1% at the output). Every transfer fit has an rms log error of 0.025 or less and every density fit 0.046 or less at the five corners. The TIA's transfer holds the second-order pair of the inverter loop and the pole of the cascode node d2, through which M2's current reaches vtia, and is fitted up to 10 GHz, where that pole shows. The model's figures are the fitted parameters' only, with no constant tuned to the receiver's run.
 
-.. list-table:: Fitted blocks at tt, code 10 (model bench, extracted core)
+.. list-table:: Fitted blocks at tt, code 10 (model bench, every cell extracted, .ci/run on da3649b)
    :header-rows: 1
 
    * - Block
      - Parameters
    * - TIA
-     - z0 = -1189 Ohm, z_low = -1148 Ohm, f_gate = 0.17 MHz, f_n = 1.03 GHz, Q = 0.88, white 3.9 pA/sqrt(Hz), capacitive term 5.6 pA/sqrt(Hz) at 1 GHz
+     - z0 = -1192 Ohm, z_low = -1148 Ohm, f_gate = 0.18 MHz, f_n = 1.04 GHz, Q = 0.82, f_cascode = 25.5 GHz, white 3.9 pA/sqrt(Hz), capacitive term 5.7 pA/sqrt(Hz) at 1 GHz
    * - splitter
-     - a0 = -1.91, f_c = 62.4 kHz, f_p = 1.83 GHz, white 5.0 nV/sqrt(Hz) at the output
+     - a0 = -1.91, f_c = 62.4 kHz, f_p = 1.66 GHz, white 5.0 nV/sqrt(Hz) at the output
    * - correction input
      - a0 = -0.42
    * - gain cells
-     - a0 = 1.87 and 1.88, f_p = 1.45 and 1.52 GHz, white 3.6 nV/sqrt(Hz) at the output
+     - a0 = 1.87 and 1.88, f_p = 1.96 and 2.25 GHz, white 3.6 nV/sqrt(Hz) at the output
    * - offset loop
-     - a0 = 14.0, f_filter = 7.9 kHz, f_amplifier = 0.53 MHz, so T0 = 20.8
+     - a0 = 14.0, f_filter = 7.8 kHz, f_amplifier = 0.53 MHz, so T0 = 20.8
+
+The fitted f_cascode stands for every pole of the TIA above its second-order pair, the cascode node's among them, and lies at 25.5 GHz at tt, where it takes about 2 degrees at 1 GHz. With it the TIA is fitted up to 10 GHz instead of 5 GHz, and the model's bandwidth reads within 1.6% of the transistors' at every corner. The fit alone was not run without the pole on these cells, so the share of each change is not separated.
 
 .. list-table:: Model against the transistors at the trimmed code (model bench; transistor figures from the same bench's .noise and ac runs and from the eye bench of the same run)
    :header-rows: 1
@@ -468,46 +470,46 @@ with T positive at DC, and each block's noise reaches the output through the sta
      - Eye height at 20 uApp (mV)
    * - tt
      - 10
-     - 162.1 / 157.5
-     - 2.92
-     - 78.06 / 78.00
-     - 829.8 / 777.6
-     - 150.3 / 147.7
-     - 159.6 / 155.5
+     - 166.5 / 164.3
+     - 1.37
+     - 78.08 / 78.01
+     - 869.1 / 856.4
+     - 150.0 / 147.1
+     - 159.9 / 155.8
    * - ss_hot
      - 10
-     - 163.1 / 158.5
-     - 2.94
-     - 78.25 / 78.20
-     - 731.0 / 682.7
-     - 97.6 / 96.0
-     - 162.1 / 157.4
+     - 169.2 / 167.0
+     - 1.30
+     - 78.27 / 78.20
+     - 767.8 / 755.7
+     - 97.6 / 95.8
+     - 162.8 / 157.7
    * - ss_cold
      - 8
-     - 177.9 / 174.4
-     - 2.00
-     - 78.19 / 78.10
-     - 963.2 / 927.8
-     - 221.6 / 216.7
-     - 161.6 / 158.5
+     - 180.7 / 180.0
+     - 0.40
+     - 78.21 / 78.10
+     - 993.0 / 985.6
+     - 221.2 / 215.7
+     - 162.1 / 158.6
    * - ff_cold
      - 8
-     - 174.0 / 171.1
-     - 1.70
-     - 78.22 / 78.13
-     - 976.9 / 942.5
-     - 254.5 / 248.9
-     - 162.3 / 158.8
+     - 177.3 / 176.6
+     - 0.43
+     - 78.25 / 78.13
+     - 1026.0 / 1023.9
+     - 253.9 / 247.7
+     - 162.8 / 159.0
    * - ff_hot
      - 9
-     - 164.2 / 160.7
-     - 2.22
-     - 78.03 / 77.95
-     - 738.5 / 694.5
-     - 121.3 / 118.9
-     - 158.9 / 153.9
+     - 170.6 / 169.3
+     - 0.80
+     - 78.05 / 77.95
+     - 792.3 / 784.2
+     - 121.2 / 118.5
+     - 159.3 / 154.2
 
-The model's gain is within 0.1 dB of the transistors' and its noise 1.7 to 2.9% above. Its bandwidth is 4 to 7% above the transistors', against 1% before the cascode, because the second-order TIA form leaves out the cascode node's pole and the TIA fit's error is largest near 1 GHz. The eye height is 3 to 5 mV (2 to 3%) above the eye bench's, and the eye width is the same (0.99 to 1.00 UI).
+The model's gain is within 0.1 dB of the transistors' and its noise 0.4 to 1.4% above. Its bandwidth is 0.2 to 1.6% above the transistors' (row model_bandwidth), where it read 4 to 7% above before its TIA carried the cascode node's pole. The eye height is 3 to 5 mV (2 to 3%) above the eye bench's, and the eye width is the same (0.99 to 1.00 UI). These figures are from .ci/run on a clean clone of da3649b, every cell extracted.
 
 .. list-table:: Input-referred noise to 1 GHz by block (model bench, nA rms)
    :header-rows: 1
@@ -519,39 +521,39 @@ The model's gain is within 0.1 dB of the transistors' and its noise 1.7 to 2.9% 
      - ff_cold
      - ff_hot
    * - TIA with RF
-     - 137.1
-     - 139.8
-     - 150.1
-     - 143.4
-     - 137.5
+     - 141.0
+     - 145.0
+     - 152.6
+     - 146.6
+     - 143.2
    * - splitter with R_b, R_ref and its share of the bias
-     - 71.0
-     - 72.3
-     - 79.0
-     - 78.5
-     - 73.8
+     - 73.2
+     - 75.2
+     - 80.5
+     - 80.1
+     - 76.8
    * - offset loop
-     - 40.6
-     - 31.0
-     - 45.3
-     - 52.6
-     - 41.6
+     - 40.2
+     - 30.8
+     - 44.9
+     - 52.0
+     - 41.3
    * - gain cell 1
-     - 24.6
-     - 25.7
-     - 25.5
-     - 24.9
-     - 25.9
+     - 25.8
+     - 27.4
+     - 26.4
+     - 25.8
+     - 27.6
    * - gain cell 2
-     - 13.8
-     - 15.1
-     - 13.1
-     - 12.8
-     - 15.1
+     - 14.2
+     - 15.7
+     - 13.4
+     - 13.0
+     - 15.6
 
 The model's breakdown counts the bias cell's noise with the block that it reaches in each block run, so it differs from the levels run's breakdown by device group at code 8.
 
-The planted fault offset_filter_cap cuts the offset filter's capacitance to a tenth. In a patched copy with the TIA and the trim array from their schematics, the model bench gave a low cutoff of 567.7 kHz at ff_cold (169 kHz clean, both with 2 MOhm filter resistors), against 557 kHz from the ac bench of the same copy, so the model follows the fault through the loop's fitted f_filter. The fault is caught by the offset loop's margin, which the same copy put at 41.8 to 66.3 degrees, below 60 at four corners, and whose bench is the shortest that sees it.
+The planted fault offset_filter_res enters the offset filter's resistors at a tenth of their length in the schematic and in the drawn cell alike. In a patched copy with every cell extracted, the model bench gave a low cutoff of 911.8 kHz at ff_cold against 903.0 kHz from the whole receiver's ac run in the same bench (about 248 kHz clean), so the model follows the fault through the loop's fitted f_filter. The fault is caught by the offset loop's margin, which the same copy put at 28.5 degrees at ff_cold and 37.2 at tt (signoff sim), and whose bench is the shortest that sees it. The former fault, a tenth of the filter's MIM length in the schematic alone, no longer reached a bench once the filter was drawn (Design failures).
 
 Sensitivity
 ~~~~~~~~~~~
@@ -642,7 +644,9 @@ Three changes were made and run, each a commit with the model bench at the five 
 
 Attempt 1 took 0.4 uApp from the worst corner through the offset and the loop's low-frequency noise. The bias shift of its wider pair is what limits it: at 128 um by 4 um the pair's vds fell to 0.15 V at ss_hot, the amplifier's gain to 8.3 and the loop's DC gain to 15.7, so that size was not kept. Attempt 2 cut the noise above 1 GHz for 57 MHz of bandwidth at ss_hot, which left no bandwidth to centre the trim span (Gain over process and trim yield). Attempt 3 is the architecture change. The cascode gave the TIA about 40% more bandwidth at the same RF (block run at tt), and that bandwidth paid for RF 1.135 times the landed array's, for four codes of centring of the trim span, and for a band limit near 1.5 GHz in each gain cell. On the way, gain-cell loads of 180 Ohm raised the outputs' common mode by 40 mV and starved the 64 um error amplifier pair (loop gain 7.1 and offset 6.6 mV at ss_hot, sensitivity 3.98 uApp there, schematic TIA), so the pair was narrowed to 24 um.
 
-The stretch row is not met. The best figure is 3.80 uApp at ss_cold (.ci/run on a clean clone of b5cddb3, model, input core extracted), and 2.84 uApp without the offset. The budget above shows what remains. The offset's 0.96 uApp is mostly the chain's: the splitter pair (36 um by 0.13 um, 1.8 mV threshold sigma) gives 22.5 mV sigma at the output, divided by 1 + T0 with T0 = 24 at ss_cold. A larger splitter pair or a loop gain of 60 would halve that term, but the splitter is drawn and the amplifier's gain is held near 15 by its headroom. With today's offset the row needs sigma_out near 1.2 mV at ss_cold, where it is 1.66 mV, which is half of the noise power. RF could rise further only with less C_T or more A, since the TIA's margin at code 0 is 48.8 degrees against 45. The three attempts and this analysis are the record that the specification asks for before a stretch row is declared out of reach.
+The stretch row is not met. The best figure is 3.80 uApp at ss_cold (.ci/run on a clean clone of b5cddb3, model, input core extracted), and 2.84 uApp without the offset. The budget above shows what remains. The offset's 0.96 uApp is mostly the chain's: the splitter pair (36 um by 0.13 um, 1.8 mV threshold sigma) gives 22.5 mV sigma at the output, divided by 1 + T0 with T0 = 24 at ss_cold. A larger splitter pair or a loop gain of 60 would halve that term, but the splitter is drawn and the amplifier's gain is held near 15 by its headroom. With today's offset the row needs sigma_out near 1.2 mV at ss_cold, where it is 1.66 mV, which is half of the noise power. RF could rise further only with less C_T or more A, since the TIA's margin at code 0 is 48.8 degrees against 45. The three attempts and this analysis are the record that the specification asks for before a stretch row is declared out of reach. The locked row now carries them as out of reach.
+
+With every leaf drawn and the gain cells' band limit cut from 9 um to 6 um MIMs to hold the bandwidth over the trim spread (Bandwidth over the trim spread, below), the sensitivity reads 3.53, 3.70, 3.86, 3.78 and 3.55 uApp at tt, ss_hot, ss_cold, ff_cold and ff_hot, and 2.62 to 3.01 uApp without the offset (.ci/run on a clean clone of da3649b, model, every cell extracted). The residual offset in the model fell to 3.2 to 4.5 mV at 3 sigma, and the noise that the decision sees rose with the wider band (from 2.84 to 2.99 uApp without the offset at ss_cold). The TIA's margin, now 54.7 degrees at the worst code and corner, leaves room for a higher RF, which was not tried.
 
 Gain over process and trim yield
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -134,3 +134,8 @@ TIA loop bench stopped on its own comparison
 --------------------------------------------
 
 The same run gave no TIA margin at tt: with the feedback capacitor in at code 0, the voltage injection alone, which the bench prints beside the loop for comparison, stays above 1 up to the end of the sweep, and the margin measurement refused it. The double-injection loop itself read 54.9 degrees at code 8 there. The bench now prints that the voltage injection has no downward crossing.
+
+Transimpedance plot at the wrong code
+-------------------------------------
+
+After the ac bench began to read the bandwidth at every code of the trim spread, each code's run wrote the same ac.txt, so the file left in the run folder was the highest code's, and the datasheet's transimpedance plot showed about 80 dBOhm at tt. The bench's own figures were right, since it read each response before the next run. Each extra code now writes its own file, and ac.txt stays the trimmed code's.

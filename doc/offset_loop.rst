@@ -105,7 +105,7 @@ The loop's DC gain is T0 = A G_c, where A is the amplifier's gain from inp - inn
 
 T0, the phase margin, the low cutoff and the residual offset come from the receiver's signoff benches, which close the loop through every cell. The offset_loop bench prints T0 as the loop gain's magnitude at 10 Hz.
 
-.. list-table:: Loop figures from the signoff benches (.ci/run on a clean clone of b5cddb3, extracted input core)
+.. list-table:: Loop figures from the signoff benches (.ci/run on a clean clone of da3649b, every cell extracted)
    :header-rows: 1
 
    * - Figure
@@ -126,18 +126,18 @@ T0, the phase margin, the low cutoff and the residual offset come from the recei
      - 76.3
      - 85.1
      - 72.5
-     - 66.7
-     - 78.4
+     - 66.8
+     - 78.5
      - offset_loop
    * - Low cutoff (kHz)
-     - 148
+     - 147
      - 96
-     - 217
-     - 249
-     - 119
+     - 216
+     - 248
+     - 118
      - ac
 
-The residual output offset is 4.8 mV at 3 sigma over 30 mismatch samples at tt (offset bench). The model puts the amplifier's own offset at 2.9 mV at 3 sigma and the open-loop output offset over (1 + T0) at 2.6 mV at tt, because the gain cells' lower gain in the cascoded receiver lowered T0.
+The residual output offset lies from -5.3 to 4.3 mV at 3 sigma over 30 mismatch samples at tt (offset bench of the same run), and the model puts it at 3.5 mV at 3 sigma at tt.
 
 Simulated figures
 -----------------
@@ -299,4 +299,4 @@ The amplifier's DC gain is 23.8 to 25.4 dB at the receiver's output common mode,
 
 At ss_hot the amplifier's gain falls from 23.8 dB at the operating point to 16.0 dB at a 1.0 V input common mode, so an output common mode that drifts up at ss costs loop gain.
 
-The phase margin (67 to 85 degrees) and the low cutoff (96 to 249 kHz) meet the worst-corner budget of 350 kHz, miss the 75 degree budget at ff_cold and ss_cold, and meet the specification's limits of 60 degrees and 500 kHz at every corner. The residual offset of 4.8 mV meets the specification's 30 mV and the 15 mV budget.
+The phase margin (67 to 85 degrees) and the low cutoff (96 to 248 kHz) meet the worst-corner budget of 350 kHz, miss the 75 degree budget at ff_cold and ss_cold, and meet the specification's limits of 60 degrees and 500 kHz at every corner. The residual offset of -5.3 to 4.3 mV meets the specification's 30 mV and the 15 mV budget.

@@ -42,9 +42,9 @@ def trimmed_code():
     return trimmed().code
 
 
-def response(code):
-    run("ac", deck(f"transimpedance at code {code}", body("ac.cir"), code))
-    frequency, (real, imaginary) = read_columns("ac.txt", 2)
+def response(code, name="ac"):
+    run(name, deck(f"transimpedance at code {code}", body("ac.cir").replace("ac.txt", f"{name}.txt"), code))
+    frequency, (real, imaginary) = read_columns(f"{name}.txt", 2)
     return frequency, real + 1j * imaginary
 
 
@@ -88,7 +88,8 @@ def bench_ac():
     bandwidths = {result.code: bandwidth}
     for code in range(low, high + 1):
         if code not in bandwidths:
-            frequency, h = response(code)
+            # each code keeps its own file, so that ac.txt stays the trimmed code's response
+            frequency, h = response(code, f"ac_code{code}")
             bandwidths[code] = measure.bandwidth(frequency, h, F_TESTER)
     worst = min(bandwidths, key=bandwidths.get)
     print(f"# parts {spread:.2f} dB either side of this one trim to codes {low} to {high}; bandwidth (MHz) "

@@ -32,43 +32,37 @@ The receiver has no clocked logic. The trim word and enable are static levels th
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit b5cddb3, whose `signoff run signoff/rx.toml` covers the five locked corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, high-resistance passives), ss_cold (1.14 V, 0 C, low-resistance passives), ff_cold (1.26 V, 0 C, low-resistance passives) and ff_hot (1.14 V, 85 C, high-resistance passives). The input core (tia, trim_array, phase_splitter) and the bias cell are simulated from their extracted layouts, and the gain cells and the offset loop from their schematics with estimated wire loads, so a row marked mixed holds both. The after-trim benches trim each process corner once at the tester condition (1.2 V, 27 C) and hold that code at the corner's own supply and temperature. Rows marked model are from the Python model, which the model bench fits to block runs at the same corner and code (design notes, Python model). The datasheet (doc/datasheet.rst) gives the same figures with their plots.
+The figures below are from `.ci/run` on a clean clone of commit da3649b, whose `signoff run signoff/rx.toml` covers the five locked corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, high-resistance passives), ss_cold (1.14 V, 0 C, low-resistance passives), ff_cold (1.26 V, 0 C, low-resistance passives) and ff_hot (1.14 V, 85 C, high-resistance passives). Every leaf cell (tia, trim_array, phase_splitter, gain_cell, offset_filter, error_amp, bias) is simulated from its extracted layout, and only the wires between cells keep estimated loads, so every transistor row is an extracted figure. The after-trim benches trim each process corner once at the tester condition (1.2 V, 27 C) and hold that code at the corner's own supply and temperature. Rows marked model are from the Python model, which the model bench fits to block runs of the extracted cells at the same corner and code (design notes, Python model). The datasheet (doc/datasheet.rst) gives the same figures with their plots.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench, netlist |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| PRBS7 bits in error, code 8 (of 254) | 0 | 0 | 0 | 0 | 0 | 0 | function, mixed |
-| Trim code chosen on the tester | | 10 | 10 | 8 | 8 | 9 | trim, mixed |
-| Transimpedance after trim (dBOhm) | 76.5 to 79.5 | 78.00 | 78.20 | 78.10 | 78.13 | 77.95 | trim, mixed |
-| -3 dB bandwidth after trim (MHz) | 600 or more | 777.6 | 682.7 | 927.8 | 942.5 | 694.5 | ac, mixed |
-| Input-referred noise to 1 GHz (nA) | 250 or less | 157.5 | 158.5 | 174.4 | 171.1 | 160.7 | noise, mixed |
-| Low cutoff (kHz) | 500 or less | 147.7 | 96.0 | 216.7 | 248.9 | 118.9 | ac, mixed |
-| Residual offset, 3 sigma of 30 samples (mV) | within 30 | 4.8 | | | | | offset, mixed |
-| Eye height at 20 uApp (mV) | 100 or more | 155.5 | 157.4 | 158.5 | 158.8 | 153.9 | eye, mixed |
-| Eye width at 20 uApp (UI) | 0.6 or more | 0.99 | 0.99 | 1.00 | 1.00 | 0.99 | eye, mixed |
-| Supply power (mW) | 16 or less at tt | 10.97 | | | | | power, mixed |
-| TIA loop phase margin, worst of 16 codes (deg) | 45 or more | 49.3 | 48.9 | 48.8 | 50.5 | 51.5 | tia_loop, extracted |
-| Offset loop phase margin (deg) | 60 or more | 76.3 | 85.1 | 72.5 | 66.7 | 78.4 | offset_loop, mixed |
-| Settling after power-up and after enable (us) | 20 or less | 8.6 | 12.8 | 3.0 | 3.9 | 11.1 | startup, mixed |
-| Back at the operating point after power-up and after enable (project row) | 1 | 1 | 1 | 1 | 1 | 1 | startup, mixed |
-| Trim table against the shipped steps at the tester condition (project row, dB) | 0.3 or less | 0.14 | 0.10 | 0.11 | 0.17 | 0.15 | table, mixed |
-| Trim yield over process and mismatch, 20000 samples (project row, %) | 99.9 or more | 99.95 | | | | | model |
-| Model's integrated noise against the transistors' .noise (%) | 15 or less | 2.92 | 2.94 | 2.00 | 1.70 | 2.22 | model, against mixed |
-| Sensitivity at BER 1e-12 (stretch, uApp) | 3 or less | 3.45 | 3.59 | 3.80 | 3.70 | 3.45 | model, not met |
-| Sensitivity at BER 1e-12 without offset (uApp) | | 2.51 | 2.44 | 2.84 | 2.85 | 2.48 | model |
+| PRBS7 bits in error, code 8 (of 254) | 0 | 0 | 0 | 0 | 0 | 0 | function |
+| Trim code chosen on the tester |  | 10 | 10 | 8 | 8 | 9 | trim |
+| Transimpedance after trim (dBOhm) | 76.5 to 79.5 | 78.01 | 78.20 | 78.10 | 78.13 | 77.95 | trim |
+| -3 dB bandwidth after trim (MHz) | 600 or more | 856.4 | 755.7 | 985.6 | 1024.0 | 784.2 | ac |
+| Codes of parts 3 sigma of mismatch either side |  | 6 to 14 | 6 to 14 | 4 to 12 | 4 to 12 | 5 to 13 | ac |
+| Lowest bandwidth over those codes (project row, MHz) | 600 or more | 698.1 | 619.5 | 848.8 | 875.2 | 650.6 | ac |
+| Input-referred noise to 1 GHz (nA) | 250 or less | 164.3 | 167.0 | 180.0 | 176.6 | 169.3 | noise |
+| Low cutoff (kHz) | 500 or less | 147.1 | 95.8 | 215.7 | 247.7 | 118.5 | ac |
+| Residual offset, 3 sigma of 30 samples (mV) | within 30 | -5.3 to 4.3 |  |  |  |  | offset |
+| Eye height at 20 uApp (mV) | 100 or more | 155.8 | 157.7 | 158.6 | 159.0 | 154.2 | eye |
+| Eye width at 20 uApp (UI) | 0.6 or more | 0.99 | 1.00 | 0.99 | 0.99 | 0.99 | eye |
+| Supply power (mW) | 16 or less at tt | 10.97 |  |  |  |  | power |
+| TIA loop phase margin, worst of 16 codes (deg) | 45 or more | 54.9 | 54.7 | 54.7 | 56.2 | 57.6 | tia_loop |
+| Offset loop phase margin (deg) | 60 or more | 76.3 | 85.1 | 72.5 | 66.8 | 78.5 | offset_loop |
+| Settling after power-up and after enable (us) | 20 or less | 8.7 | 12.8 | 3.0 | 4.0 | 11.1 | startup |
+| Back at the operating point after power-up and after enable (project row) | 1 | 1 | 1 | 1 | 1 | 1 | startup |
+| Trim table against the shipped steps at the tester condition (project row, dB) | 0.3 or less | 0.14 | 0.10 | 0.11 | 0.17 | 0.15 | table |
+| Trim yield over process and mismatch, 20000 samples (project row, %) | 99.9 or more | 99.95 |  |  |  |  | model |
+| Sigma of the untrimmed gain over mismatch (project row, dB) | 0.55 or less | 0.53 |  |  |  |  | model |
+| Model's integrated noise against the transistors' .noise (%) | 15 or less | 1.37 | 1.30 | 0.40 | 0.43 | 0.80 | model, against the transistors |
+| Model's bandwidth against the transistors' (project row, %) | 5 or less | 1.48 | 1.60 | 0.75 | 0.20 | 1.03 | model, against the transistors |
+| Sensitivity at BER 1e-12 (stretch, uApp) | 3 or less | 3.53 | 3.70 | 3.86 | 3.78 | 3.55 | model, not met |
+| Sensitivity at BER 1e-12 without offset (uApp) |  | 2.68 | 2.62 | 2.99 | 3.01 | 2.68 | model |
 
-`signoff run signoff/input_core.toml` judges the drawn cells: zero DRC errors and an LVS match for tia, trim_array, phase_splitter and bias, and the TIA loop's phase margin on their extracted netlists (48.8 to 51.5 degrees, worst at ss_cold). The crossings of the ranges that the locked corners leave out are a longer sweep, sweeps/crossings.toml, run by `make crossings` and recorded in doc/crossings.rst. Baseline wander over runs of 72 equal bits is a second sweep, sweeps/wander.toml (`make wander`), recorded in the design notes.
+`signoff run signoff/input_core.toml` and `signoff run signoff/output_stage.toml` judge the drawn cells: zero DRC errors and an LVS match for every cell, the TIA loop's phase margin on the extracted input core and bias (54.7 to 57.6 degrees, worst at ss_cold, code 8) and the offset loop's on every extracted cell (66.8 to 85.1 degrees, worst at ff_cold). The crossings of the ranges that the locked corners leave out are a longer sweep, sweeps/crossings.toml, run by `make crossings` and recorded in doc/crossings.rst: every row is met there, with a TIA margin of 52.0 degrees at ss_cold_wcs. Baseline wander over runs of 72 equal bits is a second sweep, sweeps/wander.toml (`make wander`), recorded in the design notes on an earlier commit.
 
-The stretch row of sensitivity is not met after three recorded attempts (design notes, Sensitivity): its best figure is 3.80 uApp at ss_cold, and the row is printed and gates nothing. Rows not yet met or built are listed with their reasons in `signoff/pending`, which CI prints. It is empty.
-
-Five planted faults show that the checks catch slips in the circuits and the layout. Each is a patch in tests/faults that signoff applies to a copy of the project.
-
-| Fault | Slip | Check that fails |
-| --- | --- | --- |
-| trim_bit_order | the trim array's bit buffers take trim0 and trim3 the wrong way round, in the schematic and the drawn array alike | row trim_table (rx), from the table bench |
-| startup_kick_node | the bias core's start-up kick drives the NMOS gate node instead of the PMOS gate node, in the schematic and the drawn cell alike, so the core stays off | row startup (rx) |
-| offset_filter_cap | the offset filter's MIM capacitors are entered with l = 5.77 um rather than 57.7 um, a tenth of the capacitance, which moves the model's low cutoff with the transistors' | row offset_loop_phase_margin (rx) |
-| trim_unit_select | one unit of the four-unit trim branch is drawn on the bit 3 select lines | LVS of trim_array (input_core) |
-| gain_load_output | the gain cell's load R1 is drawn down to the outp band instead of the outn band, so both loads hang on outp | LVS of gain_cell (output_stage) |
+The stretch row of sensitivity is not met after three recorded attempts (design notes, Sensitivity), and the locked row carries them as out of reach. Its best figure was 3.80 uApp at ss_cold on commit b5cddb3. The present receiver reads 3.86 uApp there, because the gain cells' band limit was cut to hold the bandwidth over the trim spread (design notes, Bandwidth over the trim spread). The row is printed and gates nothing. Rows not yet met or built are listed with their reasons in `signoff/pending`, which CI prints. It holds the two-lane receiver and its two bias leaves, which are not built yet.
 
 ## Use
 
@@ -84,9 +78,9 @@ The tests of the trim procedure, the measurements and the bench support:
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/rx.toml` runs every bench at every corner and holds each figure to the specification's limits, copied unchanged from the locked files. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. In the run quoted above rx.toml and input_core.toml signed off with SIGNOFF PASS, with all four planted faults caught. The stretch row of sensitivity is printed as missed and gates nothing. signoff/pending is empty. signoff/output_stage.limits.toml is the locked copy for the drawn gain cells and offset loop, whose configuration does not exist yet because those cells are not drawn.
+The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/rx.toml` runs every bench at every corner and holds each figure to the specification's limits, copied unchanged from the locked files. `signoff run signoff/input_core.toml` and `signoff run signoff/output_stage.toml` judge the drawn cells and the two loops on their extracted netlists. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. In the run quoted above rx.toml, input_core.toml and output_stage.toml signed off with SIGNOFF PASS, with all five planted faults caught. The stretch row of sensitivity is printed as missed and gates nothing. signoff/rx2.limits.toml is the locked copy for the two-lane receiver, which no configuration includes yet because it is not built (signoff/pending).
 
-CI runs `.ci/run`: it installs what it uses, builds every netlist and layout from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. The last whole run of `.ci/run` on a clean clone (commit b5cddb3, HOME an empty folder, ../shared beside it) passed in 1031 s on this machine (8 cores): about 3 minutes for the input core, 9 for the receiver's rows and 5 for its three planted faults. After a refactor of the model bench's deck building (commit 578b58d) it ran whole again on a clean clone and passed in 1042 s with the same figures. The transients that made the former 55 minutes were shortened: the tester's 20 MHz readings step at 200 ps instead of 20 ps (readings within 0.01%), the PRBS7 decks at 25 ps instead of 5 ps (eye within 0.05 mV and 0.01 UI at tt, design notes, Sign-off run time), the trim table is its own bench, and the crossings moved to sweeps/.
+CI runs `.ci/run`: it installs what it uses, builds every netlist and layout from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. The last whole run of `.ci/run` on a clean clone (commit da3649b, HOME an empty folder, ../shared beside it) passed in 1563 s on this machine (8 cores): about 3.5 minutes for the input core, half a minute for the output stage, 13.5 for the receiver's rows and 8.5 for its three planted faults. The receiver's rows take longer than the 9 minutes of the run on b5cddb3, because every cell is now extracted and the ac bench reads the bandwidth at up to nine codes.
 
 ## Requirements
 
