@@ -312,4 +312,4 @@ Every leaf cell is drawn in Magic: the TIA, the trim array and the phase splitte
      - 9623
      - 701
 
-The gain cells, the offset loop and the wires between cells are not drawn. The benches give each net between cells an estimated wire load.
+The wires between cells are not drawn. The benches give each net between cells an estimated wire load.

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes size the feedforward inverter TIA from its small-signal equations and record the operating levels, noise and stability of the whole receiver. Figures marked schematic are from the xschem netlists with estimated wire loads, in the levels run (``make levels``, receiver/levels.py and receiver/drift.py). Figures marked extracted are from the sign-off benches of signoff/rx.toml (run ``signoff run signoff/rx.toml``), where the tia, trim_array, phase_splitter and bias cells are simulated from their extracted layouts and the gain cells and the offset loop from their schematics. The budgets that the figures are compared against are set out in the next section.
+These notes size the feedforward inverter TIA from its small-signal equations and record the operating levels, noise and stability of the whole receiver. Figures marked schematic are from the xschem netlists with estimated wire loads, in the levels run (``make levels``, receiver/levels.py and receiver/drift.py). Figures marked extracted are from the sign-off benches of signoff/rx.toml (run ``signoff run signoff/rx.toml``), where every leaf cell is simulated from its extracted layout. The budgets that the figures are compared against are set out in the next section.
 
 Budgets
 -------
@@ -111,7 +111,7 @@ The closed loop has the time constant
 
 where C_T is the capacitance at the input node and C_f the capacitance across RF. Before the cascode, C_f was 105 fF on the extracted TIA, of which 68 fF was k times M2's gate-drain overlap, and it set RF near 1.0 kOhm at the trimmed codes. With the cascode, C_f holds the gate-drain overlaps of M1 and M3 (30 fF at tt), 2.2 fF of extracted wiring between in and out, and the trim array's units. Each unit couples 4.7 fF from its mid node to out, and an open unit sees that coupling in series with its rppd from in, so the high codes add feedback capacitance: moving every corner four codes up at the same RF took 90 MHz off the receiver's bandwidth at tt (Sensitivity, below). C_T is about 780 fF: 500 fF of photodiode, 42 fF of wiring, 68 fF of M1 and M3 and about 170 fF of M2's gate through C_p.
 
-The extracted TIA carries 50 fF of wiring on out, 22 fF on in, 73 fF on d2 (mostly M2 and M4's side-by-side source and drain strips) and 38 fF on g2 (signoff extract). With A = 17.9 and C_f near 35 fF, RF C_f is about 40 ps and C_T/(1 + A) about 41 fF, so tau is near 95 ps at RF = 1163 Ohm, against 169 ps at 1019 Ohm before the cascode. The TIA alone (block run, schematic, tt, code 6 of the former array) went from 1.04 to 1.48 GHz at the same RF with the cascode, with 1.2 dB of peaking. That bandwidth was spent on a higher RF (1.135 times the former array), on a gain that is centred in the trim span (Gain over process and trim yield, below) and on a band limit in the gain cells (Sensitivity, below). The receiver reaches 683 to 943 MHz over the five corners at the trimmed code (ac bench, extracted input core), against the 600 MHz limit, worst at ss_hot.
+The extracted TIA carries 50 fF of wiring on out, 22 fF on in, 73 fF on d2 (mostly M2 and M4's side-by-side source and drain strips) and 38 fF on g2 (signoff extract). With A = 17.9 and C_f near 35 fF, RF C_f is about 40 ps and C_T/(1 + A) about 41 fF, so tau is near 95 ps at RF = 1163 Ohm, against 169 ps at 1019 Ohm before the cascode. The TIA alone (block run, schematic, tt, code 6 of the former array) went from 1.04 to 1.48 GHz at the same RF with the cascode, with 1.2 dB of peaking. That bandwidth was spent on a higher RF (1.135 times the former array), on a gain that is centred in the trim span (Gain over process and trim yield, below) and on a band limit in the gain cells (Sensitivity, below). The receiver reaches 755.7 to 1024 MHz over the five corners at the trimmed code, and 619.5 MHz at the worst code that 3 sigma of mismatch reaches (ac bench, every cell extracted, .ci/run on da3649b), against the 600 MHz limit, worst at ss_hot. At the codes 0 to 7 the trim array adds C1's 16 fF to C_f (TIA loop stability, below).
 
 Noise
 ~~~~~
@@ -676,7 +676,7 @@ Junction areas and wire loads
 
 Every MOS in the schematics leaves as, ad, ps and pd at 0, and the kit's model then computes them from w, ng and its diffusion lengths. The levels run prints them for the TIA devices: M1 has 8.8 um2 of source and 7.6 um2 of drain area and 7.3 fF of drain junction capacitance at tt, M2 and M4 have 39.5 and 38.0 um2. The extracted netlists carry the drawn areas instead.
 
-The drawn cells (tia, trim_array, phase_splitter, bias) carry no estimated wire load of their own. The wires between cells are not drawn, so the hand-written levels keep the kit's estimated wire load (cparasitic) on each of them: 20 fF on the TIA input, 15 fF on vtia, 10 fF on each splitter output and 5 fF on each bias line. The schematic cells that are not drawn keep theirs: 10 fF on each gain-cell output and on the error amplifier's outputs, and 5 fF on the filter nodes. Each gain cell also holds its band-limit capacitors, two turned-over 9 by 9 um MIMs across its outputs. Input core layout gives the extracted capacitances.
+Every leaf cell is drawn and carries no estimated wire load of its own. The wires between cells are not drawn, so the hand-written levels keep the kit's estimated wire load (cparasitic) on each of them: 20 fF on the TIA input, 15 fF on vtia, 10 fF on each splitter output, on each gain-cell output and on each correction gate, 5 fF on each filter node and on each bias line. Each gain cell holds its band-limit capacitors, two turned-over 6 by 6 um MIMs across its outputs. The layout note gives the extracted capacitances.
 
 Operating levels
 ----------------
