@@ -152,9 +152,14 @@ def trim(measure, table=None):
             f"beyond the table's span of {lowest:+.2f} to {highest:+.2f} dB"
         )
 
-    predicted = [gain_dbohm + step - nominal for step in table]
-    code = min(range(CODE_COUNT), key=lambda index: abs(predicted[index] - TARGET_DBOHM))
-    return TrimResult(code, gain_dbohm, predicted[code], low, high)
+    code = nearest_code(gain_dbohm, table)
+    return TrimResult(code, gain_dbohm, gain_dbohm + table[code] - nominal, low, high)
+
+
+def nearest_code(gain_dbohm, table):
+    """The code whose predicted gain, the code-8 gain moved by the table's steps, lies nearest the target."""
+    nominal = table[NOMINAL_CODE]
+    return min(range(CODE_COUNT), key=lambda index: abs(gain_dbohm + table[index] - nominal - TARGET_DBOHM))
 
 
 def spread_codes(gain_dbohm, spread_db, table=None):
@@ -165,12 +170,7 @@ def spread_codes(gain_dbohm, spread_db, table=None):
         raise TrimError(f"gain is not a finite number: {gain_dbohm!r}")
     if isinstance(spread_db, bool) or not isinstance(spread_db, numbers.Real) or not 0 <= spread_db < 10:
         raise TrimError(f"spread must lie from 0 to 10 dB: {spread_db!r}")
-    nominal = table[NOMINAL_CODE]
-
-    def pick(gain):
-        return min(range(CODE_COUNT), key=lambda index: abs(gain + table[index] - nominal - TARGET_DBOHM))
-
-    return pick(gain_dbohm + spread_db), pick(gain_dbohm - spread_db)
+    return nearest_code(gain_dbohm + spread_db, table), nearest_code(gain_dbohm - spread_db, table)
 
 
 def format_table(values):

@@ -5,11 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from receiver import trim as trim_module
 from receiver.trim import (
     TARGET_DBOHM,
     TrimError,
     load_table,
+    spread_codes,
     table_error_db,
     table_from_law,
     trim,
@@ -264,26 +264,26 @@ def test_table_error_rejects_a_bad_measurement(measured, message):
 # codes of the mismatch spread
 
 def test_spread_codes_of_a_centred_part():
-    assert trim_module.spread_codes(78.0, 0.0) == (8, 8)
-    assert trim_module.spread_codes(78.0, 1.6) == (4, 12)
+    assert spread_codes(78.0, 0.0) == (8, 8)
+    assert spread_codes(78.0, 1.6) == (4, 12)
 
 
 def test_spread_codes_follow_the_measured_gain():
     # the steps are 0.3 dB at the low codes and 0.55 dB at the high ones, so a part 1 dB high
     # reaches code 0 from 80.6 dBOhm and code 9 from 77.4
-    assert trim_module.spread_codes(79.0, 1.6) == (0, 9)
-    assert trim_module.spread_codes(77.0, 1.6) == (6, 14)
+    assert spread_codes(79.0, 1.6) == (0, 9)
+    assert spread_codes(77.0, 1.6) == (6, 14)
 
 
 def test_spread_codes_stay_within_the_sixteen_codes():
-    assert trim_module.spread_codes(75.0, 1.6) == (11, 15)
-    assert trim_module.spread_codes(81.5, 1.6) == (0, 3)
+    assert spread_codes(75.0, 1.6) == (11, 15)
+    assert spread_codes(81.5, 1.6) == (0, 3)
 
 
 def test_spread_codes_refuse_garbled_input():
     for gain in (None, "78", float("nan"), True):
         with pytest.raises(TrimError):
-            trim_module.spread_codes(gain, 1.6)
+            spread_codes(gain, 1.6)
     for spread in (-0.1, float("inf"), None):
         with pytest.raises(TrimError):
-            trim_module.spread_codes(78.0, spread)
+            spread_codes(78.0, spread)
