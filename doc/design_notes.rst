@@ -357,9 +357,9 @@ The loop gain is
 
 with G_o = G_ds + 1/RF the conductance at vtia, C_o its capacitance, C_gd the overlap of M1 and M3 from in to vtia and C_T the capacitance at the input. M2's current reaches vtia through the cascode node d2, whose pole gm4/C_d2 is near 9 GHz (gm4 about 20 mS, C_d2 about 350 fF with M2's drain, M4's source and 73 fF of wiring). A fit of T(s) at ss_cold, code 0, on the extracted cells of the landed design gives T0 = 25.8, an input pole at 57 MHz (C_T with C_gd multiplied by the gain), a pole-zero pair at 354 and 415 MHz that the trim array's units make with the capacitance of their switches, and an output pole at 1.1 GHz. The loop crosses unity near 1 GHz at -132.8 degrees, so the margin was 48.8 degrees, with 2.2 dB of peaking.
 
-The cascode raised A from 11.9 to 17.9 at tt and took M2's 68 fF of gate-drain overlap off C_f, so the loop crosses higher and has lost the zero that C_f gave it. The cascode node itself is not the cause: 10 fF more on d2 moved the margin by under 0.1 degree. Each lever was run on the extracted core at ss_cold, codes 0 and 15 (TIA bandwidths from the bench's third copy):
+The cascode raised A from 11.9 to 17.9 at tt and took M2's 68 fF of gate-drain overlap off C_f, so the loop crosses higher and has lost the zero that C_f gave it. The cascode node itself is not the cause: 10 fF more on d2 moved the margin by under 0.1 degree. Each lever was run on the extracted core at ss_cold:
 
-.. list-table:: Levers of the TIA loop at ss_cold (tia_loop bench at codes 0, 8 and 15, extracted core)
+.. list-table:: Levers of the TIA loop at ss_cold (copies of the tia_loop bench's deck at 20 points a decade and codes 0, 8 and 15, on the extracted core of commit 0998bac with each change made in its netlist; TIA bandwidths from the deck's closed-loop copy, ss_hot where named)
    :header-rows: 1
 
    * - Change
@@ -664,7 +664,7 @@ Bandwidth over the trim spread
 
 The bandwidth row is read at the code that the nominal part of each corner picks, but mismatch moves a part's untrimmed gain by 0.53 dB at one sigma (model bench at tt), and the trim sends a part that lies low to a higher code. The TIA's time constant RF (C_T/(1 + A) + C_f) grows with RF, and each unit that is open at a high code adds its mid node's 5 fF of coupling to out in series with its rppd, so the receiver loses about 6% of its bandwidth per code above code 11. The project row bandwidth_trim_spread reads the bandwidth at every code from the one that a part 3 sigma high picks to the one that a part 3 sigma low picks. The ac bench takes the span from its own tester readings with one sigma of 0.55 dB (receiver/trim.py, GAIN_SIGMA_DB), and the row mismatch_sigma holds the model's mismatch sigma within that value. The model bench prints the same span at each corner.
 
-The lever was the band limit in the gain cells. Their MIMs were sized as 125 fF each way on the schematic's 10 fF estimate of output wiring, and the drawn cell carries 50 fF on each output (mostly the pair's drain strips against the tail) and 8 fF between them. With the drawn gain cells and 9 um MIMs the receiver read 628.4 MHz at ss_hot, code 10, against 682.7 MHz with the schematic gain cells. At 7 um (79 fF) the span at ss_hot ran from code 6 to code 14 with 583.6 MHz at code 14. At 6 um (59 fF) it reads 619.5 MHz there, 659.6 MHz at code 13 and 755.7 MHz at code 10 (ac bench, ss_hot, every cell extracted). The cost is noise above 1 GHz, which the stretch row of sensitivity sees. Less coupling from the units' mid nodes to out would buy the same bandwidth in the array instead, and was not tried.
+The lever was the band limit in the gain cells. Their MIMs were sized as 125 fF each way on the schematic's 10 fF estimate of output wiring, and the drawn cell carries 50 fF on each output (mostly the pair's drain strips against the tail) and 8 fF between them. With the drawn gain cells and 9 um MIMs the receiver read 628.4 MHz at ss_hot, code 10, against 682.7 MHz with the schematic gain cells. At 7 um (79 fF) the span at ss_hot ran from code 6 to code 14 with 583.6 MHz at code 14. At 6 um (59 fF) it reads 619.5 MHz there, 659.6 MHz at code 13 and 755.7 MHz at code 10 (ac bench, ss_hot, every cell extracted, .ci/run on da3649b). The 9 um and 7 um figures are from ``signoff sim signoff/rx.toml ac --corner ss_hot`` on those sizes, every cell extracted. The cost is noise above 1 GHz, which the stretch row of sensitivity sees. Less coupling from the units' mid nodes to out would buy the same bandwidth in the array instead, and was not tried.
 
 Sign-off run time
 -----------------
