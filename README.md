@@ -80,7 +80,7 @@ The tests of the trim procedure, the measurements and the bench support:
 
 The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/rx.toml` runs every bench at every corner and holds each figure to the specification's limits, copied unchanged from the locked files. `signoff run signoff/input_core.toml` and `signoff run signoff/output_stage.toml` judge the drawn cells and the two loops on their extracted netlists. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. In the run quoted above rx.toml, input_core.toml and output_stage.toml signed off with SIGNOFF PASS, with all five planted faults caught. The stretch row of sensitivity is printed as missed and gates nothing. signoff/rx2.limits.toml is the locked copy for the two-lane receiver, which no configuration includes yet because it is not built (signoff/pending).
 
-CI runs `.ci/run`: it installs what it uses, builds every netlist and layout from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. The last whole run of `.ci/run` on a clean clone (commit da3649b, HOME an empty folder, ../shared beside it) passed in 1563 s on this machine (8 cores): about 3.5 minutes for the input core, half a minute for the output stage, 13.5 for the receiver's rows and 8.5 for its three planted faults. After the ac bench began to keep each code's response in its own file and the documents were brought up to date, `.ci/run` ran whole again on a clean clone of commit 1662abf and passed in 1492 s, with values.csv of rx identical to the run on da3649b. The receiver's rows take longer than the 9 minutes of the run on b5cddb3, because every cell is now extracted and the ac bench reads the bandwidth at up to nine codes.
+CI runs `.ci/run`: it installs what it uses, builds every netlist and layout from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. The last whole run of `.ci/run` on a clean clone (commit da3649b, HOME an empty folder, ../shared beside it) passed in 1563 s on this machine (8 cores): about 3.5 minutes for the input core, half a minute for the output stage, 13.5 for the receiver's rows and 8.5 for its three planted faults. After the ac bench began to keep each code's response in its own file and the documents were brought up to date, `.ci/run` ran whole again on a clean clone of commit 1662abf and passed in 1492 s, and after a refactor of the trim procedure's code choice on a clean clone of d8d3e6f in 1211 s, both with values.csv of rx identical to the run on da3649b. The run times differ with the machine's other load. The receiver's rows take longer than the 9 minutes of the run on b5cddb3, because every cell is now extracted and the ac bench reads the bandwidth at up to nine codes.
 
 ## Requirements
 
