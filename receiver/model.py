@@ -269,25 +269,30 @@ def eye(transfer, amplitude, edge=EDGE, bit_period=BIT_PERIOD):
     return Eye(samples=np.interp(times, t, v), bits=bits, height=opening.height, width=opening.width)
 
 
-def ber(eye_per_amp, amplitude, sigma, offset=0.0):
+def ber(eye_per_amp, amplitude, sigma, offset=0.0, interferer=0.0):
     """Mean error ratio over the pattern's bits at the eye's best phase. A positive threshold error takes
-    margin from the ones and gives it to the zeros."""
+    margin from the ones and gives it to the zeros. interferer is the peak-to-peak output voltage of a bounded
+    interferer (the other lane's crosstalk). At its worst it takes half of that from every bit, ones and zeros
+    alike."""
     if sigma <= 0:
         raise ModelError(f"noise sigma {sigma!r} is not positive")
+    garbled = isinstance(interferer, bool) or not isinstance(interferer, (int, float))
+    if garbled or not math.isfinite(interferer) or interferer < 0:
+        raise ModelError(f"interferer {interferer!r} V is not a finite non-negative number")
     ones = eye_per_amp.bits == 1
     levels = eye_per_amp.samples * amplitude
-    margins = np.where(ones, levels - offset, offset - levels)
+    margins = np.where(ones, levels - offset, offset - levels) - interferer / 2
     return float(np.mean([q_function(margin / sigma) for margin in margins]))
 
 
-def sensitivity(eye_per_amp, sigma, offset=0.0, target=BER_TARGET):
+def sensitivity(eye_per_amp, sigma, offset=0.0, target=BER_TARGET, interferer=0.0):
     """Smallest peak-to-peak input current, in A, that reaches the target error ratio."""
     low, high = 1e-9, 1e-3
-    if ber(eye_per_amp, high, sigma, offset) > target:
+    if ber(eye_per_amp, high, sigma, offset, interferer) > target:
         raise ModelError("the target error ratio is not reached at 1 mApp")
     for _ in range(100):
         middle = math.sqrt(low * high)
-        if ber(eye_per_amp, middle, sigma, offset) > target:
+        if ber(eye_per_amp, middle, sigma, offset, interferer) > target:
             low = middle
         else:
             high = middle
@@ -312,7 +317,7 @@ def residual_offset(amplifier_input_sigma, chain_output_sigma, loop_gain_dc):
 
 # process spread
 
-WINDOW_DB = 1.5
+WINDOW_DB = trim.WINDOW_DB
 
 
 @dataclass(frozen=True)
@@ -340,10 +345,15 @@ class Mismatch:
             raise ModelError(f"mismatch sigma {self.sigma_db!r} dB is negative")
 
 
-def core_scaled(mismatch, core_share, scale):
-    """The mismatch with the bias core's share of its variance scaled by scale in sigma."""
+def check_core_share(core_share):
     if isinstance(core_share, bool) or not isinstance(core_share, (int, float)) or not 0 <= core_share <= 1:
         raise ModelError(f"bias core share {core_share!r} is outside 0 to 1")
+    return float(core_share)
+
+
+def core_scaled(mismatch, core_share, scale):
+    """The mismatch with the bias core's share of its variance scaled by scale in sigma."""
+    check_core_share(core_share)
     if not (isinstance(scale, (int, float)) and math.isfinite(scale) and scale >= 0):
         raise ModelError(f"scale {scale!r} is not a finite non-negative number")
     variance = mismatch.sigma_db ** 2 * (core_share * scale ** 2 + 1 - core_share)
@@ -383,6 +393,14 @@ def trimmed(gains_ohm, table=None):
         return gains_ohm[trim.NOMINAL_CODE] * amplitude
     result = trim.trim(tester, table)
     return result.code, 20 * math.log10(gains_ohm[result.code])
+
+
+def trimmed_two_lanes(gains_a_ohm, gains_b_ohm, table=None):
+    """Shared code and each lane's gain after the two-lane trim, with tester readings of the model at code 8."""
+    def tester(gains_ohm):
+        return lambda amplitude: gains_ohm[trim.NOMINAL_CODE] * amplitude
+    result = trim.trim_two_lanes(tester(gains_a_ohm), tester(gains_b_ohm), table)
+    return result.code, 20 * math.log10(gains_a_ohm[result.code]), 20 * math.log10(gains_b_ohm[result.code])
 
 
 def trim_all(gains_ohm):
@@ -433,6 +451,15 @@ class TrimYield:
     codes: np.ndarray
 
 
+def check_yield(mismatch, count, centre_shift_db):
+    if not isinstance(mismatch, Mismatch):
+        raise ModelError(f"no mismatch of the untrimmed gain: {mismatch!r}")
+    if not math.isfinite(centre_shift_db):
+        raise ModelError(f"centre shift {centre_shift_db!r} dB is not finite")
+    if count < 1:
+        raise ModelError(f"{count} samples")
+
+
 def trim_yield(table_ohm, tia_ratios, stages, sigmas, rhigh_share, mismatch, count, seed, centre=(1.0, 1.0),
                centre_shift_db=0.0):
     """Share of parts, in percent, that the trim procedure accepts and that land within WINDOW_DB of the
@@ -442,12 +469,7 @@ def trim_yield(table_ohm, tia_ratios, stages, sigmas, rhigh_share, mismatch, cou
     sample's mismatch then moves all 16 codes by one Gaussian draw in dB, and centre_shift_db moves every
     sample's untrimmed gain.
     """
-    if not isinstance(mismatch, Mismatch):
-        raise ModelError(f"no mismatch of the untrimmed gain: {mismatch!r}")
-    if not math.isfinite(centre_shift_db):
-        raise ModelError(f"centre shift {centre_shift_db!r} dB is not finite")
-    if count < 1:
-        raise ModelError(f"{count} samples")
+    check_yield(mismatch, count, centre_shift_db)
     generator = np.random.default_rng(seed)
     process = process_samples(generator, sigmas, count, centre)
     offset_db = centre_shift_db + mismatch.shift_db + mismatch.sigma_db * generator.standard_normal(count)
@@ -456,3 +478,54 @@ def trim_yield(table_ohm, tia_ratios, stages, sigmas, rhigh_share, mismatch, cou
     kept = (codes >= 0) & (np.abs(after - trim.TARGET_DBOHM) <= WINDOW_DB)
     return TrimYield(percent=100 * np.count_nonzero(kept) / count, before=20 * np.log10(gains[:, trim.NOMINAL_CODE]),
                      after=after, codes=codes)
+
+
+@dataclass(frozen=True)
+class TwoLaneYield:
+    percent: float
+    before_a: np.ndarray
+    before_b: np.ndarray
+    after_a: np.ndarray
+    after_b: np.ndarray
+    codes: np.ndarray
+    split_percent: float
+
+
+def trim_yield_two_lanes(table_ohm, tia_ratios, stages, sigmas, rhigh_share, mismatch, core_share, count, seed,
+                         centre=(1.0, 1.0), centre_shift_db=0.0):
+    """trim_yield for a two-lane part on one trim word. A part is kept when trim_two_lanes accepts it and both
+    lanes land within WINDOW_DB of the target. split_percent is the share refused for the lanes' split.
+
+    The draws follow trim_yield: the process, then the mismatch shared by both lanes, which carries core_share
+    of the variance (the bias core), then the rest for each lane apart. The split between the lanes has a sigma
+    of sqrt(2 (1 - core_share)) times the mismatch sigma.
+    """
+    check_yield(mismatch, count, centre_shift_db)
+    core_share = check_core_share(core_share)
+    generator = np.random.default_rng(seed)
+    process = process_samples(generator, sigmas, count, centre)
+    shared_db = (centre_shift_db + mismatch.shift_db
+                 + mismatch.sigma_db * math.sqrt(core_share) * generator.standard_normal(count))
+    lane_db = mismatch.sigma_db * math.sqrt(1 - core_share) * generator.standard_normal((2, count))
+    gains = sample_gain(table_ohm, tia_ratios, stages, process, rhigh_share)
+    gains_a = gains * 10 ** ((shared_db + lane_db[0])[:, None] / 20)
+    gains_b = gains * 10 ** ((shared_db + lane_db[1])[:, None] / 20)
+    before_a = 20 * np.log10(gains_a[:, trim.NOMINAL_CODE])
+    before_b = 20 * np.log10(gains_b[:, trim.NOMINAL_CODE])
+
+    # refused parts keep code -1 and no gain after trim
+    table = trim.load_table()
+    codes = np.full(count, -1)
+    after_a = np.full(count, math.nan)
+    after_b = np.full(count, math.nan)
+    split = 0
+    for index in range(count):
+        try:
+            codes[index], after_a[index], after_b[index] = trimmed_two_lanes(gains_a[index], gains_b[index], table)
+        except trim.TrimError:
+            split += abs(before_a[index] - before_b[index]) > trim.LANE_SPLIT_DB
+
+    kept = ((codes >= 0) & (np.abs(after_a - trim.TARGET_DBOHM) <= WINDOW_DB)
+            & (np.abs(after_b - trim.TARGET_DBOHM) <= WINDOW_DB))
+    return TwoLaneYield(percent=100 * np.count_nonzero(kept) / count, before_a=before_a, before_b=before_b,
+                        after_a=after_a, after_b=after_b, codes=codes, split_percent=100 * split / count)

@@ -13,6 +13,10 @@ AMPLITUDE_LOW_A = 5e-6
 AMPLITUDE_HIGH_A = 10e-6
 RATIO_TOLERANCE = 0.1
 
+# two lanes on one trim word
+LANE_SPLIT_DB = 0.8
+WINDOW_DB = 1.5
+
 # one sigma of the untrimmed gain's mismatch at a corner, held by the model bench's row mismatch_sigma
 GAIN_SIGMA_DB = 0.55
 
@@ -32,6 +36,19 @@ class TrimResult:
     predicted_dbohm: float
     reading_low_v: float
     reading_high_v: float
+
+
+@dataclass(frozen=True)
+class TwoLaneTrim:
+    code: int
+    gain_a_dbohm: float
+    gain_b_dbohm: float
+    predicted_a_dbohm: float
+    predicted_b_dbohm: float
+    reading_low_a_v: float
+    reading_high_a_v: float
+    reading_low_b_v: float
+    reading_high_b_v: float
 
 
 def table_from_law():
@@ -109,8 +126,8 @@ def table_error_db(measured_dbohm, table=None):
     return errors[code], code
 
 
-def _reading(value, amplitude_a):
-    label = f"reading at {amplitude_a * 1e6:g} uA"
+def _reading(value, amplitude_a, prefix=""):
+    label = f"{prefix}reading at {amplitude_a * 1e6:g} uA"
     if value is None:
         raise TrimError(f"{label} is missing")
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
@@ -123,23 +140,28 @@ def _reading(value, amplitude_a):
     return value
 
 
-def trim(measure, table=None):
-    table = load_table() if table is None else check_table(table)
-
-    low = _reading(measure(AMPLITUDE_LOW_A), AMPLITUDE_LOW_A)
-    high = _reading(measure(AMPLITUDE_HIGH_A), AMPLITUDE_HIGH_A)
+def _gain(measure, lane=None):
+    """Gain at code 8 in dBOhm, the slope of the two readings, and the readings themselves."""
+    prefix = "" if lane is None else f"lane {lane}: "
+    low = _reading(measure(AMPLITUDE_LOW_A), AMPLITUDE_LOW_A, prefix)
+    high = _reading(measure(AMPLITUDE_HIGH_A), AMPLITUDE_HIGH_A, prefix)
 
     # a unit slip or a clipped output shows up as a ratio away from the drive ratio
     expected = AMPLITUDE_HIGH_A / AMPLITUDE_LOW_A
     ratio = high / low
     if abs(ratio - expected) > RATIO_TOLERANCE:
         raise TrimError(
-            f"readings of {low:.4g} V and {high:.4g} V have a ratio of {ratio:.3f}, "
+            f"{prefix}readings of {low:.4g} V and {high:.4g} V have a ratio of {ratio:.3f}, "
             f"outside {expected:g} +- {RATIO_TOLERANCE:g} (unit slip or clipped output)"
         )
 
     gain_ohm = (high - low) / (AMPLITUDE_HIGH_A - AMPLITUDE_LOW_A)
-    gain_dbohm = 20 * math.log10(gain_ohm)
+    return 20 * math.log10(gain_ohm), low, high
+
+
+def trim(measure, table=None):
+    table = load_table() if table is None else check_table(table)
+    gain_dbohm, low, high = _gain(measure)
 
     # span of the table
     nominal = table[NOMINAL_CODE]
@@ -154,6 +176,37 @@ def trim(measure, table=None):
 
     code = nearest_code(gain_dbohm, table)
     return TrimResult(code, gain_dbohm, gain_dbohm + table[code] - nominal, low, high)
+
+
+def trim_two_lanes(measure_a, measure_b, table=None):
+    """Shared code of a two-lane part, read with both lanes enabled. The code keeps the worse lane's predicted
+    error smallest, the lower code on a tie."""
+    table = load_table() if table is None else check_table(table)
+    gain_a, low_a, high_a = _gain(measure_a, "a")
+    gain_b, low_b, high_b = _gain(measure_b, "b")
+
+    split = abs(gain_a - gain_b)
+    if split > LANE_SPLIT_DB:
+        raise TrimError(
+            f"lane gains of {gain_a:.2f} dBOhm (a) and {gain_b:.2f} dBOhm (b) at code {NOMINAL_CODE} are "
+            f"{split:.3f} dB apart, more than the {LANE_SPLIT_DB:g} dB one trim word can serve"
+        )
+
+    nominal = table[NOMINAL_CODE]
+
+    def worse_error(code):
+        return max(abs(gain + table[code] - nominal - TARGET_DBOHM) for gain in (gain_a, gain_b))
+
+    code = min(range(CODE_COUNT), key=worse_error)
+    if worse_error(code) > WINDOW_DB:
+        raise TrimError(
+            f"lane gains of {gain_a:.2f} dBOhm (a) and {gain_b:.2f} dBOhm (b), {split:.3f} dB apart, "
+            f"have no code within {WINDOW_DB:g} dB of {TARGET_DBOHM:g} dBOhm on both lanes "
+            f"(code {code} leaves {worse_error(code):.2f} dB on the worse lane)"
+        )
+
+    return TwoLaneTrim(code, gain_a, gain_b, gain_a + table[code] - nominal, gain_b + table[code] - nominal,
+                       low_a, high_a, low_b, high_b)
 
 
 def nearest_code(gain_dbohm, table):

@@ -138,6 +138,57 @@ def test_sensitivity_of_a_flat_channel():
     assert model.sensitivity(unit, sigma, -offset) == pytest.approx(expected, rel=2e-3)
 
 
+def flat_eye():
+    return model.eye(lambda f: np.full(np.shape(f), 1000.0 + 0j), 1.0, edge=0.0)
+
+
+def test_no_interferer_keeps_the_error_ratio():
+    unit = flat_eye()
+    amplitude, sigma, offset = 12e-6, 1e-3, 0.7e-3
+    levels = unit.samples * amplitude
+    margins = np.where(unit.bits == 1, levels - offset, offset - levels)
+    expected = float(np.mean([model.q_function(margin / sigma) for margin in margins]))
+    assert model.ber(unit, amplitude, sigma, offset, interferer=0.0) == expected
+    assert model.ber(unit, amplitude, sigma, offset) == expected
+    assert model.sensitivity(unit, sigma, offset, interferer=0.0) == model.sensitivity(unit, sigma, offset)
+    assert model.sensitivity(unit, sigma, interferer=0.0) == pytest.approx(
+        2 * model.q_for_ber(1e-12) * sigma / 1000, rel=1e-3)
+
+
+def test_interferer_takes_half_its_swing_from_every_bit():
+    unit = flat_eye()
+    amplitude, sigma, interferer = 10e-6, 1e-3, 4e-3
+    # 5 mV of eye half-height less 2 mV leaves Q = 3 for the ones and the zeros alike
+    assert model.ber(unit, amplitude, sigma, interferer=interferer) == pytest.approx(model.q_function(3.0), rel=1e-6)
+    assert model.q_function(3.0) == pytest.approx(1.35e-3, rel=1e-2)
+    # a threshold error of 1 mV leaves Q = 2 for the 64 ones and Q = 4 for the 63 zeros
+    assert np.count_nonzero(unit.bits) == 64 and unit.bits.size == 127
+    mixed = model.ber(unit, amplitude, sigma, 1e-3, interferer)
+    assert mixed == pytest.approx((64 * model.q_function(2.0) + 63 * model.q_function(4.0)) / 127, rel=1e-6)
+
+
+def test_sensitivity_with_an_interferer_of_a_flat_channel():
+    unit = flat_eye()
+    sigma, interferer = 1e-3, 4e-3
+    # 500 A x Q = sigma x Q + interferer / 2
+    expected = 2 * (model.q_for_ber(1e-12) * sigma + interferer / 2) / 1000
+    assert expected == pytest.approx(18.07e-6, rel=1e-3)
+    assert model.sensitivity(unit, sigma, interferer=interferer) == pytest.approx(expected, rel=1e-3)
+    offset = 2e-3
+    expected = 2 * (model.q_for_ber(2e-12) * sigma + offset + interferer / 2) / 1000
+    assert model.sensitivity(unit, sigma, offset, interferer=interferer) == pytest.approx(expected, rel=2e-3)
+    assert model.sensitivity(unit, sigma, -offset, interferer=interferer) == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("interferer", [-1e-3, float("nan"), float("inf"), None, "1e-3", True])
+def test_a_negative_or_garbled_interferer_fails(interferer):
+    unit = flat_eye()
+    with pytest.raises(model.ModelError, match="interferer"):
+        model.ber(unit, 10e-6, 1e-3, interferer=interferer)
+    with pytest.raises(model.ModelError, match="interferer"):
+        model.sensitivity(unit, 1e-3, interferer=interferer)
+
+
 def test_ber_refuses_no_noise():
     unit = model.eye(lambda f: np.full(np.shape(f), 1000.0 + 0j), 1.0, edge=0.0)
     with pytest.raises(model.ModelError):
@@ -329,6 +380,102 @@ def test_scaling_the_core_keeps_the_rest():
     for share in (-0.1, 1.1, float("nan")):
         with pytest.raises(model.ModelError):
             model.core_scaled(mismatch, share, 1.0)
+
+
+# two-lane trim yield
+
+PROCESS = ((0.9, 1.1), [(1.0, 0.9, 1.1)], {"rppd": 0.033, "rhigh": 0.0833}, 0.25)
+
+
+def test_the_model_window_comes_from_trim():
+    assert model.WINDOW_DB is trim.WINDOW_DB
+    assert model.WINDOW_DB == 1.5
+
+
+def test_two_lanes_without_mismatch_yield_as_one_lane():
+    # a flat table does not follow the trim, so every part keeps its process offset and some fall outside
+    # the window while none needs a correction beyond the table's span
+    arguments = ([10 ** (78.0 / 20)] * trim.CODE_COUNT, *PROCESS)
+    one = model.trim_yield(*arguments, model.Mismatch(0.0, 0.0), 2000, 5)
+    two = model.trim_yield_two_lanes(*arguments, model.Mismatch(0.0, 0.0), 0.4, 2000, 5)
+    assert np.all(one.codes >= 0)
+    assert 80 < one.percent < 100
+    assert two.percent == one.percent
+    assert two.split_percent == 0
+    assert np.array_equal(two.codes, one.codes)
+    assert np.array_equal(two.before_a, one.before) and np.array_equal(two.before_b, one.before)
+    assert np.array_equal(two.after_a, one.after) and np.array_equal(two.after_b, one.after)
+
+
+def test_two_lanes_keep_parts_beyond_the_span_that_meet_the_window():
+    # trim refuses a correction beyond the table's span, trim_two_lanes only a part outside the window
+    arguments = (shipped_gains(79.0), *PROCESS)
+    one = model.trim_yield(*arguments, model.Mismatch(0.0, 0.0), 2000, 5)
+    two = model.trim_yield_two_lanes(*arguments, model.Mismatch(0.0, 0.0), 0.4, 2000, 5)
+    accepted = one.codes >= 0
+    assert 0 < np.count_nonzero(~accepted) < 20
+    assert np.array_equal(two.codes[accepted], one.codes[accepted])
+    assert np.all(two.codes >= 0)
+    assert two.percent == 100
+
+
+def test_whole_core_share_gives_identical_lanes():
+    arguments = (shipped_gains(78.5), *PROCESS)
+    mismatch = model.Mismatch(0.3, 0.5)
+    one = model.trim_yield(*arguments, mismatch, 2000, 5)
+    two = model.trim_yield_two_lanes(*arguments, mismatch, 1.0, 2000, 5)
+    # the shared draw is the one trim_yield takes after the process
+    assert np.array_equal(two.before_a, one.before)
+    assert np.array_equal(two.before_b, one.before)
+    assert np.array_equal(two.after_a, two.after_b, equal_nan=True)
+    accepted = one.codes >= 0
+    assert np.array_equal(two.codes[accepted], one.codes[accepted])
+    assert two.split_percent == 0
+
+
+@pytest.mark.parametrize("core_share", [0.0, 0.5])
+def test_split_refusal_follows_its_normal_share(core_share):
+    sigma = 2.0
+    split_sigma = sigma * math.sqrt(2 * (1 - core_share))
+    expected = 100 * 2 * (1 - normal_share(trim.LANE_SPLIT_DB / split_sigma))
+    assert expected == pytest.approx({0.0: 77.7, 0.5: 68.9}[core_share], abs=0.1)
+
+    result = model.trim_yield_two_lanes(shipped_gains(), (1.0, 1.0), [(1.0, 1.0, 1.0)], NO_SPREAD, 0.25,
+                                        model.Mismatch(0.0, sigma), core_share, 20000, 3)
+    split = result.before_a - result.before_b
+    assert np.std(split) == pytest.approx(split_sigma, rel=0.03)
+    mean = (result.before_a + result.before_b) / 2
+    assert np.std(mean) == pytest.approx(sigma * math.sqrt(core_share + (1 - core_share) / 2), rel=0.03)
+    assert result.split_percent == pytest.approx(expected, abs=1.5)
+
+    kept = result.codes >= 0
+    assert np.all(np.abs(split[kept]) <= trim.LANE_SPLIT_DB)
+    assert np.all(np.abs(result.after_a[kept] - 78.0) <= model.WINDOW_DB)
+    assert np.all(np.abs(result.after_b[kept] - 78.0) <= model.WINDOW_DB)
+    assert result.percent == pytest.approx(100 * np.count_nonzero(kept) / 20000)
+    assert result.percent < 100 - result.split_percent + 1e-9
+
+
+def test_two_lane_yield_repeats_with_its_seed():
+    arguments = (shipped_gains(78.5), *PROCESS, model.Mismatch(0.1, 0.6), 0.3, 300, 7)
+    first = model.trim_yield_two_lanes(*arguments)
+    again = model.trim_yield_two_lanes(*arguments)
+    assert np.array_equal(first.before_a, again.before_a)
+    assert np.array_equal(first.codes, again.codes)
+    assert first.percent == again.percent
+
+
+@pytest.mark.parametrize("core_share", [-0.1, 1.1, float("nan"), float("inf"), True, None, "0.5"])
+def test_two_lane_yield_refuses_a_bad_core_share(core_share):
+    with pytest.raises(model.ModelError, match="core share"):
+        model.trim_yield_two_lanes(shipped_gains(), *PROCESS, model.Mismatch(0.0, 0.5), core_share, 100, 1)
+
+
+def test_two_lane_yield_refuses_no_mismatch():
+    with pytest.raises(model.ModelError):
+        model.trim_yield_two_lanes(shipped_gains(), *PROCESS, None, 0.5, 100, 1)
+    with pytest.raises(model.ModelError):
+        model.trim_yield_two_lanes(shipped_gains(), *PROCESS, model.Mismatch(0.0, 0.5), 0.5, 0, 1)
 
 
 # mismatch runs
