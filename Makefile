@@ -1,4 +1,4 @@
-CELLS := tia trim_array phase_splitter gain_cell offset_filter error_amp bias
+CELLS := tia trim_array phase_splitter gain_cell offset_filter error_amp bias bias_core bias_leg
 DRAWN := tia trim_array phase_splitter gain_cell offset_filter error_amp bias
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
