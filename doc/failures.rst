@@ -139,3 +139,43 @@ Transimpedance plot at the wrong code
 -------------------------------------
 
 After the ac bench began to read the bandwidth at every code of the trim spread, each code's run wrote the same ac.txt, so the file left in the run folder was the highest code's, and the datasheet's transimpedance plot showed about 80 dBOhm at tt. The bench's own figures were right, since it read each response before the next run. Each extra code now writes its own file, and ac.txt stays the trimmed code's.
+
+Two-lane transients with the default solver
+-------------------------------------------
+
+The first two-lane PRBS7 transient of 283 ns took 712 s at tt, against 128 s for the single receiver's, with every lane cell extracted. The two chains and the package make a matrix on which ngspice's default sparse solver spends about four times as long a step. With ``.options klu`` the same 30 ns took 22 s instead of 79 s, and rx2.toml sets klu for every two-lane run.
+
+Operating points voided by the klu solver
+-----------------------------------------
+
+With klu, the first Newton pass of an operating point reports ``singular matrix`` on the PSP models' internal noise nodes, which carry no DC path, and ngspice then converges by gmin stepping. The runners' log check voided every such run. rx2.toml starts each operating point with gmin stepping (``noopiter``), and the two-lane benches accept a singular matrix only while a gmin or source stepping is under way and only when that stepping then completes. Any other singular matrix, as in a transient step, still voids the run (tests/test_sim.py).
+
+Lane b unsettled long after its enable
+--------------------------------------
+
+With the first leg (ramp resistor 40 um, window timer source l = 2 um) lane b's window closed 1.7 us after its enable, while its TIA output was still 60 mV below its operating point. The coupling capacitor carried the rest onto the splitter's gate, and lane b's output swung 160 mV and was still 2.2 mV off 14 us after the enable at tt. The ramp resistor went to 20 um, which brings the lane's current up over about 1.6 us, and the timer source to l = 7.5 um, which closes the window about 5 us after the enable. Lane b then settles in 3.6 us at ss_hot (startup2 and lane_switch benches, schematic bias leaves).
+
+Crosstalk over its budget with 100 pF of decoupling
+---------------------------------------------------
+
+With 100 pF and 2.6 Ohm a lane, lane b's output moved 1.53 mVpp with lane a at 100 uApp, 0.214 uApp at lane b's input against 0.2 (crosstalk bench, tt). An ac run of lane a's input to lane b's output showed the mutual inductance between vss_a and vdd_b as the path (20 dB less without it) and lane b's supply resonance near 450 MHz as the peak, where the PRBS7 spectrum is still strong. With 200 pF and 2.0 Ohm the resonance is damped and moves below 400 MHz, the ac coupling's peak falls from -61.3 to -68.7 dB, and the crosstalk is 0.165 uApp at tt.
+
+Lane gain 4.8 dB low at ss_cold
+-------------------------------
+
+With the tail reference current at 216 uA, the leg's NMOS current switch lost its overdrive to the body effect at ss_cold: its source sits at vbn, 0.49 V, and its gate at 1.14 V. The switch then limited the current, and the core's source left saturation at 1.04 V, so both lanes' tails ran low and the gain after trim was 73.2 dBOhm (gain2 bench, ss_cold). The switch is now a PMOS whose source rises with the line until it passes the current, which the core's source allows up to about 0.9 V. The iref line's switch became a PMOS too. The lanes then read 78.17 dBOhm there.
+
+Power-off current with the photodiodes lit
+------------------------------------------
+
+The first power2 bench measured 48.3 uA with both lanes off at tt, because the photodiode sources held the last level of their PRBS7 pattern, 2 to 22 uA a lane, into the off run. The off run now has dark photodiodes, and reads 4.3 uA there.
+
+Lane split over its row
+-----------------------
+
+The bias core's mismatch is shared, so the lanes part only by their own legs and chains. With the leg's tail reference device M9 at the single receiver's half tail unit (w = 5 um, l = 0.5 um) the difference of the lanes' 20 MHz gains at code 8 was 1.342 dB at 3 sigma over 16 mismatch seeds (split bench, tt), against 0.8 dB, at which the tester refuses a part. Runs with mismatch in one cell alone gave 0.165 dB of split sigma from the legs and 0.082 dB from the core's per-lane sources over 8 seeds. M9 sets every tail of its lane, so its area was raised at its current density: four tail units' width at 216 uA gave 0.978 dB, which rose to 0.801 dB once the current switch no longer limited the current. At eight units' width (w = 40 um, 432 uA), the legs alone give 0.115 dB of sigma over the same 8 seeds.
+
+Lane switch bits lost to the source's digits
+--------------------------------------------
+
+The first lane_switch run counted 7 and then 23 bit errors on lane a at ss_hot, with eyes of -10 to 53 mV in windows where the function bench opens 130 mV. The PWL source wrote its times with five digits, which put edges 62.5 ps apart at 30 us on the same 3 ns grid, and the transient stepped 110 ps in the windows. The two-lane benches now write eleven digits, and a source tied to nothing bends every 40 ps in the windows, where ngspice then steps.

@@ -382,6 +382,40 @@ def settle_time(t, v, reference, band, t_from, t_to):
     return float(times[last + 1] - t_from)
 
 
+# two lanes
+
+def difference_pp(t_first, v_first, t_second, v_second, t_from, t_to):
+    """Peak-to-peak of the second waveform less the first, on the second's time points from t_from to t_to."""
+    t_first, v_first = _series(t_first, v_first, "t_first", "v_first")
+    t_second, v_second = _series(t_second, v_second, "t_second", "v_second")
+    t_from = _scalar(t_from, "t_from")
+    t_to = _scalar(t_to, "t_to")
+    if t_to <= t_from:
+        raise MeasureError(f"window {t_from:.4g} to {t_to:.4g} s is empty")
+    for t, name in ((t_first, "first"), (t_second, "second")):
+        if t_from < t[0] or t_to > t[-1]:
+            raise MeasureError(f"window {t_from:.4g} to {t_to:.4g} s is not inside the {name} record "
+                               f"({t[0]:.4g} to {t[-1]:.4g} s)")
+    inside = (t_second >= t_from) & (t_second <= t_to)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("the window holds fewer than 2 points")
+    difference = v_second[inside] - np.interp(t_second[inside], t_first, v_first)
+    return float(difference.max() - difference.min())
+
+
+def peak(f, magnitude, f_low, f_high):
+    """Largest magnitude from f_low to f_high and its frequency."""
+    f, magnitude = _frequencies(f, magnitude, "magnitude", False)
+    f_low = _scalar(f_low, "f_low", positive=True)
+    f_high = _scalar(f_high, "f_high", positive=True)
+    if not f[0] <= f_low < f_high <= f[-1]:
+        raise MeasureError(f"band {f_low:.4g} to {f_high:.4g} Hz is not inside the sweep "
+                           f"({f[0]:.4g} to {f[-1]:.4g} Hz)")
+    inside = (f >= f_low) & (f <= f_high)
+    index = int(np.argmax(np.where(inside, magnitude, -np.inf)))
+    return float(magnitude[index]), float(f[index])
+
+
 # corner selection
 
 def worst(values, pick):

@@ -16,6 +16,7 @@ F_LOW = 1e3
 F_HIGH = 1e9
 F_NOISE_BANDWIDTH = 10e9
 EYE_AMPLITUDE = 20e-6
+CROSSTALK_BUDGET_APP = 0.2e-6
 SPREAD_SAMPLES = 20000
 SPREAD_SEED = 1
 # mismatch runs at the tester condition
@@ -614,6 +615,10 @@ def bench_model():
     figure("offset_3sigma_mv", offset * 1e3)
     figure("sensitivity_no_offset_uapp", model.sensitivity(unit, sigma) * 1e6)
     figure("sensitivity_uapp", model.sensitivity(unit, sigma, offset) * 1e6)
+    # in the two-lane receiver the other lane's data is a bounded interferer at the input, at most
+    # its crosstalk budget
+    interferer = CROSSTALK_BUDGET_APP * receiver.gain_ohm()
+    figure("sensitivity_two_lane_uapp", model.sensitivity(unit, sigma, offset, interferer=interferer) * 1e6)
 
     # spread over process, centred on typical transistors and passives at this corner's supply and temperature
     lines = header().splitlines()

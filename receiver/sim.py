@@ -66,13 +66,40 @@ FATAL = re.compile(r"(?im)^(?!circuit:).*(\berror\b|timestep too small|singular 
                    r"|operating point failed).*$")
 
 
-def fatal_line(log):
-    """The first line of an ngspice log that voids the run; the echoed title line never counts."""
-    match = FATAL.search(log)
-    return match[0].strip() if match else None
+SINGULAR = re.compile(r"(?i)warning: singular matrix")
+STEPPING_DONE = re.compile(r"(?i)note: (dynamic gmin|source) stepping completed")
+STEPPING_START = re.compile(r"(?i)note: starting (dynamic gmin|source) stepping")
 
 
-def run(name, text, minutes=20):
+def fatal_line(log, stepped_singular=False):
+    """The first line of an ngspice log that voids the run; the echoed title line never counts.
+
+    With stepped_singular, a singular matrix met while gmin or source stepping is under way, and
+    followed by that stepping's completion, is no error: the klu solver reports the psp models'
+    floating noise nodes so on the way to an operating point that then converges."""
+    lines = log.splitlines()
+    stepping = False
+    for index, line in enumerate(lines):
+        text = line.strip()
+        # ngspice's notes can share a line with the models' debug output
+        if STEPPING_START.search(text):
+            stepping = True
+        elif STEPPING_DONE.search(text):
+            stepping = False
+        if not FATAL.match(line):
+            continue
+        if stepped_singular and stepping and SINGULAR.search(text):
+            following = lines[index + 1:]
+            # further singular warnings belong to the same stepping; its outcome decides
+            ends = [STEPPING_DONE.search(item) is not None for item in following
+                    if STEPPING_DONE.search(item) or (FATAL.match(item) and not SINGULAR.search(item))]
+            if ends and ends[0]:
+                continue
+        return text
+    return None
+
+
+def run(name, text, minutes=20, stepped_singular=False):
     """Run one deck in the run folder; any ngspice error or missing output stops the bench."""
     folder = run_folder()
     path = folder / f"{name}.sp"
@@ -84,7 +111,7 @@ def run(name, text, minutes=20):
         raise SimError(f"{name}: ngspice ran past {minutes} minutes") from None
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    fatal = fatal_line(log)
+    fatal = fatal_line(log, stepped_singular)
     if result.returncode or fatal:
         raise SimError(f"{name}: ngspice failed ({fatal or f'exit {result.returncode}'}); see {folder / (name + '.log')}")
     return log

@@ -101,3 +101,36 @@ def test_code_table_with_a_missing_or_garbled_code_fails():
         sim.code_table("\n".join(rows[:15]), "t")
     with pytest.raises(sim.SimError, match="15 of 16"):
         sim.code_table("\n".join(rows[:15] + ["table 15 nan x"]), "t")
+
+
+STEPPED = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node n.x1.nsg13_lv_nmos#NOI
+Note: Dynamic gmin stepping completed
+No. of Data Rows : 10
+"""
+
+
+def test_singular_matrix_recovered_by_stepping_passes_only_when_asked():
+    assert sim.fatal_line(STEPPED) == "Warning: singular matrix:  check node n.x1.nsg13_lv_nmos#NOI"
+    assert sim.fatal_line(STEPPED, stepped_singular=True) is None
+    # the note may share a line with the models' debug output
+    shared = STEPPED.replace("Note: Dynamic", "OSDI(debug) n.x1Note: Dynamic")
+    assert sim.fatal_line(shared, stepped_singular=True) is None
+    # several singular nodes within one stepping
+    several = STEPPED.replace("Note: Dynamic", "Warning: singular matrix:  check node x1.net_57\nNote: Dynamic")
+    assert sim.fatal_line(several, stepped_singular=True) is None
+    assert sim.fatal_line(several.replace("completed", "failed"), stepped_singular=True) is not None
+
+
+def test_singular_matrix_not_recovered_stays_fatal():
+    failed = STEPPED.replace("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed\n"
+                             "Transient op failed: operating point failed")
+    assert sim.fatal_line(failed, stepped_singular=True) == "Warning: singular matrix:  check node n.x1.nsg13_lv_nmos#NOI"
+    # outside any stepping, as in a transient, a singular matrix voids the run
+    outside = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" \
+              "Warning: singular matrix:  check node n.x2.nsg13_lv_pmos#NOI\nNote: Starting dynamic gmin stepping\n" \
+              "Note: Dynamic gmin stepping completed\n"
+    assert sim.fatal_line(outside, stepped_singular=True) == "Warning: singular matrix:  check node n.x2.nsg13_lv_pmos#NOI"
+    # and another error after a recovered one is still found
+    later = STEPPED + "Error: no such vector zmag\n"
+    assert sim.fatal_line(later, stepped_singular=True) == "Error: no such vector zmag"

@@ -178,8 +178,8 @@ C {lab_pin.sym} 1720 540 0 0 {name=l100 lab=sx}
 C {lab_pin.sym} 1760 570 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 1760 540 0 1 {name=l102 lab=vss}
 T {lane a currents} 2240 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 60 0 0 {name=M24 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {tail reference, 1/6 of M16, 54 uA at tt} 2430 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 60 0 0 {name=M24 l=2u w=320u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail reference, 4/3 of M16, 432 uA at tt} 2430 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2320 90 0 1 {name=l103 lab=ibn_a}
 C {lab_pin.sym} 2280 60 0 0 {name=l104 lab=vpg}
 C {lab_pin.sym} 2320 30 0 1 {name=l105 lab=vdd}
@@ -203,8 +203,8 @@ C {lab_pin.sym} 2280 540 0 0 {name=l116 lab=vpi}
 C {lab_pin.sym} 2320 510 0 1 {name=l117 lab=vdd}
 C {lab_pin.sym} 2320 540 0 1 {name=l118 lab=vdd}
 T {lane b currents} 2800 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2860 60 0 0 {name=M28 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {tail reference, 1/6 of M16, 54 uA at tt} 2990 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 60 0 0 {name=M28 l=2u w=320u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail reference, 4/3 of M16, 432 uA at tt} 2990 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2880 90 0 1 {name=l119 lab=ibn_b}
 C {lab_pin.sym} 2840 60 0 0 {name=l120 lab=vpg}
 C {lab_pin.sym} 2880 30 0 1 {name=l121 lab=vdd}

@@ -43,12 +43,12 @@ C {lab_pin.sym} 40 540 0 0 {name=l14 lab=enb}
 C {lab_pin.sym} 80 570 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 80 540 0 1 {name=l16 lab=vss}
 T {current switches} 560 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 60 0 0 {name=M5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {nmos, the line sits near 0.45 V} 750 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 60 0 0 {name=M5 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pmos, its source rises to pass 432 uA. an nmos lost its overdrive to the body effect at ss_cold} 750 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 640 30 0 1 {name=l17 lab=ibn}
-C {lab_pin.sym} 600 60 0 0 {name=l18 lab=eni}
+C {lab_pin.sym} 600 60 0 0 {name=l18 lab=enb}
 C {lab_pin.sym} 640 90 0 1 {name=l19 lab=vbg}
-C {lab_pin.sym} 640 60 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} 640 60 0 1 {name=l20 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 220 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {pmos, the line sits near 0.9 to 1 V} 750 210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 640 250 0 1 {name=l21 lab=ibv}
@@ -61,20 +61,20 @@ C {lab_pin.sym} 640 410 0 1 {name=l25 lab=vc}
 C {lab_pin.sym} 600 380 0 0 {name=l26 lab=enb}
 C {lab_pin.sym} 640 350 0 1 {name=l27 lab=ibc}
 C {lab_pin.sym} 640 380 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 540 0 0 {name=M8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 540 0 0 {name=M8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {open, the core's source runs into its rail} 750 530 0 0 0.2 0.2 {}
 C {lab_pin.sym} 640 510 0 1 {name=l29 lab=ibi}
-C {lab_pin.sym} 600 540 0 0 {name=l30 lab=eni}
+C {lab_pin.sym} 600 540 0 0 {name=l30 lab=enb}
 C {lab_pin.sym} 640 570 0 1 {name=l31 lab=vbi}
-C {lab_pin.sym} 640 540 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 640 540 0 1 {name=l32 lab=vdd}
 T {tail reference} 1120 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 60 0 0 {name=M9 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half tail unit, drain one pair vgs below vc} 1310 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 60 0 0 {name=M9 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four tail units at their density, 432 uA. its area sets the split of the lanes. drain one pair vgs below vc} 1310 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 30 0 1 {name=l33 lab=nt}
 C {lab_pin.sym} 1160 60 0 0 {name=l34 lab=vbg}
 C {lab_pin.sym} 1200 90 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1200 60 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 220 0 0 {name=M10 l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 220 0 0 {name=M10 l=0.13u w=17.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {at M14's current density in the core} 1310 210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 190 0 1 {name=l37 lab=vbg}
 C {lab_pin.sym} 1160 220 0 0 {name=l38 lab=vc}
