@@ -178,4 +178,4 @@ The bias core's mismatch is shared, so the lanes part only by their own legs and
 Lane switch bits lost to the source's digits
 --------------------------------------------
 
-The first lane_switch run counted 7 and then 23 bit errors on lane a at ss_hot, with eyes of -10 to 53 mV in windows where the function bench opens 130 mV. The PWL source wrote its times with five digits, which put edges 62.5 ps apart at 30 us on the same 3 ns grid, and the transient stepped 110 ps in the windows. The two-lane benches now write eleven digits, and a source tied to nothing bends every 40 ps in the windows, where ngspice then steps.
+The first lane_switch run counted 7 and then 23 bit errors on lane a at ss_hot, with eyes of -10 to 53 mV in windows where the function bench opens 130 mV. The PWL source wrote its times with five digits, which put edges 62.5 ps apart at 30 us on the same 3 ns grid, and the transient stepped 110 ps in the windows. The two-lane benches now write eleven digits. With the times right, the steps of about 110 ps that the edges and the truncation error set in the windows left no error (lane_switch bench, ss_hot and ff_cold).

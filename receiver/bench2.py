@@ -34,10 +34,6 @@ WINDOW_LEAD = 50e-9
 WINDOW_STEP = 0.5e-6
 RISE_WINDOWS = 4
 FALL_WINDOWS = 1
-# the transient's largest step is 10 ns. a source of its own, tied to nothing else, bends every
-# 40 ps in the windows, and ngspice takes a step at every bend, so that the data is stepped there
-# as finely as in the function bench
-WINDOW_POINT = 40e-12
 SETTLE_LIMIT = 20e-6
 
 SUPPLY_BAND = (1e6, 1e9)
@@ -280,16 +276,6 @@ def switch_points():
     return points
 
 
-def step_source():
-    """A source of no load whose corners fall every WINDOW_POINT in the windows."""
-    points = [(0.0, 0.0)]
-    for start in switch_windows():
-        times = np.arange(start - 2 * BIT, data_end("a", 1, start) + 5 * BIT, WINDOW_POINT)
-        points += [(time, 1e-3 * (index % 2)) for index, time in enumerate(times.tolist())]
-        points += [(times[-1] + WINDOW_POINT, 0.0)]
-    return source_line("vstep", "step", "0", points) + "\nrstep step 0 1meg"
-
-
 def bench_lane_switch():
     gains = {state: gains_20mhz(f"lane_switch_gain_{state}", enable_b=value)["a"]
              for state, value in (("off", 0), ("on", 1))}
@@ -299,7 +285,6 @@ def bench_lane_switch():
     body = "\n".join([
         source("a", switch_points()),
         dc_source("b", MEAN),
-        step_source(),
         ".control",
         "save v(outp_a) v(outn_a) v(outp_b) v(outn_b) v(xdut.xlane_b.xcore.vtia) i(lvdd_b)",
         "op",
@@ -323,13 +308,16 @@ def bench_lane_switch():
 
     time, (lane_a, *lane_b) = read_columns("lane_switch.txt", 5)
     errors = compared = 0
+    heights = []
     for start in switch_windows():
         inside = (time >= start - 10 * BIT) & (time <= data_end("a", 1, start) + 5 * BIT)
-        window_errors, count, _ = lane_data(time[inside], lane_a[inside], "a", 1, start)
+        window_errors, count, opening = lane_data(time[inside], lane_a[inside], "a", 1, start)
         errors += window_errors
         compared += count
+        heights.append(opening.height)
     figure("bit_errors_a", errors)
     figure("bits_compared_a", compared)
+    figure("eye_height_a_mv", measure.worst(heights, "min")[0] * 1e3)
 
     references = reference_values("lane_switch_reference.txt", 4)
     bands = [*bench.STARTUP_BANDS_V, bench.STARTUP_CURRENT_SHARE * references[3]]

@@ -52,14 +52,3 @@ def test_switch_windows_lie_about_each_edge_and_the_mean_between():
     for start, after in zip(windows, windows[1:]):
         gap = (times > bench2.data_end("a", 1, start) + 1e-9) & (times < after - 1e-9)
         assert np.allclose(values[gap], stimulus.MEAN)
-
-
-def test_step_source_bends_every_40_ps_inside_the_windows_only():
-    text = bench2.step_source()
-    words = " ".join(line[1:] for line in text.splitlines()[1:] if line.startswith("+ ") and ")" not in line).split()
-    times = np.array([float(word) for word in words[::2]])
-    steps = np.diff(times)
-    assert np.median(steps) == pytest.approx(40e-12, rel=1e-3)
-    start = bench2.switch_windows()[0]
-    inside = (times > start) & (times < bench2.data_end("a", 1, start))
-    assert np.count_nonzero(inside) == pytest.approx((bench2.data_end("a", 1, start) - start) / 40e-12, rel=0.01)
