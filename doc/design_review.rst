@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two readings of the receiver's plan against the specification found the cases below by hand calculation. Rows 1 to 10 are the findings of the first, which were fixed in the plan before design. Rows 11 to 13 are the cases of the second, which held for the plan and were fixed in the design. Rows 14 to 18 are the findings of a review of the landed receiver, each shown by a run or by reading the netlists. Rows 19 to 26 are the cases that a fresh review found against the two changes of the correction path and the bias core. Rows 27 to 30 are the cases that a fresh review found against the cascoded TIA and the changes that came with it. It too was given only the requirement and a description of the change and worked by calculation from the kit's model files, without simulation, and rows 31 to 33 answer findings of a review of the landed receiver's run time, low-frequency peaking and trim span. It was given only the specification and the changed description and worked by calculation from the kit's model cards and process specification, without simulation. Each case is answered here with a run. Each row gives the case, its severity, how the design answers it and the run that covers it. Figures are from the runs named in the last column, on the schematic or the extracted cells as those runs say.
+Two readings of the receiver's plan against the specification found the cases below by hand calculation. Rows 1 to 10 are the findings of the first, which were fixed in the plan before design. Rows 11 to 13 are the cases of the second, which held for the plan and were fixed in the design. Rows 14 to 18 are the findings of a review of the landed receiver, each shown by a run or by reading the netlists. Rows 19 to 26 are the cases that a fresh review found against the two changes of the correction path and the bias core. Rows 27 to 30 are the cases that a fresh review found against the cascoded TIA and the changes that came with it. It too was given only the requirement and a description of the change and worked by calculation from the kit's model files, without simulation, and rows 31 to 33 answer findings of a review of the landed receiver's run time, low-frequency peaking and trim span. It was given only the specification and the changed description and worked by calculation from the kit's model cards and process specification, without simulation. Rows 39 to 43 are the five findings of the review of the two-lane receiver's plan, which was given the specification and the plan's Two-lane receiver section and worked by hand calculation. Each case is answered here with a run. Each row gives the case, its severity, how the design answers it and the run that covers it. Figures are from the runs named in the last column, on the schematic or the extracted cells as those runs say.
 
 Before the repairs of rows 14 to 18, every bench of signoff/rx.toml was run at the two corners that the five locked corners added or changed (``signoff sim signoff/rx.toml BENCH --corner ff_hot`` and ``--corner ss_cold``, on the landed schematics). The noise row missed at ff_hot, where the part trims to code 1, and the gain row held with 0.06 dB to spare at ss_cold.
 
@@ -238,3 +238,28 @@ Before the repairs of rows 14 to 18, every bench of signoff/rx.toml was run at t
      - blocks the model rows once the amplifier is drawn
      - The bench finds one finger of the input pair and one of the mirror's diode by their nets in the netlist that it simulates, with tests on a drawn and a schematic netlist.
      - row model_noise at every corner; tests/test_model.py
+   * - 39
+     - One start-up window for both lanes: lane b enabled while lane a runs gets no window, and its TIA step rides the coupling capacitor onto the splitter's gate and decays with R_b C_c = 2.4 us, or a retriggered window shorts lane a's R_b, R_ref and filter resistors for 1.4 to 1.9 us.
+     - blocks start-up and the running lane's data
+     - Each bias leg has its own window timer, reset while its lane is off and started by its own enable, with its own st and stb, and the core runs while either enable is high (a static NOR and inverter). The window closes about 5 us after the enable, past the lane's current ramp. Lane b settles in 3.6 us at ss_hot and 2.3 us at ff_cold while lane a carries PRBS7 with no error (design notes, Two-lane receiver).
+     - rows lane_switch, lane_switch_settle at ss_hot and ff_cold; startup2 at every corner
+   * - 40
+     - Per-lane switches on shared voltage lines: lane b's 1.5 to 2.5 pF of clamped tail gates pull a shared vbn from 0.456 to 0.2 V when joined, and lane a's tails and TIA current dip for tens of bits.
+     - blocks the running lane's data
+     - The core sends each leg four currents and no voltage: the tail reference, the splitter reference, the vc sink and the iref copy. Each leg builds its lane's vbn, vbp, vb and vbi on its lane's supply, and its enable cuts its own four currents with PMOS switches and clamps its own lines. Lane a's 20 MHz gain moves by 0.0001 dB between lane b off and on at ss_hot and ff_cold.
+     - rows lane_switch and lane_switch_gain at ss_hot and ff_cold, both edges of en_b
+   * - 41
+     - Shared supply: the victim's inverter TIA turns supply bounce into 0.42 uA/mV of input current at low frequency and about 1 uA/mV near 500 MHz, and a 2 nH wire with undamped decoupling peaks at 20 to 100 Ohm, while an 8 mA enable step faster than 1 ns rings 16 to 36 mV.
+     - blocks crosstalk and the running lane's eye
+     - Each lane has its own vdd and vss pads. Each lane carries 200 pF of MIM decoupling in series with 2.0 Ohm of rsil, near sqrt(L/C) = 2.6 Ohm of its 1.4 nH supply loop. The leg's ramp (R2 into C1 and the tail gates) brings a lane's 8 mA up over about 1.6 us. The benches feed every supply through a bond wire of 1 nH and 0.2 Ohm with 0.3 nH to its neighbour and a 0.5 pF pad.
+     - rows supply_coupling and crosstalk at every corner; lane_switch
+   * - 42
+     - A crosstalk budget of -40 dB leaves 1 uApp at the victim with a 100 uApp aggressor, which costs about 1 uApp of sensitivity.
+     - costs sensitivity
+     - The crosstalk row allows 0.2 uApp referred to the victim's input with the aggressor at 100 uApp (-54 dB), with the victim's own data present. The model takes that budget as a bounded interferer at the decision: 4.07 uApp at ss_cold against 3.86 for one lane (model bench, sensitivity_two_lane_uapp).
+     - row crosstalk at every corner; model bench
+   * - 43
+     - Voltage-referenced tails across two lanes: each mV of vss difference moves a lane's tail current about 1%, and 0.5 Ohm of shared rail moves the running lane's gain by about 0.6 dB when the other switches, in a window of which half a step, drift and table error already use 0.79 dB.
+     - costs the gain window
+     - Per-lane legs and supplies (rows 40 and 41). The tester reads both lanes with both enabled, picks the code that minimises the larger error and refuses lanes more than 0.8 dB apart (receiver/trim.py, trim_two_lanes, with tests). The lanes' split over the kit's mismatch is its own row, with the share of parts that a normal law of that split puts beyond 0.8 dB. The model's two-lane yield, which draws the shared core's mismatch once a part and each lane's apart, is a function with tests (receiver/model.py, trim_yield_two_lanes) that no bench runs yet, since the single receiver's model bench has no split and the two-lane configuration has no fitted model.
+     - rows gain2, gain2_accepted at every corner; lane_split at tt; lane_switch_gain; tests/test_trim2.py

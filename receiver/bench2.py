@@ -469,6 +469,16 @@ def bench_supply_coupling():
     figure("transfer_ohm", measure.worst(transfer, "max")[0])
 
 
+def beyond_share(mean, sigma, limit):
+    """Share of a normal law of this mean and sigma that lies further than limit from zero."""
+    for name, value in (("mean", mean), ("sigma", sigma), ("limit", limit)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SimError(f"{name} is not a finite number: {value!r}")
+    if sigma <= 0 or limit <= 0:
+        raise SimError(f"sigma {sigma!r} and limit {limit!r} must be positive")
+    return sum(0.5 * math.erfc((sign * limit - mean) * sign / (sigma * math.sqrt(2))) for sign in (1, -1))
+
+
 def bench_split():
     # the bias core is shared and its mismatch moves both lanes alike, so the split between the lanes
     # comes from their own legs and chains; the tester reads them at 1.2 V and 27 C
@@ -486,6 +496,7 @@ def bench_split():
     figure("split_sigma_db", sigma)
     figure("split_3sigma_db", abs(mean) + 3 * sigma)
     figure("split_largest_db", max(abs(value) for value in splits))
+    figure("split_refused_pct", 100 * beyond_share(mean, sigma, trim.LANE_SPLIT_DB))
 
 
 BENCHES = {"function2": bench_function2, "gain2": bench_gain2, "crosstalk": bench_crosstalk,

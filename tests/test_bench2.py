@@ -52,3 +52,19 @@ def test_switch_windows_lie_about_each_edge_and_the_mean_between():
     for start, after in zip(windows, windows[1:]):
         gap = (times > bench2.data_end("a", 1, start) + 1e-9) & (times < after - 1e-9)
         assert np.allclose(values[gap], stimulus.MEAN)
+
+
+def test_beyond_share_of_a_normal_law():
+    assert bench2.beyond_share(0.0, 1.0, 1.959964) == pytest.approx(0.05, rel=1e-4)
+    assert bench2.beyond_share(0.0, 0.5, 1.959964) == pytest.approx(9.0e-5, rel=0.02)
+    # a shifted law, in both directions, loses most past its own side
+    right = bench2.beyond_share(0.5, 0.25, 0.8)
+    assert right == pytest.approx(0.5 * __import__("math").erfc(1.2 / 2 ** 0.5), rel=1e-6)
+    assert bench2.beyond_share(-0.5, 0.25, 0.8) == pytest.approx(right)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 0.0, 0.8), (0.0, -1.0, 0.8), (0.0, 1.0, 0.0), (float("nan"), 1.0, 0.8),
+                                       (None, 1.0, 0.8), ("0", 1.0, 0.8)])
+def test_beyond_share_refuses_bad_input(arguments):
+    with pytest.raises(SimError):
+        bench2.beyond_share(*arguments)
