@@ -3,6 +3,8 @@ Bias cell
 
 The bias cell sets every current of the receiver from a constant-gm core whose gm-setting devices have the length of the signal pairs and the current density of the splitter's pair, so that each pair's gm times its rppd load holds over temperature and supply after trim. It also passes the external reference current to the error amplifier, biases the replica of the TIA's PMOS, sets the phase splitter's gate reference and times the start-up window. The cell draws 956 uA from its own vdd pin at tt, 1007 uA in all with the 50 uA reference.
 
+The two-lane receiver splits this cell into a shared core (bias_core) and a leg for each lane (bias_leg), which are described in the design notes (Two-lane receiver).
+
 Ports
 -----
 

@@ -285,6 +285,13 @@ The procedure raises ``TrimError`` and returns no code when a reading is missing
 
 The trim bench runs this procedure on the transistor receiver at every corner. The trim table row holds the drawn array's 16 steps at the tester condition within 0.17 dB of the shipped table at every corner (trim bench, extracted), half a step is about 0.15 dB.
 
+Two-lane trim
+~~~~~~~~~~~~~
+
+In the two-lane receiver one code serves both lanes, and the procedure is ``receiver.trim.trim_two_lanes(measure_a, measure_b)``. Both lanes are enabled, as they ship, and each lane is read as in steps 1 and 2 above. Each lane's gain at code 8 is taken from its two readings, and the procedure returns the code that minimises the larger of the two lanes' predicted errors from 78 dBOhm, the lower code on a tie. It raises ``TrimError`` and returns no code when a reading of either lane fails the checks above (the message names the lane), when the lanes' gains at code 8 differ by more than 0.8 dB, and when no code brings both lanes within 1.5 dB of 78 dBOhm. The result ``TwoLaneTrim`` holds the code, both lanes' gains at code 8 and at the chosen code, and the four readings.
+
+The gain2 bench runs this procedure on the two-lane transistor receiver at every corner, with both lanes driven at once. Both lanes read 78.17 to 78.39 dBOhm after trim (design notes, Two-lane receiver, with the run).
+
 Layout
 ------
 

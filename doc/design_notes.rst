@@ -666,10 +666,214 @@ The bandwidth row is read at the code that the nominal part of each corner picks
 
 The lever was the band limit in the gain cells. Their MIMs were sized as 125 fF each way on the schematic's 10 fF estimate of output wiring, and the drawn cell carries 50 fF on each output (mostly the pair's drain strips against the tail) and 8 fF between them. With the drawn gain cells and 9 um MIMs the receiver read 628.4 MHz at ss_hot, code 10, against 682.7 MHz with the schematic gain cells. At 7 um (79 fF) the span at ss_hot ran from code 6 to code 14 with 583.6 MHz at code 14. At 6 um (59 fF) it reads 619.5 MHz there, 659.6 MHz at code 13 and 755.7 MHz at code 10 (ac bench, ss_hot, every cell extracted, .ci/run on da3649b). The 9 um and 7 um figures are from ``signoff sim signoff/rx.toml ac --corner ss_hot`` on those sizes, every cell extracted. The cost is noise above 1 GHz, which the stretch row of sensitivity sees. Less coupling from the units' mid nodes to out would buy the same bandwidth in the array instead, and was not tried.
 
+Two-lane receiver
+-----------------
+
+receiver2 (spice/receiver2.spice) holds one bias core, one trim word and two lanes, each lane the single receiver's chain of drawn cells (input core, two gain cells, offset loop) with its own bias leg, enable and supply pads. The core takes its supply from lane a's pads. Its figures below are from ``signoff run signoff/rx2.toml`` in the .ci/run on a clean clone of commit RUN2, with every lane cell extracted and the two new bias leaves, bias_core and bias_leg, simulated from their schematics, since they are not drawn yet.
+
+Current-sent bias
+~~~~~~~~~~~~~~~~~
+
+bias_core is the single receiver's constant-gm core, its start-up and iref input, with the enable replaced by a static NOR of en_a and en_b and an inverter, so the core runs while either lane is enabled and a change of one enable cannot glitch it. It sends each lane four currents and no voltage line: the tail reference (432 uA at tt, from a PMOS at 4/3 of the core's mirror), the splitter reference (54 uA), the sink that sets vc (54 uA) and a copy of iref (50 uA). bias_leg builds the lane's lines from them on the lane's own supply: vbn from four tail units' width at the tail units' current density, with its drain held one pair VGS below vc as in the single receiver, vbp from the TIA replica, vb from R3 and its diode, and vbi from the error amplifier's tail unit as a diode. A lane's enable opens PMOS switches in its four lines, so the core's sources run into their rails and carry nothing, and clamps its own lines off. Enabling or disabling a lane therefore touches no line of the other. The NMOS switch first used for the tail reference lost its overdrive to the body effect at ss_cold (design failures, Lane gain 4.8 dB low at ss_cold).
+
+In the leg, vbn reaches the tails through R2 (rhigh, 20 um by 0.5 um) into C1 (a 30 um MIM) and the lane's 2 pF of tail gates, a time constant of about 0.18 us. The tails' currents follow vbn above their threshold, and the TIA's follows through the replica and its own gate filter, so a lane's 8 mA rise over about 1.6 us (10 to 90% at tt) and fall over about 0.3 us, which the package's 1 nH wires turn into microvolts.
+
+Each leg has its own start-up window. M18 (w = 0.5 um, l = 7.5 um), on the replica's gate, charges C2 (35 um MIM) from the moment the lane's currents arrive, and the window closes when C2 crosses the first inverter, about 5 us after the lane's enable at tt, past the ramp. C2 is held discharged while the lane is off, so each enable starts its own window and no enable reaches the other lane's window switches. The single receiver's 1.5 us window closed here before lane b's TIA had settled (design failures, Lane b unsettled long after its enable).
+
+Supply and crosstalk
+~~~~~~~~~~~~~~~~~~~~
+
+Every two-lane bench feeds each supply pad through a bond wire of 1 nH and 0.2 Ohm, each wire coupled by 0.3 nH to its neighbour in the pad order vdd_a, vss_a, vdd_b, vss_b, with 0.5 pF on each vdd pad and 50 Ohm of substrate, estimated, between the lanes' ties (benches/fixture2.sp). A lane's supply loop is L = 2 (1 nH - 0.3 nH) = 1.4 nH. Each lane carries C_d = 200 pF of MIM decoupling in series with R_d = 2.0 Ohm of rsil, near sqrt(L/C_d) = 2.6 Ohm, which damps the loop's resonance at 1/(2 pi sqrt(L C_d)) = 300 MHz.
+
+The aggressor's photocurrent i_a and its TIA's PMOS current, which swings about 1.1 i_a by the plan's review, flow through lane a's supply loop. The mutual inductance M between vss_a and vdd_b induces jwM i_wire in lane b's loop, which lane b's decoupling divides down, so lane b's supply moves by v_b = Z_ba i_a, where Z_ba is the transfer impedance of the supply_coupling row. The victim's inverter TIA turns its supply into input current with a gain g_s of about 0.42 uA/mV at low frequency and 1 uA/mV near 500 MHz (its PMOS gate is held to the input by C_p, so the supply step appears across M2's gate), and the crosstalk referred to the victim's input is
+
+    i_x = g_s Z_ba 1.1 i_a
+
+With Z_ba at its largest, 1.0 Ohm at ss_cold, and 100 uApp, this gives up to 0.11 uApp near 500 MHz, against 0.077 to 0.098 uApp from the transient of the crosstalk row, whose PRBS7 spectrum falls off toward its 1 GHz null. An ac run of lane a's input to lane b's output showed that the mutual inductance carries almost all of it: without it the coupling falls by 20 dB, while removing the substrate resistor or the trim drivers' 1 kOhm moved it by under 0.6 dB (ac runs at tt, not kept as benches). With 100 pF and 2.6 Ohm the supply resonance sat near 450 MHz and the crosstalk read 0.214 uApp at tt (design failures, Crosstalk over its budget with 100 pF of decoupling).
+
+The model takes the crosstalk budget, 0.2 uApp at the victim's input, as a bounded interferer at the decision, which takes half its peak-to-peak from every bit's margin: 4.07 uApp at ss_cold against 3.86 uApp for one lane (model bench of signoff/rx.toml in the same run, sensitivity_two_lane_uapp).
+
+Shared trim
+~~~~~~~~~~~
+
+One trim word serves both lanes. The tester reads both lanes with both enabled at 20 MHz and 5 and 10 uA, each lane's gain from its two readings as for one lane, and picks the code that minimises the larger of the two lanes' predicted errors (receiver/trim.py, trim_two_lanes). It refuses a part whose lanes differ by more than 0.8 dB at code 8 or for which no code brings both within 1.5 dB of 78 dBOhm. The bias core's mismatch is common to the lanes, so they part only by their legs and chains. The split bench reads the lanes' difference over 16 seeds of the kit's mismatch at the tester condition. With the single receiver's half tail unit as M9 the split was 1.34 dB at 3 sigma, and M9 went to eight such units' width at the same density (design failures, Lane split over its row).
+
+Rows
+~~~~
+
+.. list-table:: Two-lane rows (signoff run signoff/rx2.toml, lane cells extracted, bias_core and bias_leg schematic)
+   :header-rows: 1
+
+   * - Row, figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Bits in error, both lanes (of 254)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Eye height, lane a and lane b alike (mV)
+     - 
+     - 138.6
+     - 139.8
+     - 152.4
+     - 155.5
+     - 144.6
+   * - Code chosen for both lanes on the tester
+     - 
+     - 11
+     - 11
+     - 9
+     - 9
+     - 10
+   * - Lanes' split at code 8 on the tester (dB), refused above 0.8
+     - 
+     - 0.001
+     - 0.001
+     - 0.002
+     - 0.001
+     - 0.000
+   * - Transimpedance after the shared trim, lane a (dBOhm)
+     - 76.5 to 79.5
+     - 78.25
+     - 78.39
+     - 78.17
+     - 78.36
+     - 78.22
+   * - Transimpedance after the shared trim, lane b (dBOhm)
+     - 76.5 to 79.5
+     - 78.25
+     - 78.39
+     - 78.17
+     - 78.36
+     - 78.22
+   * - Crosstalk referred to lane b's input, lane a at 100 uApp (uApp)
+     - 0.2 or less
+     - 0.082
+     - 0.077
+     - 0.092
+     - 0.098
+     - 0.079
+   * - Crosstalk (dB)
+     - 
+     - -61.7
+     - -62.3
+     - -60.7
+     - -60.2
+     - -62.0
+   * - Lane a's bits in error while en_b rises and falls (of 635)
+     - 0
+     - 
+     - 0
+     - 
+     - 0
+     - 
+   * - Lane a's 20 MHz gain, lane b off against on (dB)
+     - under 0.2
+     - 
+     - 0.0001
+     - 
+     - 0.0001
+     - 
+   * - Lane b's settling after its enable, lane a running (us)
+     - 20 or less
+     - 
+     - 3.61
+     - 
+     - 2.32
+     - 
+   * - Slowest settling after power-up and after enable (us)
+     - 20 or less
+     - 3.16
+     - 3.63
+     - 2.28
+     - 2.34
+     - 3.66
+   * - Power, both lanes on (mW)
+     - 22 or less at tt
+     - 21.80
+     - 18.47
+     - 22.54
+     - 28.42
+     - 20.55
+   * - Power, lane a alone (mW)
+     - 
+     - 11.36
+     - 9.63
+     - 11.76
+     - 14.78
+     - 10.70
+   * - Supply current, both lanes off (uA)
+     - 20 or less
+     - 4.31
+     - 4.38
+     - 4.71
+     - 5.69
+     - 17.41
+   * - Transfer impedance between the lanes' supplies, 1 MHz to 1 GHz (Ohm)
+     - 2 or less
+     - 0.786
+     - 0.626
+     - 1.018
+     - 1.004
+     - 0.622
+   * - Lane a's own supply impedance, peak (Ohm)
+     - 
+     - 3.18
+     - 3.12
+     - 3.60
+     - 3.58
+     - 3.10
+   * - At (MHz)
+     - 
+     - 335
+     - 631
+     - 335
+     - 335
+     - 668
+   * - Lane b's own supply impedance, peak (Ohm)
+     - 
+     - 3.14
+     - 3.07
+     - 3.55
+     - 3.52
+     - 3.06
+   * - At (MHz)
+     - 
+     - 335
+     - 631
+     - 316
+     - 316
+     - 631
+   * - Lanes' split over 16 mismatch seeds, 3 sigma (dB)
+     - 0.8 or less
+     - 0.641
+     - 
+     - 
+     - 
+     - 
+   * - Parts beyond 0.8 dB of split, normal law (%)
+     - 
+     - 0.0086
+     - 
+     - 
+     - 
+     -
+
+The lanes read alike at every corner because the corners carry no mismatch. The lane split row holds them apart at the tester condition, and its normal law puts 0.0086% of parts beyond the tester's refusal at 0.8 dB. Power with both lanes on is 21.80 mW at tt against 22. Lane a alone with the core draws 11.36 mW, so lane b with its leg and its share of the core adds 10.44 mW, against 10.97 mW for the single receiver. The supply current with both lanes off is leakage and binds at ff_hot, 17.41 uA against 20.
+
 Sign-off run time
 -----------------
 
 Every after-trim bench first runs the trim procedure, whose two 20 MHz readings are transients of the whole receiver. At a 20 ps step they took about 140 s each at tt. At 200 ps (250 samples a period) the 10 uA reading moved from 86.6618 to 86.6607 mV (0.001%), against 86.6547 mV at 250 ps and 86.6331 mV at 500 ps, and the code and gain at tt stayed 6 and 78.02 dBOhm (trim bench, landed receiver). The PRBS7 decks step at 25 ps with 125 ps edges. At tt, code 6, the 5, 10, 20 and 25 ps steps gave 0 errors of 254 bits, eye heights of 153.999, 153.960, 153.997 and 154.040 mV and the same 0.97 UI width, in 421, 238, 141 and 107 s (landed receiver). The trim table is its own bench, so that the trim-array fault reruns only the 16-code table, and the start-up and offset-filter faults rerun the start-up and offset-loop benches, the shortest that catch them.
+
+The two-lane benches run with ngspice's klu solver (design failures, Two-lane transients with the default solver) and keep their transients to one PRBS7 period after the run-in, 155 ns. The lane switch bench steps up to 10 ns between lane a's windows, and took about 450 s at ss_hot and at ff_cold while other runs shared the machine. ``signoff run signoff/rx2.toml`` took 829 s whole, 753 s for its rows and 75 s for its planted fault, with two more lane switch runs beside it. .ci/run starts the four configurations side by side, so that the long model and lane switch runs of one fill the cores that another leaves idle.
 
 Junction areas and wire loads
 -----------------------------

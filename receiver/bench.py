@@ -214,16 +214,21 @@ BENCHES = {"trim": bench_trim, "table": bench_table, "ac": bench_ac, "noise": be
            "offset-loop-post": post_offset_loop, "startup-post": post_startup}
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description="run one command bench of the receiver")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+def run_bench(benches, description, arguments=None):
+    """Run the bench named on the command line; a failed simulation or measurement exits 1."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("bench", choices=sorted(benches))
     options = parser.parse_args(arguments)
     try:
-        BENCHES[options.bench]()
+        benches[options.bench]()
     except (SimError, measure.MeasureError, trim.TrimError) as error:
         print(f"{options.bench}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(arguments=None):
+    return run_bench(BENCHES, "run one command bench of the receiver", arguments)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import re
@@ -505,15 +504,7 @@ BENCHES = {"function2": bench_function2, "gain2": bench_gain2, "crosstalk": benc
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="run one bench of the two-lane receiver")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    options = parser.parse_args(arguments)
-    try:
-        BENCHES[options.bench]()
-    except (SimError, measure.MeasureError, trim.TrimError) as error:
-        print(f"{options.bench}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return bench.run_bench(BENCHES, "run one bench of the two-lane receiver", arguments)
 
 
 if __name__ == "__main__":

@@ -62,7 +62,67 @@ The figures below are from `.ci/run` on a clean clone of commit da3649b, whose `
 
 `signoff run signoff/input_core.toml` and `signoff run signoff/output_stage.toml` judge the drawn cells: zero DRC errors and an LVS match for every cell, the TIA loop's phase margin on the extracted input core and bias (54.7 to 57.6 degrees, worst at ss_cold, code 8) and the offset loop's on every extracted cell (66.8 to 85.1 degrees, worst at ff_cold). The crossings of the ranges that the locked corners leave out are a longer sweep, sweeps/crossings.toml, run by `make crossings` and recorded in doc/crossings.rst: every row is met there, with a TIA margin of 52.0 degrees at ss_cold_wcs. Baseline wander over runs of 72 equal bits is a second sweep, sweeps/wander.toml (`make wander`), recorded in the design notes on an earlier commit.
 
-The stretch row of sensitivity is not met after three recorded attempts (design notes, Sensitivity), and the locked row carries them as out of reach. Its best figure was 3.80 uApp at ss_cold on commit b5cddb3. The present receiver reads 3.86 uApp there, because the gain cells' band limit was cut to hold the bandwidth over the trim spread (design notes, Bandwidth over the trim spread). The row is printed and gates nothing. Rows not yet met or built are listed with their reasons in `signoff/pending`, which CI prints. It holds the two-lane receiver and its two bias leaves, which are not built yet.
+The stretch row of sensitivity is not met after three recorded attempts (design notes, Sensitivity), and the locked row carries them as out of reach. Its best figure was 3.80 uApp at ss_cold on commit b5cddb3. The present receiver reads 3.86 uApp there, because the gain cells' band limit was cut to hold the bandwidth over the trim spread (design notes, Bandwidth over the trim spread). The row is printed and gates nothing. Rows not yet met or built are listed with their reasons in `signoff/pending`, which CI prints. It holds the two-lane receiver's bias leaves, bias_core and bias_leg, which are drawn in xschem and simulated from their schematics but not laid out yet.
+
+## Two-lane receiver
+
+receiver2 (spice/receiver2.spice) is a two-lane macro for a two-lane link: one bias core and one trim word shared by two lanes, each lane the receiver's chain of drawn cells with its own bias leg, enable and supply pads. The core sends each lane's leg four currents and no voltage, and each leg builds its lane's bias lines on its lane's supply, ramps its lane's currents over about 1.6 us and opens its lane's own start-up window. Each lane carries 200 pF of MIM decoupling damped by 2 Ohm of rsil. The design notes (Two-lane receiver) give the bias, the windows and the supply and crosstalk path.
+
+```
+        iref   en_a  en_b                 trim3..trim0 (shared)
+          |      |     |                        |
+       +--bias_core----+  (lane a's pads)       |
+       | core, start-up, en_a OR en_b           |
+       +----+-----------------------+           |
+            | 4 currents            | 4 currents|
+      bias_leg (en_a)          bias_leg (en_b)  |
+      vbn vbp vb vbi st stb    vbn vbp vb vbi st stb
+            |                       |           |
+iin_a --> lane a --> outp_a, outn_a |           |
+          (vdd_a, vss_a, 200 pF)    |           |
+iin_b ------------------------> lane b --> outp_b, outn_b
+                                (vdd_b, vss_b, 200 pF)
+```
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| iin_a, iin_b | input | each lane's photodiode anode |
+| outp_a, outn_a, outp_b, outn_b | output | each lane's differential output, CDR-loaded |
+| trim3 to trim0 | input | one gain-trim code for both lanes |
+| en_a, en_b | input | each lane's enable, CMOS static; the core runs while either is high, both low power the macro down |
+| iref | input | 50 uA into the pin, as the single receiver |
+| vdd_a, vss_a, vdd_b, vss_b | supply | each lane's own pads, 1.14 to 1.26 V; the bias core takes lane a's |
+
+Shared: the bias core with its start-up and iref input, and the trim word. Each lane's own: its bias leg (tail reference, TIA replica, splitter reference, error-amplifier tail, start-up window, enable switches and clamps, ramp), its chain, its decoupling and its supply pads. The tester reads both lanes with both enabled and sets one code for both (receiver/trim.py, trim_two_lanes), refusing lanes more than 0.8 dB apart.
+
+The rows are the project's own, since the specification names none for the second channel, and are judged by `signoff run signoff/rx2.toml` at the single receiver's five corners. Every bench feeds each supply pad through a bond wire of 1 nH and 0.2 Ohm with 0.3 nH to its neighbour and a 0.5 pF pad. The figures below are from `signoff run signoff/rx2.toml` on commit RUN2, with every lane cell extracted and the two new bias leaves simulated from their schematics, since they are not drawn yet. lane_switch runs at ss_hot and ff_cold, where lane b's ramp is slowest and fastest, because it is the longest two-lane transient. Lane a carries one PRBS7 period at each edge of en_b and every 0.5 us over lane b's ramp there.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| Bits in error, both lanes (of 254) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Eye height, lane a and lane b alike (mV) |  | 138.6 | 139.8 | 152.4 | 155.5 | 144.6 |
+| Code chosen for both lanes on the tester |  | 11 | 11 | 9 | 9 | 10 |
+| Lanes' split at code 8 on the tester (dB), refused above 0.8 |  | 0.001 | 0.001 | 0.002 | 0.001 | 0.000 |
+| Transimpedance after the shared trim, lane a (dBOhm) | 76.5 to 79.5 | 78.25 | 78.39 | 78.17 | 78.36 | 78.22 |
+| Transimpedance after the shared trim, lane b (dBOhm) | 76.5 to 79.5 | 78.25 | 78.39 | 78.17 | 78.36 | 78.22 |
+| Crosstalk referred to lane b's input, lane a at 100 uApp (uApp) | 0.2 or less | 0.082 | 0.077 | 0.092 | 0.098 | 0.079 |
+| Crosstalk (dB) |  | -61.7 | -62.3 | -60.7 | -60.2 | -62.0 |
+| Lane a's bits in error while en_b rises and falls (of 635) | 0 |  | 0 |  | 0 |  |
+| Lane a's 20 MHz gain, lane b off against on (dB) | under 0.2 |  | 0.0001 |  | 0.0001 |  |
+| Lane b's settling after its enable, lane a running (us) | 20 or less |  | 3.61 |  | 2.32 |  |
+| Slowest settling after power-up and after enable (us) | 20 or less | 3.16 | 3.63 | 2.28 | 2.34 | 3.66 |
+| Power, both lanes on (mW) | 22 or less at tt | 21.80 | 18.47 | 22.54 | 28.42 | 20.55 |
+| Power, lane a alone (mW) |  | 11.36 | 9.63 | 11.76 | 14.78 | 10.70 |
+| Supply current, both lanes off (uA) | 20 or less | 4.31 | 4.38 | 4.71 | 5.69 | 17.41 |
+| Transfer impedance between the lanes' supplies, 1 MHz to 1 GHz (Ohm) | 2 or less | 0.786 | 0.626 | 1.018 | 1.004 | 0.622 |
+| Lane a's own supply impedance, peak (Ohm) |  | 3.18 | 3.12 | 3.60 | 3.58 | 3.10 |
+| At (MHz) |  | 335 | 631 | 335 | 335 | 668 |
+| Lane b's own supply impedance, peak (Ohm) |  | 3.14 | 3.07 | 3.55 | 3.52 | 3.06 |
+| At (MHz) |  | 335 | 631 | 316 | 316 | 631 |
+| Lanes' split over 16 mismatch seeds, 3 sigma (dB) | 0.8 or less | 0.641 |  |  |  |  |
+| Parts beyond 0.8 dB of split, normal law (%) |  | 0.0086 |  |  |  |  |
+
+The model takes the crosstalk budget of 0.2 uApp as a bounded interferer at the decision: the sensitivity at ss_cold is 4.07 uApp against 3.86 uApp for one lane (model bench, stretch figure, printed only).
 
 ## Use
 
@@ -78,7 +138,7 @@ The tests of the trim procedure, the measurements and the bench support:
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/rx.toml` runs every bench at every corner and holds each figure to the specification's limits, copied unchanged from the locked files. `signoff run signoff/input_core.toml` and `signoff run signoff/output_stage.toml` judge the drawn cells and the two loops on their extracted netlists. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. In the run quoted above rx.toml, input_core.toml and output_stage.toml signed off with SIGNOFF PASS, with all five planted faults caught. The stretch row of sensitivity is printed as missed and gates nothing. signoff/rx2.limits.toml is the locked copy for the two-lane receiver, which no configuration includes yet because it is not built (signoff/pending).
+The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/rx.toml` runs every bench at every corner and holds each figure to the specification's limits, copied unchanged from the locked files. `signoff run signoff/input_core.toml` and `signoff run signoff/output_stage.toml` judge the drawn cells and the two loops on their extracted netlists. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. In the run quoted above rx.toml, input_core.toml and output_stage.toml signed off with SIGNOFF PASS, with all five planted faults caught. The stretch row of sensitivity is printed as missed and gates nothing. `signoff run signoff/rx2.toml` judges the two-lane receiver on its own rows, with the locked corners of signoff/rx2.limits.toml.
 
 CI runs `.ci/run`: it installs what it uses, builds every netlist and layout from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. The last whole run of `.ci/run` on a clean clone (commit da3649b, HOME an empty folder, ../shared beside it) passed in 1563 s on this machine (8 cores): about 3.5 minutes for the input core, half a minute for the output stage, 13.5 for the receiver's rows and 8.5 for its three planted faults. After the ac bench began to keep each code's response in its own file and the documents were brought up to date, `.ci/run` ran whole again on a clean clone of commit 1662abf and passed in 1492 s, and after a refactor of the trim procedure's code choice on a clean clone of d8d3e6f in 1211 s, both with values.csv of rx identical to the run on da3649b. The run times differ with the machine's other load. The receiver's rows take longer than the 9 minutes of the run on b5cddb3, because every cell is now extracted and the ac bench reads the bandwidth at up to nine codes.
 
@@ -91,10 +151,10 @@ ngspice 45, xschem, Magic, KLayout's Python module (in PYTHON_EXE), the IHP SG13
 | Folder | Content |
 | --- | --- |
 | xschem/ | leaf cells and their symbols |
-| spice/ | hand-written levels above the leaf cells: input_core, offset_loop, receiver |
+| spice/ | hand-written levels above the leaf cells: input_core, offset_loop, receiver, receiver2 |
 | layout/ | Magic Tcl scripts of the drawn cells, the GDS finishing step and the picture script |
-| benches/ | ngspice decks and the testbench fixture, block benches in benches/blocks, the model's block runs in benches/model |
-| receiver/ | trim procedure, measurements, bench support, levels run, drift run, block bench runners, the Python model, its bench, records and plots, the wander measurement |
+| benches/ | ngspice decks and the testbench fixtures of both receivers (the two-lane one with its package model), block benches in benches/blocks, the model's block runs in benches/model |
+| receiver/ | trim procedure (one lane and two), measurements, bench support of both receivers, levels run, drift run, block bench runners, the Python model, its bench, records and plots, the wander measurement |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | sweeps/ | longer sweeps outside CI: the crossings of the ranges and the baseline wander |
 | tests/ | pytest, with planted faults in tests/faults |
