@@ -179,3 +179,9 @@ Lane switch bits lost to the source's digits
 --------------------------------------------
 
 The first lane_switch run counted 7 and then 23 bit errors on lane a at ss_hot, with eyes of -10 to 53 mV in windows where the function bench opens 130 mV. The PWL source wrote its times with five digits, which put edges 62.5 ps apart at 30 us on the same 3 ns grid, and the transient stepped 110 ps in the windows. The two-lane benches now write eleven digits. With the times right, the steps of about 110 ps that the edges and the truncation error set in the windows left no error (lane_switch bench, ss_hot and ff_cold).
+
+Crosstalk read from the time grid
+---------------------------------
+
+With the two-lane PRBS7 runs at a 50 ps step, the crosstalk row read 0.527 uApp at tt, against 0.082 at 25 ps. The row is the difference of lane b's output in two runs, and the victim's own edges rise at about 1.6 mV/ps, so a few picoseconds of difference between the two runs' time grids read as millivolts. At 12.5 ps the difference is 0.446 mVpp against 0.575 at 25 ps, and at the victim's decision instants 0.387 against 0.393 mVpp. The crosstalk runs keep 25 ps, where the row reads about 30% above the converged figure, and the other two-lane PRBS7 runs step at 50 ps.
+

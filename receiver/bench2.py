@@ -21,17 +21,18 @@ SWING = stimulus.SWING
 AGGRESSOR_SWING = 100e-6
 MEAN = stimulus.MEAN
 CODE = trim.NOMINAL_CODE
-TESTER_AMPLITUDES = (trim.AMPLITUDE_LOW_A, trim.AMPLITUDE_HIGH_A)
+# two 20 MHz periods after the single receiver's settling time
+TESTER_STOP = 200e-9
 
 # en_b rises here and falls after lane b has had the 20 us that it may take to settle. lane a
-# carries one PRBS7 period at each edge and every 0.5 us over lane b's ramp, its mean between
+# carries one PRBS7 period at each edge and every 0.6 us over lane b's ramp, its mean between
 # them: a continuous pattern over the 2 us ramp takes hours of two-lane transient
 EN_B_RISE = 30e-6
 EN_B_FALL = 52e-6
 SWITCH_STOP = 52.5e-6
 WINDOW_LEAD = 50e-9
-WINDOW_STEP = 0.5e-6
-RISE_WINDOWS = 4
+WINDOW_STEP = 0.6e-6
+RISE_WINDOWS = 3
 FALL_WINDOWS = 1
 SETTLE_LIMIT = 20e-6
 
@@ -159,18 +160,34 @@ def gains_20mhz(name, code=CODE, header_text=None, **values):
 
 # benches
 
+# the two-lane PRBS7 runs step at 50 ps, twice the single receiver's, which their bit counts allow.
+# the crosstalk is the difference of two runs, in which the victim's edges at 1.6 mV/ps turn the
+# runs' different time grids into difference, so it keeps 25 ps
+STEP = "50p"
+CROSSTALK_STEP = "25p"
+POWER_FROM = 20e-9
+POWER_TO = 60e-9
+
+
 def bench_function2():
     stop = max(data_end(lane) for lane in LANES) + 3 * BIT
     body = "\n".join([
         source("a", data_points("a", SWING)),
         source("b", data_points("b", SWING)),
         ".control",
-        "save v(outp_a) v(outn_a) v(outp_b) v(outn_b)",
-        f"tran 25p {stop:.4g} 0 25p",
+        "save v(outp_a) v(outn_a) v(outp_b) v(outn_b) i(vsupply)",
+        f"tran {STEP} {stop:.4g} 0 {STEP}",
+        f"meas tran both_current avg i(vsupply) from={POWER_FROM:g} to={POWER_TO:g}",
+        "echo \"power both $&both_current\"",
         "wrdata function2.txt v(outp_a)-v(outn_a) v(outp_b)-v(outn_b)",
         ".endc",
     ])
-    run("function2", deck2("two lanes: uncorrelated PRBS7 at 1 Gb/s and 20 uApp, code 8", body))
+    log = run("function2", deck2("two lanes: uncorrelated PRBS7 at 1 Gb/s and 20 uApp, code 8", body))
+    # the power with both lanes on comes from the same run
+    found = re.findall(r"(?m)^power both (\S+)\s*$", log)
+    if len(found) != 1:
+        raise SimError("function2: the supply current was not printed")
+    figure("both_mw", -float(found[0]) * supply_voltage() * 1e3)
     time, signals = read_columns("function2.txt", 2)
     total = 0
     for lane, differential in zip(LANES, signals):
@@ -190,7 +207,7 @@ def tester_readings(amplitude_a):
         f"ipd_b vdd_b iin_b sin(12u {amplitude_a:g} 20meg 0 0 0)",
         ".control",
         "save v(outp_a) v(outn_a) v(outp_b) v(outn_b)",
-        "tran 200p 300n 0 200p",
+        f"tran 200p {TESTER_STOP:g} 0 200p",
         f"wrdata {name}.txt v(outp_a)-v(outn_a) v(outp_b)-v(outn_b)",
         ".endc",
     ])
@@ -240,7 +257,7 @@ def bench_crosstalk():
             source("b", data_points("b", SWING)),
             ".control",
             "save v(outp_b) v(outn_b)",
-            f"tran 25p {stop:.4g} 0 25p",
+            f"tran {CROSSTALK_STEP} {stop:.4g} 0 {CROSSTALK_STEP}",
             f"wrdata crosstalk_{name}.txt v(outp_b)-v(outn_b)",
             ".endc",
         ])
@@ -352,7 +369,7 @@ def bench_startup2():
         "alterparam supply_ramp = 1",
         "alterparam enable_low = 1",
         "reset",
-        "tran 5n 54u 0 10n",
+        "tran 5n 54u 0 20n",
         *[f"let {name}_{lane} = {expression}" for lane in LANES for name, expression in zip(
             ("vtia", "common", "offset", "current"), signal_expressions(lane))],
         "wrdata startup2.txt " + " ".join(f"{name}_{lane}" for lane in LANES
@@ -386,23 +403,18 @@ def signal_expressions(lane):
 
 
 def bench_power2():
-    stop = 60e-9
+    # both lanes on is the function bench's run
     body = "\n".join([
         source("a", data_points("a", SWING)),
-        source("b", data_points("b", SWING)),
+        dc_source("b", MEAN),
         ".control",
         "save i(vsupply)",
-        f"tran 25p {stop:g} 0 25p",
-        "meas tran both_current avg i(vsupply) from=20n to=60n",
-        "echo \"power both $&both_current\"",
-        "alterparam enable_b = 0",
-        "reset",
-        f"tran 25p {stop:g} 0 25p",
-        "meas tran one_current avg i(vsupply) from=20n to=60n",
+        f"tran {STEP} {POWER_TO:g} 0 {STEP}",
+        f"meas tran one_current avg i(vsupply) from={POWER_FROM:g} to={POWER_TO:g}",
         "echo \"power one $&one_current\"",
         ".endc",
     ])
-    log = run("power2", deck2("two lanes: supply power with both on and with lane a alone", body))
+    log = run("power2", deck2("two lanes: supply power with lane a alone", body, enable_b=0))
     # off, the photodiodes are dark, so that the figure is the macro's own leakage
     off = "\n".join([
         dc_source("a", 0),
@@ -415,13 +427,11 @@ def bench_power2():
         ".endc",
     ])
     log += run("power2_off", deck2("two lanes: supply current with both off", off, enable_a=0, enable_b=0))
-    found = dict(re.findall(r"(?m)^power (both|one|off) (\S+)\s*$", log))
-    if sorted(found) != ["both", "off", "one"]:
+    found = dict(re.findall(r"(?m)^power (one|off) (\S+)\s*$", log))
+    if sorted(found) != ["off", "one"]:
         raise SimError("power2: not every supply current was printed")
-    vdd = supply_voltage()
     currents = {state: -float(value) for state, value in found.items()}
-    figure("both_mw", currents["both"] * vdd * 1e3)
-    figure("one_mw", currents["one"] * vdd * 1e3)
+    figure("one_mw", currents["one"] * supply_voltage() * 1e3)
     figure("off_ua", currents["off"] * 1e6)
 
 
@@ -481,8 +491,7 @@ def beyond_share(mean, sigma, limit):
 def bench_split():
     # the bias core is shared and its mismatch moves both lanes alike, so the split between the lanes
     # comes from their own legs and chains; the tester reads them at 1.2 V and 27 C
-    # the seed shares its line with the solver options here, and the mismatch header wants it alone
-    text = re.sub(r"(?im)^(\.option\s+seed\s*=\s*\S+)[ \t]+(\S.*)$", r"\g<1>\n.option \g<2>", header(tester=True))
+    text = header(tester=True)
     splits = []
     for seed in range(1, SPLIT_SAMPLES + 1):
         gains = gains_20mhz(f"split_{seed}", header_text=model_bench.mismatch_header(text, seed))

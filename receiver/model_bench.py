@@ -388,10 +388,12 @@ def mismatch_header(text, seed):
     """The corner's header with the mismatch sections of the MOS and resistor libraries and its own seed."""
     text, mos = re.subn(r"(?m)^(\.lib\s+\S*cornerMOSlv\.lib\s+mos_[a-z]+)[ \t]*$", r"\g<1>_mismatch", text)
     text, res = re.subn(r"(?m)^(\.lib\s+\S*cornerRES\.lib\s+res_[a-z]+)[ \t]*$", r"\g<1>_mismatch", text)
-    text, seeds = re.subn(r"(?im)^\.option\s+seed\s*=\s*\S+[ \t]*$", f".option seed={seed}", text)
+    # the seed can share its line with other options, such as the solver's
+    text, seeds = re.subn(r"(?im)^(\.option\s+)seed\s*=\s*\S+[ \t]*(\S*)",
+                          lambda match: f"{match[1]}seed={seed}" + (f" {match[2]}" if match[2] else ""), text)
     if (mos, res, seeds) != (1, 1, 1):
         raise SimError(f"the corner header has {mos} cornerMOSlv.lib, {res} cornerRES.lib corner lines and "
-                       f"{seeds} lone .option seed lines, expected one each")
+                       f"{seeds} .option seed lines, expected one each")
     return text
 
 

@@ -99,8 +99,14 @@ def fatal_line(log, stepped_singular=False):
     return None
 
 
-def run(name, text, minutes=20, stepped_singular=False):
-    """Run one deck in the run folder; any ngspice error or missing output stops the bench."""
+KLU = re.compile(r"(?im)^\.options?\b.*\bklu\b")
+
+
+def run(name, text, minutes=20, stepped_singular=None):
+    """Run one deck in the run folder; any ngspice error or missing output stops the bench. A deck on the
+    klu solver accepts a singular matrix that gmin or source stepping gets past, unless told otherwise."""
+    if stepped_singular is None:
+        stepped_singular = KLU.search(text) is not None
     folder = run_folder()
     path = folder / f"{name}.sp"
     path.write_text(text)

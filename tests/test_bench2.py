@@ -44,7 +44,8 @@ def test_switch_windows_lie_about_each_edge_and_the_mean_between():
     windows = bench2.switch_windows()
     assert windows[0] < bench2.EN_B_RISE < windows[0] + 0.2e-6
     assert windows[-1] < bench2.EN_B_FALL < windows[-1] + 0.2e-6
-    assert windows[bench2.RISE_WINDOWS - 1] > bench2.EN_B_RISE + 1.4e-6
+    # the last rise window lies past the middle of the ramp, where its current changes fastest
+    assert windows[bench2.RISE_WINDOWS - 1] > bench2.EN_B_RISE + 1.0e-6
     points = bench2.switch_points()
     times = np.array([time for time, _ in points])
     values = np.array([value for _, value in points])

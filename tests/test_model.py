@@ -497,6 +497,9 @@ def test_mismatch_header_takes_the_mismatch_sections_and_the_seed():
     assert "cornerRES.lib res_typ_mismatch\n" in text
     assert "cornerCAP.lib cap_typ\n" in text
     assert ".option seed=17\n" in text and "seed=1 " not in text
+    # a seed that shares its line with the solver's options keeps them
+    shared = model_bench.mismatch_header(HEADER.replace(".option seed=1 \n", ".option seed=1 klu noopiter\n"), 4)
+    assert ".option seed=4 klu noopiter\n" in shared
     for broken in (HEADER.replace(".option seed=1 \n", ""), HEADER + ".lib /kit/cornerMOSlv.lib mos_ss\n",
                    HEADER.replace("res_typ", "res_typ_mismatch")):
         with pytest.raises(model_bench.SimError):

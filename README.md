@@ -95,7 +95,7 @@ iin_b ------------------------> lane b --> outp_b, outn_b
 
 Shared: the bias core with its start-up and iref input, and the trim word. Each lane's own: its bias leg (tail reference, TIA replica, splitter reference, error-amplifier tail, start-up window, enable switches and clamps, ramp), its chain, its decoupling and its supply pads. The tester reads both lanes with both enabled and sets one code for both (receiver/trim.py, trim_two_lanes), refusing lanes more than 0.8 dB apart.
 
-The rows are the project's own, since the specification names none for the second channel, and are judged by `signoff run signoff/rx2.toml` at the single receiver's five corners. Every bench feeds each supply pad through a bond wire of 1 nH and 0.2 Ohm with 0.3 nH to its neighbour and a 0.5 pF pad. The figures below are from `signoff run signoff/rx2.toml` on commit RUN2, with every lane cell extracted and the two new bias leaves simulated from their schematics, since they are not drawn yet. lane_switch runs at ss_hot and ff_cold, where lane b's ramp is slowest and fastest, because it is the longest two-lane transient. Lane a carries one PRBS7 period at each edge of en_b and every 0.5 us over lane b's ramp there.
+The rows are the project's own, since the specification names none for the second channel, and are judged by `signoff run signoff/rx2.toml` at the single receiver's five corners. Every bench feeds each supply pad through a bond wire of 1 nH and 0.2 Ohm with 0.3 nH to its neighbour and a 0.5 pF pad. The figures below are from `signoff run signoff/rx2.toml` on commit RUN2, with every lane cell extracted and the two new bias leaves simulated from their schematics, since they are not drawn yet. lane_switch runs at ss_hot and ff_cold, where lane b's ramp is slowest and fastest, because it is the longest two-lane transient. Lane a carries one PRBS7 period at each edge of en_b and two more over lane b's ramp, 0.6 us apart, and its mean between them.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
