@@ -669,7 +669,7 @@ The lever was the band limit in the gain cells. Their MIMs were sized as 125 fF 
 Two-lane receiver
 -----------------
 
-receiver2 (spice/receiver2.spice) holds one bias core, one trim word and two lanes, each lane the single receiver's chain of drawn cells (input core, two gain cells, offset loop) with its own bias leg, enable and supply pads. The core takes its supply from lane a's pads. Its figures below are from ``signoff run signoff/rx2.toml`` in the .ci/run on a clean clone of commit RUN2, with every lane cell extracted and the two new bias leaves, bias_core and bias_leg, simulated from their schematics, since they are not drawn yet.
+receiver2 (spice/receiver2.spice) holds one bias core, one trim word and two lanes, each lane the single receiver's chain of drawn cells (input core, two gain cells, offset loop) with its own bias leg, enable and supply pads. The core takes its supply from lane a's pads. Its figures below are from ``signoff run signoff/rx2.toml`` in the .ci/run on a clean clone of commit 1fe297b, with every lane cell extracted and the two new bias leaves, bias_core and bias_leg, simulated from their schematics, since they are not drawn yet.
 
 Current-sent bias
 ~~~~~~~~~~~~~~~~~
@@ -720,11 +720,11 @@ Rows
      - 0
    * - Eye height, lane a and lane b alike (mV)
      - 
-     - 138.6
-     - 139.8
-     - 152.4
-     - 155.5
-     - 144.6
+     - 138.5
+     - 139.0
+     - 152.5
+     - 155.7
+     - 144.2
    * - Code chosen for both lanes on the tester
      - 
      - 11
@@ -767,12 +767,19 @@ Rows
      - -60.7
      - -60.2
      - -62.0
-   * - Lane a's bits in error while en_b rises and falls (of 635)
+   * - Lane a's bits in error while en_b rises and falls (of 508)
      - 0
      - 
      - 0
      - 
      - 0
+     - 
+   * - Lane a's lowest eye height in those windows (mV)
+     - 
+     - 
+     - 133.6
+     - 
+     - 151.5
      - 
    * - Lane a's 20 MHz gain, lane b off against on (dB)
      - under 0.2
@@ -790,11 +797,11 @@ Rows
      - 
    * - Slowest settling after power-up and after enable (us)
      - 20 or less
-     - 3.16
-     - 3.63
-     - 2.28
+     - 3.17
+     - 3.65
+     - 2.27
      - 2.34
-     - 3.66
+     - 3.67
    * - Power, both lanes on (mW)
      - 22 or less at tt
      - 21.80
@@ -864,7 +871,7 @@ Rows
      - 
      - 
      - 
-     -
+     - 
 
 The lanes read alike at every corner because the corners carry no mismatch. The lane split row holds them apart at the tester condition, and its normal law puts 0.0086% of parts beyond the tester's refusal at 0.8 dB. Power with both lanes on is 21.80 mW at tt against 22. Lane a alone with the core draws 11.36 mW, so lane b with its leg and its share of the core adds 10.44 mW, against 10.97 mW for the single receiver. The supply current with both lanes off is leakage and binds at ff_hot, 17.41 uA against 20.
 

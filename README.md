@@ -95,22 +95,23 @@ iin_b ------------------------> lane b --> outp_b, outn_b
 
 Shared: the bias core with its start-up and iref input, and the trim word. Each lane's own: its bias leg (tail reference, TIA replica, splitter reference, error-amplifier tail, start-up window, enable switches and clamps, ramp), its chain, its decoupling and its supply pads. The tester reads both lanes with both enabled and sets one code for both (receiver/trim.py, trim_two_lanes), refusing lanes more than 0.8 dB apart.
 
-The rows are the project's own, since the specification names none for the second channel, and are judged by `signoff run signoff/rx2.toml` at the single receiver's five corners. Every bench feeds each supply pad through a bond wire of 1 nH and 0.2 Ohm with 0.3 nH to its neighbour and a 0.5 pF pad. The figures below are from `signoff run signoff/rx2.toml` on commit RUN2, with every lane cell extracted and the two new bias leaves simulated from their schematics, since they are not drawn yet. lane_switch runs at ss_hot and ff_cold, where lane b's ramp is slowest and fastest, because it is the longest two-lane transient. Lane a carries one PRBS7 period at each edge of en_b and two more over lane b's ramp, 0.6 us apart, and its mean between them.
+The rows are the project's own, since the specification names none for the second channel, and are judged by `signoff run signoff/rx2.toml` at the single receiver's five corners. Every bench feeds each supply pad through a bond wire of 1 nH and 0.2 Ohm with 0.3 nH to its neighbour and a 0.5 pF pad. The figures below are from `signoff run signoff/rx2.toml` in the .ci/run on a clean clone of commit 1fe297b, with every lane cell extracted and the two new bias leaves simulated from their schematics, since they are not drawn yet. lane_switch runs at ss_hot and ff_cold, where lane b's ramp is slowest and fastest, because it is the longest two-lane transient. Lane a carries one PRBS7 period at each edge of en_b and two more over lane b's ramp, 0.6 us apart, and its mean between them.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
 | Bits in error, both lanes (of 254) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Eye height, lane a and lane b alike (mV) |  | 138.6 | 139.8 | 152.4 | 155.5 | 144.6 |
+| Eye height, lane a and lane b alike (mV) |  | 138.5 | 139.0 | 152.5 | 155.7 | 144.2 |
 | Code chosen for both lanes on the tester |  | 11 | 11 | 9 | 9 | 10 |
 | Lanes' split at code 8 on the tester (dB), refused above 0.8 |  | 0.001 | 0.001 | 0.002 | 0.001 | 0.000 |
 | Transimpedance after the shared trim, lane a (dBOhm) | 76.5 to 79.5 | 78.25 | 78.39 | 78.17 | 78.36 | 78.22 |
 | Transimpedance after the shared trim, lane b (dBOhm) | 76.5 to 79.5 | 78.25 | 78.39 | 78.17 | 78.36 | 78.22 |
 | Crosstalk referred to lane b's input, lane a at 100 uApp (uApp) | 0.2 or less | 0.082 | 0.077 | 0.092 | 0.098 | 0.079 |
 | Crosstalk (dB) |  | -61.7 | -62.3 | -60.7 | -60.2 | -62.0 |
-| Lane a's bits in error while en_b rises and falls (of 635) | 0 |  | 0 |  | 0 |  |
+| Lane a's bits in error while en_b rises and falls (of 508) | 0 |  | 0 |  | 0 |  |
+| Lane a's lowest eye height in those windows (mV) |  |  | 133.6 |  | 151.5 |  |
 | Lane a's 20 MHz gain, lane b off against on (dB) | under 0.2 |  | 0.0001 |  | 0.0001 |  |
 | Lane b's settling after its enable, lane a running (us) | 20 or less |  | 3.61 |  | 2.32 |  |
-| Slowest settling after power-up and after enable (us) | 20 or less | 3.16 | 3.63 | 2.28 | 2.34 | 3.66 |
+| Slowest settling after power-up and after enable (us) | 20 or less | 3.17 | 3.65 | 2.27 | 2.34 | 3.67 |
 | Power, both lanes on (mW) | 22 or less at tt | 21.80 | 18.47 | 22.54 | 28.42 | 20.55 |
 | Power, lane a alone (mW) |  | 11.36 | 9.63 | 11.76 | 14.78 | 10.70 |
 | Supply current, both lanes off (uA) | 20 or less | 4.31 | 4.38 | 4.71 | 5.69 | 17.41 |
@@ -122,7 +123,7 @@ The rows are the project's own, since the specification names none for the secon
 | Lanes' split over 16 mismatch seeds, 3 sigma (dB) | 0.8 or less | 0.641 |  |  |  |  |
 | Parts beyond 0.8 dB of split, normal law (%) |  | 0.0086 |  |  |  |  |
 
-The model takes the crosstalk budget of 0.2 uApp as a bounded interferer at the decision: the sensitivity at ss_cold is 4.07 uApp against 3.86 uApp for one lane (model bench, stretch figure, printed only).
+The model takes the crosstalk budget of 0.2 uApp as a bounded interferer at the decision: the sensitivity is 3.73 to 4.07 uApp over the corners (worst at ss_cold) against 3.53 to 3.86 uApp for one lane (model bench of rx.toml in the same run, printed only).
 
 ## Use
 
@@ -140,7 +141,7 @@ The tests of the trim procedure, the measurements and the bench support:
 
 The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/rx.toml` runs every bench at every corner and holds each figure to the specification's limits, copied unchanged from the locked files. `signoff run signoff/input_core.toml` and `signoff run signoff/output_stage.toml` judge the drawn cells and the two loops on their extracted netlists. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. In the run quoted above rx.toml, input_core.toml and output_stage.toml signed off with SIGNOFF PASS, with all five planted faults caught. The stretch row of sensitivity is printed as missed and gates nothing. `signoff run signoff/rx2.toml` judges the two-lane receiver on its own rows, with the locked corners of signoff/rx2.limits.toml.
 
-CI runs `.ci/run`: it installs what it uses, builds every netlist and layout from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. The last whole run of `.ci/run` on a clean clone (commit da3649b, HOME an empty folder, ../shared beside it) passed in 1563 s on this machine (8 cores): about 3.5 minutes for the input core, half a minute for the output stage, 13.5 for the receiver's rows and 8.5 for its three planted faults. After the ac bench began to keep each code's response in its own file and the documents were brought up to date, `.ci/run` ran whole again on a clean clone of commit 1662abf and passed in 1492 s, and after a refactor of the trim procedure's code choice on a clean clone of d8d3e6f in 1211 s, both with values.csv of rx identical to the run on da3649b. The run times differ with the machine's other load. The receiver's rows take longer than the 9 minutes of the run on b5cddb3, because every cell is now extracted and the ac bench reads the bandwidth at up to nine codes.
+CI runs `.ci/run`: it installs what it uses, builds every netlist and layout from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. The configurations run side by side, each whole, with the two-lane receiver's run at the lowest priority. Before the two-lane receiver, `.ci/run` on a clean clone of d8d3e6f (HOME an empty folder, ../shared beside it) passed in 1211 s on this machine (8 cores), with the configurations one after another: about 2.5 minutes for the input core, half a minute for the output stage, 11 for the receiver's rows and 6 for its three planted faults. With rx2.toml added and all four at one priority, `.ci/run` on a clean clone of 1fe297b passed in 2235 s, over the 30 minutes that CI aims at: the runs slowed one another, and the receiver's rows took 1737 s against 672 s alone. rx.toml's values.csv was identical to the run on d8d3e6f.
 
 ## Requirements
 
