@@ -193,12 +193,20 @@ def settling(time, signals, references, bands, start, end):
         return end - start, False
 
 
-def post_startup():
-    path = run_folder() / "startup_reference.txt"
+def reference_values(name, count):
+    """The count values that a deck echoed after "reference" into the run folder's file name."""
+    path = run_folder() / name
     words = path.read_text().split() if path.is_file() else []
-    if len(words) != 5 or words[0] != "reference":
-        raise SimError("startup: the operating point reference was not written")
-    references = [float(word) for word in words[1:]]
+    if len(words) != count + 1 or words[0] != "reference":
+        raise SimError(f"{name}: the operating point reference was not written")
+    try:
+        return [float(word) for word in words[1:]]
+    except ValueError:
+        raise SimError(f"{name}: garbled reference {words[1:]}") from None
+
+
+def post_startup():
+    references = reference_values("startup_reference.txt", 4)
     time, signals = read_columns("startup.txt", 4)
     bands = [*STARTUP_BANDS_V, STARTUP_CURRENT_SHARE * references[3]]
     after_supply, supply_settled = settling(time, signals, references, bands, 0.0, ENABLE_FALL)

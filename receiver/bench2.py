@@ -2,13 +2,12 @@ import math
 import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from receiver import bench, measure, model_bench, sim, stimulus, trim
 from receiver.measure import prbs7
-from receiver.sim import ROOT, SimError, figure, header, read_columns, run_folder
+from receiver.sim import SimError, figure, header, read_columns, run
 
 LANES = ("a", "b")
 BIT = stimulus.BIT_PERIOD
@@ -43,36 +42,16 @@ OFF_FROM = 1e-6
 OFF_TO = 2e-6
 
 
-def run(name, text, minutes=20):
-    # the klu solver meets the psp models' floating noise nodes on its way to an operating point
-    return sim.run(name, text, minutes, stepped_singular=True)
-
-
 def deck2(title, body, code=CODE, tester=False, header_text=None, **values):
     """A two-lane deck on the package fixture; values set the fixture's parameters."""
-    netlist = Path(sim._environment("SIGNOFF_NETLIST"))
-    if not netlist.is_file():
-        raise SimError(f"netlist {netlist} is missing")
-    if not (isinstance(code, int) and 0 <= code <= 15):
-        raise SimError(f"trim code {code!r} is outside 0 to 15")
     parameters = {"code": code, "enable_a": 1, "enable_b": 1, "supply_ramp": 0, "enable_low": 0,
                   "en_b_rise": 1, "en_b_fall": 2}
     unknown = set(values) - set(parameters)
     if unknown:
         raise SimError(f"unknown fixture parameters {sorted(unknown)}")
     parameters.update(values)
-    return "\n".join([
-        title,
-        header(tester) if header_text is None else header_text,
-        f".include {netlist}",
-        f".include {ROOT / 'spice' / 'receiver2.spice'}",
-        f".include {ROOT / 'benches' / 'fixture2.sp'}",
-        ".param " + " ".join(f"{name}={value:g}" for name, value in parameters.items()),
-        ".options method=gear reltol=1e-4",
-        body,
-        ".end",
-        "",
-    ])
+    return sim.fixture_deck(title, ".options method=gear reltol=1e-4\n" + body, "receiver2.spice", "fixture2.sp",
+                            parameters, tester, header_text)
 
 
 # stimuli
@@ -292,6 +271,24 @@ def switch_points():
     return points
 
 
+# what the start-up benches hold to the operating point, in the order of bench.STARTUP_BANDS_V and then the current
+SETTLING = ("vtia", "common", "offset", "current")
+
+
+def settling_expressions(lane):
+    return (f"v(xdut.xlane_{lane}.xcore.vtia)", f"(v(outp_{lane}) + v(outn_{lane}))/2",
+            f"v(outp_{lane}) - v(outn_{lane})", f"i(lvdd_{lane})")
+
+
+def settling_lets(lanes):
+    return [f"let {name}_{lane} = {expression}" for lane in lanes
+            for name, expression in zip(SETTLING, settling_expressions(lane))]
+
+
+def settling_names(lanes, prefix=""):
+    return " ".join(f"{prefix}{name}_{lane}" for lane in lanes for name in SETTLING)
+
+
 def bench_lane_switch():
     gains = {state: gains_20mhz(f"lane_switch_gain_{state}", enable_b=value)["a"]
              for state, value in (("off", 0), ("on", 1))}
@@ -304,20 +301,15 @@ def bench_lane_switch():
         ".control",
         "save v(outp_a) v(outn_a) v(outp_b) v(outn_b) v(xdut.xlane_b.xcore.vtia) i(lvdd_b)",
         "op",
-        "let common = (v(outp_b) + v(outn_b))/2",
-        "let offset = v(outp_b) - v(outn_b)",
-        "let current = i(lvdd_b)",
-        "echo \"reference $&v(xdut.xlane_b.xcore.vtia) $&common $&offset $&current\" > lane_switch_reference.txt",
+        *settling_lets(("b",)),
+        f"echo \"reference {settling_names(('b',), '$&')}\" > lane_switch_reference.txt",
         "alterparam enable_b = 0",
         f"alterparam en_b_rise = {EN_B_RISE:g}",
         f"alterparam en_b_fall = {EN_B_FALL:g}",
         "reset",
         f"tran 25p {SWITCH_STOP:g} 0 10n",
-        "let vtia = v(xdut.xlane_b.xcore.vtia)",
-        "let common = (v(outp_b) + v(outn_b))/2",
-        "let offset = v(outp_b) - v(outn_b)",
-        "let current = i(lvdd_b)",
-        "wrdata lane_switch.txt v(outp_a)-v(outn_a) vtia common offset current",
+        *settling_lets(("b",)),
+        f"wrdata lane_switch.txt v(outp_a)-v(outn_a) {settling_names(('b',))}",
         ".endc",
     ])
     run("lane_switch", deck2("lane b switched on and off while lane a carries PRBS7, code 8", body), minutes=40)
@@ -335,22 +327,11 @@ def bench_lane_switch():
     figure("bits_compared_a", compared)
     figure("eye_height_a_mv", measure.worst(heights, "min")[0] * 1e3)
 
-    references = reference_values("lane_switch_reference.txt", 4)
+    references = bench.reference_values("lane_switch_reference.txt", 4)
     bands = [*bench.STARTUP_BANDS_V, bench.STARTUP_CURRENT_SHARE * references[3]]
     settle, settled = bench.settling(time, lane_b, references, bands, EN_B_RISE, EN_B_FALL)
     figure("settled_b", int(settled and settle <= SETTLE_LIMIT))
     figure("settle_b_us", settle * 1e6)
-
-
-def reference_values(name, count):
-    path = run_folder() / name
-    words = path.read_text().split() if path.is_file() else []
-    if len(words) != count + 1 or words[0] != "reference":
-        raise SimError(f"{name}: the operating point reference was not written")
-    try:
-        return [float(word) for word in words[1:]]
-    except ValueError:
-        raise SimError(f"{name}: garbled reference {words[1:]}") from None
 
 
 def bench_startup2():
@@ -361,23 +342,18 @@ def bench_startup2():
         "save v(outp_a) v(outn_a) v(outp_b) v(outn_b) v(xdut.xlane_a.xcore.vtia) v(xdut.xlane_b.xcore.vtia) "
         "i(lvdd_a) i(lvdd_b)",
         "op",
-        *[f"let {name}_{lane} = {expression}" for lane in LANES for name, expression in zip(
-            ("vtia", "common", "offset", "current"), signal_expressions(lane))],
-        "echo \"reference " + " ".join(f"$&{name}_{lane}" for lane in LANES
-                                         for name in ("vtia", "common", "offset", "current"))
-        + "\" > startup2_reference.txt",
+        *settling_lets(LANES),
+        f"echo \"reference {settling_names(LANES, '$&')}\" > startup2_reference.txt",
         "alterparam supply_ramp = 1",
         "alterparam enable_low = 1",
         "reset",
         "tran 5n 54u 0 20n",
-        *[f"let {name}_{lane} = {expression}" for lane in LANES for name, expression in zip(
-            ("vtia", "common", "offset", "current"), signal_expressions(lane))],
-        "wrdata startup2.txt " + " ".join(f"{name}_{lane}" for lane in LANES
-                                          for name in ("vtia", "common", "offset", "current")),
+        *settling_lets(LANES),
+        f"wrdata startup2.txt {settling_names(LANES)}",
         ".endc",
     ])
     run("startup2", deck2("two lanes: start-up after a supply ramp and after both enables", body))
-    references = reference_values("startup2_reference.txt", 8)
+    references = bench.reference_values("startup2_reference.txt", 8)
     time, signals = read_columns("startup2.txt", 8)
     slowest = []
     all_settled = True
@@ -395,11 +371,6 @@ def bench_startup2():
         all_settled = all_settled and supply_settled and enable_settled
     figure("settled", int(all_settled))
     figure("settle_us", max(slowest) * 1e6)
-
-
-def signal_expressions(lane):
-    return (f"v(xdut.xlane_{lane}.xcore.vtia)", f"(v(outp_{lane}) + v(outn_{lane}))/2",
-            f"v(outp_{lane}) - v(outn_{lane})", f"i(lvdd_{lane})")
 
 
 def bench_power2():

@@ -42,24 +42,33 @@ def header(tester=False):
     return text
 
 
-def deck(title, body, code, tester=False, enable=1, header_text=None, netlist=None):
-    """A receiver deck on the testbench fixture; header_text and netlist replace the corner's own."""
+def fixture_deck(title, body, level, fixture, parameters, tester=False, header_text=None, netlist=None):
+    """A deck of a hand-written level (spice/LEVEL) on its testbench fixture (benches/FIXTURE), with the
+    fixture's parameters; header_text and netlist replace the corner's own."""
     netlist = Path(_environment("SIGNOFF_NETLIST") if netlist is None else netlist)
     if not netlist.is_file():
         raise SimError(f"netlist {netlist} is missing")
+    code = parameters.get("code")
     if not (isinstance(code, int) and 0 <= code <= 15):
         raise SimError(f"trim code {code!r} is outside 0 to 15")
     return "\n".join([
         title,
         header(tester) if header_text is None else header_text,
         f".include {netlist}",
-        f".include {ROOT / 'spice' / 'receiver.spice'}",
-        f".include {ROOT / 'benches' / 'fixture.sp'}",
-        f".param code={code} enable={enable} supply_ramp=0 enable_low=0",
+        f".include {ROOT / 'spice' / level}",
+        f".include {ROOT / 'benches' / fixture}",
+        ".param " + " ".join(f"{name}={value:g}" for name, value in parameters.items()),
         body,
         ".end",
         "",
     ])
+
+
+def deck(title, body, code, tester=False, enable=1, header_text=None, netlist=None):
+    """A receiver deck on the testbench fixture; header_text and netlist replace the corner's own."""
+    return fixture_deck(title, body, "receiver.spice", "fixture.sp",
+                        {"code": code, "enable": enable, "supply_ramp": 0, "enable_low": 0},
+                        tester, header_text, netlist)
 
 
 FATAL = re.compile(r"(?im)^(?!circuit:).*(\berror\b|timestep too small|singular matrix|no such vector|not available"
@@ -91,9 +100,9 @@ def fatal_line(log, stepped_singular=False):
         if stepped_singular and stepping and SINGULAR.search(text):
             following = lines[index + 1:]
             # further singular warnings belong to the same stepping; its outcome decides
-            ends = [STEPPING_DONE.search(item) is not None for item in following
-                    if STEPPING_DONE.search(item) or (FATAL.match(item) and not SINGULAR.search(item))]
-            if ends and ends[0]:
+            outcome = next((item for item in following
+                            if STEPPING_DONE.search(item) or (FATAL.match(item) and not SINGULAR.search(item))), None)
+            if outcome is not None and STEPPING_DONE.search(outcome):
                 continue
         return text
     return None
