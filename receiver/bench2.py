@@ -81,11 +81,7 @@ def source_line(name, plus, minus, points):
     times = [time for time, _ in points]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise SimError(f"{name}: the PWL times do not rise")
-    pairs = [f"{time:.10e} {value:.6e}" for time, value in points]
-    lines = [f"{name} {plus} {minus} pwl("]
-    lines += ["+ " + " ".join(pairs[index:index + 4]) for index in range(0, len(pairs), 4)]
-    lines.append("+ )")
-    return "\n".join(lines)
+    return stimulus.source_line(name, plus, minus, points, time_digits=10, value_digits=6)
 
 
 def source(lane, points):

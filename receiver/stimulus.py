@@ -53,8 +53,8 @@ def prbs_points(bits, mean=MEAN, swing=SWING, lead=LEAD, bit_period=BIT_PERIOD, 
     return points
 
 
-def source_line(name, plus, minus, points):
-    words = " ".join(f"{time:.4e} {value:.4e}" for time, value in points)
+def source_line(name, plus, minus, points, time_digits=4, value_digits=4):
+    words = " ".join(f"{time:.{time_digits}e} {value:.{value_digits}e}" for time, value in points)
     lines = [f"{name} {plus} {minus} pwl("]
     chunk = []
     for pair in words.split(" "):
