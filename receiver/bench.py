@@ -205,13 +205,24 @@ def reference_values(name, count):
         raise SimError(f"{name}: garbled reference {words[1:]}") from None
 
 
+def startup_bands(references):
+    """Bands of vtia, the output common mode, the output offset and the supply current about their references."""
+    return [*STARTUP_BANDS_V, STARTUP_CURRENT_SHARE * references[3]]
+
+
+def startup_settling(time, signals, references):
+    """Settling after the supply ramp and after the enable edge, and whether both settled."""
+    bands = startup_bands(references)
+    after_supply, supply_settled = settling(time, signals, references, bands, 0.0, ENABLE_FALL)
+    after_enable, enable_settled = settling(time, signals, references, bands, ENABLE_RISE, time[-1])
+    return after_supply, after_enable, supply_settled and enable_settled
+
+
 def post_startup():
     references = reference_values("startup_reference.txt", 4)
     time, signals = read_columns("startup.txt", 4)
-    bands = [*STARTUP_BANDS_V, STARTUP_CURRENT_SHARE * references[3]]
-    after_supply, supply_settled = settling(time, signals, references, bands, 0.0, ENABLE_FALL)
-    after_enable, enable_settled = settling(time, signals, references, bands, ENABLE_RISE, time[-1])
-    figure("settled", int(supply_settled and enable_settled))
+    after_supply, after_enable, settled = startup_settling(time, signals, references)
+    figure("settled", int(settled))
     figure("settle_supply_us", after_supply * 1e6)
     figure("settle_enable_us", after_enable * 1e6)
     figure("settle_us", max(after_supply, after_enable) * 1e6)

@@ -324,8 +324,7 @@ def bench_lane_switch():
     figure("eye_height_a_mv", measure.worst(heights, "min")[0] * 1e3)
 
     references = bench.reference_values("lane_switch_reference.txt", 4)
-    bands = [*bench.STARTUP_BANDS_V, bench.STARTUP_CURRENT_SHARE * references[3]]
-    settle, settled = bench.settling(time, lane_b, references, bands, EN_B_RISE, EN_B_FALL)
+    settle, settled = bench.settling(time, lane_b, references, bench.startup_bands(references), EN_B_RISE, EN_B_FALL)
     figure("settled_b", int(settled and settle <= SETTLE_LIMIT))
     figure("settle_b_us", settle * 1e6)
 
@@ -356,15 +355,11 @@ def bench_startup2():
     for index, lane in enumerate(LANES):
         lane_references = references[4 * index:4 * index + 4]
         lane_signals = signals[4 * index:4 * index + 4]
-        bands = [*bench.STARTUP_BANDS_V, bench.STARTUP_CURRENT_SHARE * lane_references[3]]
-        after_supply, supply_settled = bench.settling(time, lane_signals, lane_references, bands, 0.0,
-                                                      bench.ENABLE_FALL)
-        after_enable, enable_settled = bench.settling(time, lane_signals, lane_references, bands,
-                                                      bench.ENABLE_RISE, time[-1])
+        after_supply, after_enable, settled = bench.startup_settling(time, lane_signals, lane_references)
         figure(f"settle_supply_{lane}_us", after_supply * 1e6)
         figure(f"settle_enable_{lane}_us", after_enable * 1e6)
         slowest += [after_supply, after_enable]
-        all_settled = all_settled and supply_settled and enable_settled
+        all_settled = all_settled and settled
     figure("settled", int(all_settled))
     figure("settle_us", max(slowest) * 1e6)
 
