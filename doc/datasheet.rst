@@ -111,7 +111,7 @@ The figures are from the ``signoff run signoff/rx.toml`` of ``.ci/run`` on a cle
      - 1024.0
      - 600 or more
      - ac bench, extracted
-   * - -3 dB bandwidth over the codes that 3 sigma of mismatch reaches (MHz)
+   * - -3 dB bandwidth over the codes that 3 sigma of mismatch reaches, at one sigma of 0.55 dB (MHz)
      - 619.5
      - 698.1
      - 875.2
@@ -183,12 +183,12 @@ The figures are from the ``signoff run signoff/rx.toml`` of ``.ci/run`` on a cle
      - 0.17
      - 0.3 or less
      - table bench, extracted
-   * - Trim yield over process and mismatch at tt (%)
+   * - Trim yield over process and mismatch at tt, estimate (%)
      - 
      - 99.95
      - 
      - 99.9 or more
-     - model bench at tt, model
+     - model bench at tt on 40 mismatch seeds, model
    * - Sensitivity at BER 1e-12, 3 sigma offset as threshold error (uApp)
      - 3.53
      - 3.53
@@ -228,6 +228,8 @@ The figures are from the ``signoff run signoff/rx.toml`` of ``.ci/run`` on a cle
 
 The stretch sensitivity of 3 uApp is not met after three recorded attempts. The model's figure is 3.53 to 3.86 uApp, with 2.62 to 3.01 uApp of it from the noise and intersymbol interference and the rest from the residual offset taken as an error of the decision threshold (design notes, Sensitivity). It was 3.45 to 3.80 uApp before the gain cells' band limit was cut to hold the bandwidth over the trim spread.
 
+The bandwidth over the codes that 3 sigma of mismatch reaches takes one sigma of 0.55 dB, below the design's 0.71 dB over 120 mismatch seeds, so a part 3 sigma low may trim one code higher than the span shows: code 15 at ss_hot reads 572.3 MHz (design notes, Bandwidth over the trim spread, with the run).
+
 .. image:: transimpedance.png
    :alt: differential transimpedance against frequency at the five corners
 
@@ -246,7 +248,7 @@ The PRBS7 eye at 20 uApp at the corner with the lowest eye height, from the eye 
 .. image:: gain_spread.png
    :alt: gain over process before and after trim
 
-Gain over 20000 process samples at tt, before trim at code 8 and after the trim procedure, from the model (``make records``). 4 of the 20000 samples need a correction beyond the trim table and are rejected by the procedure. They are left out of the after-trim histogram. With the kit's mismatch added, the model bench's trim yield at tt is 99.95%.
+Gain over 20000 process samples at tt, before trim at code 8 and after the trim procedure, from the model (``make records``). 4 of the 20000 samples need a correction beyond the trim table and are rejected by the procedure. They are left out of the after-trim histogram. With the kit's mismatch added, the model bench's trim yield at tt is 99.95%. It takes the sigma of 40 mismatch seeds, 0.53 dB, which reads low, so it is an estimate and not a bound: with the 0.71 dB of 120 seeds the model gives 99.77% (design notes, Gain over process and trim yield).
 
 .. image:: ber.png
    :alt: bit error ratio against input amplitude

@@ -653,16 +653,16 @@ Gain over process and trim yield
 
 The model samples the kit's process spread of the rppd and rhigh sheets (3.3% and 8.33% at one sigma, from the kit's statistical library) and of the transistors. Each stage's gain is gm R_L, with gm following the constant-gm core's conductance, 73% rppd and 27% rhigh (the bias cell's R2 and R5), and R_L the rppd sheet. The TIA's gain follows RF. A transistor sample at z sigma moves each block's 20 MHz gain log-linearly toward its gain at the kit's ss or ff corner, placed at 3 sigma as the kit's resistor corners are, from block runs at those corners. These move each block by under 2%, because the core tracks the transistors.
 
-Mismatch is taken from the kit's own mismatch libraries. At tt the model bench runs the whole receiver's 20 MHz gain at code 8 and the tester condition without mismatch and over 40 seeds of the MOS and resistor mismatch sections, then over 16 of the same seeds with mismatch switched off (mm_ok = 0) in every device outside the bias cell. Mismatch moves the untrimmed gain by +0.16 dB on average with 0.51 dB sigma, and the bias core holds 98% of that variance (0.60 dB against 0.09 dB for the rest of the receiver, extracted bias cell). The schematic bias cell gives about twice the sigma, because the kit draws one length mismatch per instance and the extracted core has one instance per finger. Each of 20000 process samples takes a mismatch draw of that size, is trimmed by the shipped procedure with the model's gain at code 8 as the tester's reading, and counts toward the yield if the procedure accepts it and it lands within 1.5 dB of 78 dBOhm. The project's row trim_yield asks for 99.9% at tt.
+Mismatch is taken from the kit's own mismatch libraries. At tt the model bench runs the whole receiver's 20 MHz gain at code 8 and the tester condition without mismatch and over 40 seeds of the MOS and resistor mismatch sections, then over 16 of the same seeds with mismatch switched off (mm_ok = 0) in every device outside the bias cell. Over seeds 1 to 40 mismatch moves the untrimmed gain by +0.15 dB on average with 0.53 dB sigma, and over seeds 1 to 16 the bias core holds 99% of the variance, 0.60 dB against 0.07 dB for the rest of the receiver (``signoff sim signoff/rx.toml model --corner tt`` on 6d90d2f, every cell extracted). The 40-seed sigma reads low: the same measurement over seeds 1 to 120 gives +0.10 dB and 0.71 dB, which misses the 0.55 dB of the row mismatch_sigma (the same run with the bench's 40 seeds raised to 120, a change not committed). The schematic bias cell gives about twice the sigma, because the kit draws one length mismatch per instance and the extracted core has one instance per finger. Each of 20000 process samples takes a mismatch draw of that size, is trimmed by the shipped procedure with the model's gain at code 8 as the tester's reading, and counts toward the yield if the procedure accepts it and it lands within 1.5 dB of 78 dBOhm. The project's row trim_yield asks for 99.9% at tt.
 
 The landed receiver's untrimmed gain was centred 1.2 dB above 78 dBOhm at code 8, so that the corners trimmed to codes 4 to 6, where RF is low and the bandwidth high. With mismatch its yield was 95.5%, every loss a part that needed more correction than code 0 gives. The trim span about code 8 is -2.7 to +3.3 dB, and a shift of the centre bought more yield than a better matched core (records.py --yield-grid on that run: 99.86% with the centre 1.25 dB lower, 97.1% with the core's sigma halved). The array's resistors were scaled so that the centre sits near 77.5 dBOhm and the corners trim to codes 8 to 10. That alone cost 90 MHz at tt and left ss_hot and ff_hot at 595 and 587 MHz, because the units that are open at the higher codes add feedback capacitance, and it was kept only with the cascoded TIA (Sensitivity, attempt 3).
 
-At tt, 20000 samples give 77.49 dBOhm mean and 0.94 dB sigma at code 8 before trim with mismatch, 0.05% of the parts rejected and a trim yield of 99.95% (model bench, extracted input core). Over the process alone (``make records``, doc/model_records.txt) the gain at code 8 has 77.31 dBOhm mean and 0.79 dB sigma, and after trim 78.03 dBOhm mean and 0.13 dB sigma, between 77.73 and 78.38 dBOhm. Mismatch of the trim array's own steps and of the capacitors is not in the model.
+At tt, 20000 samples give 77.49 dBOhm mean and 0.94 dB sigma at code 8 before trim with mismatch, 0.05% of the parts rejected and a trim yield of 99.95% (model bench on 40 seeds, the run above). That yield takes the 40-seed sigma, so it is an estimate and not a bound. With the 120-seed sigma the same bench gives 1.06 dB sigma before trim, 0.23% of the parts rejected and a yield of 99.77%, under the 99.9% of the row trim_yield. Over the process alone (``make records``, doc/model_records.txt) the gain at code 8 has 77.31 dBOhm mean and 0.79 dB sigma, and after trim 78.03 dBOhm mean and 0.13 dB sigma, between 77.73 and 78.38 dBOhm. Mismatch of the trim array's own steps and of the capacitors is not in the model.
 
 Bandwidth over the trim spread
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bandwidth row is read at the code that the nominal part of each corner picks, but mismatch moves a part's untrimmed gain by 0.53 dB at one sigma (model bench at tt), and the trim sends a part that lies low to a higher code. The TIA's time constant RF (C_T/(1 + A) + C_f) grows with RF, and each unit that is open at a high code adds its mid node's 5 fF of coupling to out in series with its rppd, so the receiver loses about 6% of its bandwidth per code above code 11. The project row bandwidth_trim_spread reads the bandwidth at every code from the one that a part 3 sigma high picks to the one that a part 3 sigma low picks. The ac bench takes the span from its own tester readings with one sigma of 0.55 dB (receiver/trim.py, GAIN_SIGMA_DB), and the row mismatch_sigma holds the model's mismatch sigma within that value. The model bench prints the same span at each corner.
+The bandwidth row is read at the code that the nominal part of each corner picks, but mismatch moves a part's untrimmed gain by 0.53 dB at one sigma over the model bench's 40 seeds at tt and by 0.71 dB over 120 (Gain over process and trim yield), and the trim sends a part that lies low to a higher code. The TIA's time constant RF (C_T/(1 + A) + C_f) grows with RF, and each unit that is open at a high code adds its mid node's 5 fF of coupling to out in series with its rppd, so the receiver loses about 6% of its bandwidth per code above code 11. The project row bandwidth_trim_spread reads the bandwidth at every code from the one that a part 3 sigma high picks to the one that a part 3 sigma low picks. The ac bench takes the span from its own tester readings with one sigma of 0.55 dB (receiver/trim.py, GAIN_SIGMA_DB), which the row mismatch_sigma holds on 40 seeds but which is below the design's 0.71 dB, so a part 3 sigma low may trim one code higher than the span shows. At ss_hot one sigma of 0.71 dB takes the span to codes 5 to 15, and code 15 reads 572.3 MHz (``signoff sim signoff/rx.toml ac --corner ss_hot`` on 6d90d2f with GAIN_SIGMA_DB at 0.71 dB, a change not committed, every cell extracted), under the 600 MHz of the row bandwidth_trim_spread. The specification's bandwidth row is read at the nominal part's code and holds. The model bench prints the same span at each corner.
 
 The lever was the band limit in the gain cells. Their MIMs were sized as 125 fF each way on the schematic's 10 fF estimate of output wiring, and the drawn cell carries 50 fF on each output (mostly the pair's drain strips against the tail) and 8 fF between them. With the drawn gain cells and 9 um MIMs the receiver read 628.4 MHz at ss_hot, code 10, against 682.7 MHz with the schematic gain cells. At 7 um (79 fF) the span at ss_hot ran from code 6 to code 14 with 583.6 MHz at code 14. At 6 um (59 fF) it reads 619.5 MHz there, 659.6 MHz at code 13 and 755.7 MHz at code 10 (ac bench, ss_hot, every cell extracted, .ci/run on da3649b). The 9 um and 7 um figures are from ``signoff sim signoff/rx.toml ac --corner ss_hot`` on those sizes, every cell extracted. The cost is noise above 1 GHz, which the stretch row of sensitivity sees. Less coupling from the units' mid nodes to out would buy the same bandwidth in the array instead, and was not tried.
 

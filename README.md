@@ -40,7 +40,7 @@ The figures below are from `.ci/run` on a clean clone of commit da3649b, whose `
 | Trim code chosen on the tester |  | 10 | 10 | 8 | 8 | 9 | trim |
 | Transimpedance after trim (dBOhm) | 76.5 to 79.5 | 78.01 | 78.20 | 78.10 | 78.13 | 77.95 | trim |
 | -3 dB bandwidth after trim (MHz) | 600 or more | 856.4 | 755.7 | 985.6 | 1024.0 | 784.2 | ac |
-| Codes of parts 3 sigma of mismatch either side |  | 6 to 14 | 6 to 14 | 4 to 12 | 4 to 12 | 5 to 13 | ac |
+| Codes of parts 3 sigma of mismatch either side, at one sigma of 0.55 dB |  | 6 to 14 | 6 to 14 | 4 to 12 | 4 to 12 | 5 to 13 | ac |
 | Lowest bandwidth over those codes (project row, MHz) | 600 or more | 698.1 | 619.5 | 848.8 | 875.2 | 650.6 | ac |
 | Input-referred noise to 1 GHz (nA) | 250 or less | 164.3 | 167.0 | 180.0 | 176.6 | 169.3 | noise |
 | Low cutoff (kHz) | 500 or less | 147.1 | 95.8 | 215.7 | 247.7 | 118.5 | ac |
@@ -53,16 +53,18 @@ The figures below are from `.ci/run` on a clean clone of commit da3649b, whose `
 | Settling after power-up and after enable (us) | 20 or less | 8.7 | 12.8 | 3.0 | 4.0 | 11.1 | startup |
 | Back at the operating point after power-up and after enable (project row) | 1 | 1 | 1 | 1 | 1 | 1 | startup |
 | Trim table against the shipped steps at the tester condition (project row, dB) | 0.3 or less | 0.14 | 0.10 | 0.11 | 0.17 | 0.15 | table |
-| Trim yield over process and mismatch, 20000 samples (project row, %) | 99.9 or more | 99.95 |  |  |  |  | model |
-| Sigma of the untrimmed gain over mismatch (project row, dB) | 0.55 or less | 0.53 |  |  |  |  | model |
+| Trim yield over process and mismatch, 20000 samples, estimate on the 40-seed sigma (project row, %) | 99.9 or more | 99.95 |  |  |  |  | model |
+| Sigma of the untrimmed gain over mismatch, seeds 1 to 40 (project row, dB) | 0.55 or less | 0.53 |  |  |  |  | model |
 | Model's integrated noise against the transistors' .noise (%) | 15 or less | 1.37 | 1.30 | 0.40 | 0.43 | 0.80 | model, against the transistors |
 | Model's bandwidth against the transistors' (project row, %) | 5 or less | 1.48 | 1.60 | 0.75 | 0.20 | 1.03 | model, against the transistors |
 | Sensitivity at BER 1e-12 (stretch, uApp) | 3 or less | 3.53 | 3.70 | 3.86 | 3.78 | 3.55 | model, not met |
 | Sensitivity at BER 1e-12 without offset (uApp) |  | 2.68 | 2.62 | 2.99 | 3.01 | 2.68 | model |
 
+The mismatch rows rest on the sigma of the untrimmed gain over the model bench's 40 seeds of the kit's mismatch libraries, which reads low. The same measurement over seeds 1 to 120 gives 0.71 dB, which misses the 0.55 dB row, and the model's trim yield with it is 99.77%, under the 99.9% row (`signoff sim signoff/rx.toml model --corner tt` on 6d90d2f with the bench's 40 seeds raised to 120, a change not committed; model, every cell extracted). The 99.95% is therefore an estimate and not a bound. The codes of parts 3 sigma either side take one sigma of 0.55 dB, below the design's, so a part 3 sigma low may trim one code higher than the span shows: at ss_hot one sigma of 0.71 dB takes the span to codes 5 to 15, and code 15 reads 572.3 MHz (`signoff sim signoff/rx.toml ac --corner ss_hot` on 6d90d2f with GAIN_SIGMA_DB at 0.71 dB, a change not committed; every cell extracted). The specification limits neither this sigma nor the yield, and its bandwidth row, read at the nominal part's code, holds. The misses of the project rows mismatch_sigma, trim_yield and bandwidth_trim_spread on those longer runs stand in `signoff/pending`.
+
 `signoff run signoff/input_core.toml` and `signoff run signoff/output_stage.toml` judge the drawn cells: zero DRC errors and an LVS match for every cell, the TIA loop's phase margin on the extracted input core and bias (54.7 to 57.6 degrees, worst at ss_cold, code 8) and the offset loop's on every extracted cell (66.8 to 85.1 degrees, worst at ff_cold). The crossings of the ranges that the locked corners leave out are a longer sweep, sweeps/crossings.toml, run by `make crossings` and recorded in doc/crossings.rst: every row is met there, with a TIA margin of 52.0 degrees at ss_cold_wcs. Baseline wander over runs of 72 equal bits is a second sweep, sweeps/wander.toml (`make wander`), recorded in the design notes on an earlier commit.
 
-The stretch row of sensitivity is not met after three recorded attempts (design notes, Sensitivity), and the locked row carries them as out of reach. Its best figure was 3.80 uApp at ss_cold on commit b5cddb3. The present receiver reads 3.86 uApp there, because the gain cells' band limit was cut to hold the bandwidth over the trim spread (design notes, Bandwidth over the trim spread). The row is printed and gates nothing. Rows not yet met or built are listed with their reasons in `signoff/pending`, which CI prints. It holds the two-lane receiver's bias leaves, bias_core and bias_leg, which are drawn in xschem and simulated from their schematics but not laid out yet.
+The stretch row of sensitivity is not met after three recorded attempts (design notes, Sensitivity), and the locked row carries them as out of reach. Its best figure was 3.80 uApp at ss_cold on commit b5cddb3. The present receiver reads 3.86 uApp there, because the gain cells' band limit was cut to hold the bandwidth over the trim spread (design notes, Bandwidth over the trim spread). The row is printed and gates nothing. Rows not yet met or built are listed with their reasons in `signoff/pending`, which CI prints. It holds the two-lane receiver's bias leaves, bias_core and bias_leg, which are drawn in xschem and simulated from their schematics but not laid out yet, and the three mismatch rows that hold on 40 seeds and miss on 120.
 
 ## Two-lane receiver
 
