@@ -228,7 +228,7 @@ The figures are from the ``signoff run signoff/rx.toml`` of ``.ci/run`` on a cle
 
 The stretch sensitivity of 3 uApp is not met after three recorded attempts. The model's figure is 3.53 to 3.86 uApp, with 2.62 to 3.01 uApp of it from the noise and intersymbol interference and the rest from the residual offset taken as an error of the decision threshold (design notes, Sensitivity). It was 3.45 to 3.80 uApp before the gain cells' band limit was cut to hold the bandwidth over the trim spread.
 
-The bandwidth over the codes that 3 sigma of mismatch reaches takes one sigma of 0.55 dB, below the design's 0.71 dB over 120 mismatch seeds, so a part 3 sigma low may trim one code higher than the span shows: code 15 at ss_hot reads 572.3 MHz (design notes, Bandwidth over the trim spread, with the run).
+The bandwidth over the codes that 3 sigma of mismatch reaches takes one sigma of 0.55 dB, below the design's 0.71 dB over 120 mismatch seeds, so a part 3 sigma low may trim one code higher than the span shows: code 15 at ss_hot reads 572.3 MHz (ac bench, extracted; design notes, Bandwidth over the trim spread, with the run).
 
 .. image:: transimpedance.png
    :alt: differential transimpedance against frequency at the five corners

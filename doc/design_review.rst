@@ -264,7 +264,7 @@ Before the repairs of rows 14 to 18, every bench of signoff/rx.toml was run at t
      - Per-lane legs and supplies (rows 40 and 41). The tester reads both lanes with both enabled, picks the code that minimises the larger error and refuses lanes more than 0.8 dB apart (receiver/trim.py, trim_two_lanes, with tests). The lanes' split over the kit's mismatch is its own row, with the share of parts that a normal law of that split puts beyond 0.8 dB. The model's two-lane yield, which draws the shared core's mismatch once a part and each lane's apart, is a function with tests (receiver/model.py, trim_yield_two_lanes) that no bench runs yet, since the single receiver's model bench has no split and the two-lane configuration has no fitted model.
      - rows gain2, gain2_accepted at every corner; lane_split at tt; lane_switch_gain; tests/test_trim2.py
    * - 44
-     - mismatch_sigma reads 0.53 dB over 40 seeds, 0.71 dB over 120; the trim yield and code span rest on the low figure.
-     - misleads yield and bandwidth
-     - Documents state both; the misses stand in the pending list.
-     - model bench, 120 seeds, tt
+     - mismatch_sigma reads 0.53 dB over 40 seeds, 0.71 dB over 120; the trim yield and code span rest on the first.
+     - misleads yield, bandwidth
+     - Documents state both; the pending list holds the misses.
+     - model bench at tt, 120 seeds, extracted
