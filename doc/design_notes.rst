@@ -880,7 +880,7 @@ Sign-off run time
 
 Every after-trim bench first runs the trim procedure, whose two 20 MHz readings are transients of the whole receiver. At a 20 ps step they took about 140 s each at tt. At 200 ps (250 samples a period) the 10 uA reading moved from 86.6618 to 86.6607 mV (0.001%), against 86.6547 mV at 250 ps and 86.6331 mV at 500 ps, and the code and gain at tt stayed 6 and 78.02 dBOhm (trim bench, landed receiver). The PRBS7 decks step at 25 ps with 125 ps edges. At tt, code 6, the 5, 10, 20 and 25 ps steps gave 0 errors of 254 bits, eye heights of 153.999, 153.960, 153.997 and 154.040 mV and the same 0.97 UI width, in 421, 238, 141 and 107 s (landed receiver). The trim table is its own bench, so that the trim-array fault reruns only the 16-code table, and the start-up and offset-filter faults rerun the start-up and offset-loop benches, the shortest that catch them.
 
-The two-lane benches run with ngspice's klu solver (design failures, Two-lane transients with the default solver) and keep their transients to one PRBS7 period after the run-in, 155 ns. The function2 and power2 transients step at 50 ps, which moved the eye at tt from 138.6 to 138.5 mV and left the bit count and the power unchanged, and the power with both lanes on is read from the function2 run. The crosstalk row is the difference of two runs, and the victim's own edges, at about 1.6 mV/ps, turn the two runs' different time grids into difference. At tt it read 3.70 mVpp at 50 ps, 0.575 mVpp at 25 ps and 0.446 mVpp at 12.5 ps, and 0.83, 0.393 and 0.387 mVpp at the victim's decision instants, so the row keeps 25 ps and reads about 30% above the converged figure. The lane switch bench steps up to 10 ns between lane a's windows. The tester readings of gain2 run 200 ns, two 20 MHz periods after 100 ns of settling. .ci/run starts the four configurations side by side, so that the long runs of one fill the cores that another leaves idle.
+The two-lane benches run with ngspice's klu solver (design failures, Two-lane transients with the default solver) and keep their transients to one PRBS7 period after the run-in, 155 ns. The function2 and power2 transients step at 50 ps, which moved the eye at tt from 138.6 to 138.5 mV and left the bit count and the power unchanged, and the power with both lanes on is read from the function2 run. The crosstalk row is the difference of two runs, and the victim's own edges, at about 1.6 mV/ps, turn the two runs' different time grids into difference. At tt it read 3.70 mVpp at 50 ps, 0.575 mVpp at 25 ps and 0.446 mVpp at 12.5 ps, and 0.83, 0.393 and 0.387 mVpp at the victim's decision instants, so the row keeps 25 ps and reads about 30% above the converged figure. The lane switch bench steps up to 10 ns between lane a's windows. The tester readings of gain2 run 200 ns, two 20 MHz periods after 100 ns of settling. .ci/run runs one configuration at a time, with every core, so that no run waits for a core while signoff's clock runs on its bench. Each ngspice run that the project's bench commands start stops after 20 minutes of processor time (40 for the lane switch), a limit that other load on the machine does not bring closer.
 
 Junction areas and wire loads
 -----------------------------

@@ -1,11 +1,10 @@
 import math
 import os
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
-from receiver.sim import ROOT, SimError, fatal_line
+from receiver.sim import ROOT, SimError, fatal_line, ngspice
 
 LIMITS = ROOT / "signoff" / "rx.limits.toml"
 CELLS = ["tia", "trim_array", "phase_splitter", "gain_cell", "offset_filter", "error_amp", "bias"]
@@ -105,14 +104,9 @@ def prepare(folder):
 
 
 def run(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                            env=environment, timeout=1200)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    (folder / f"{name}.sp").write_text(text)
+    returncode, log = ngspice(folder, name, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     fatal = fatal_line(log)
-    if result.returncode or fatal:
-        raise SimError(f"{name}: ngspice failed ({fatal or f'exit {result.returncode}'}); see {folder / name}.log")
+    if returncode or fatal:
+        raise SimError(f"{name}: ngspice failed ({fatal or f'exit {returncode}'}); see {folder / name}.log")
     return log

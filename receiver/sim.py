@@ -1,5 +1,7 @@
 import os
 import re
+import resource
+import signal
 import subprocess
 from pathlib import Path
 
@@ -111,24 +113,36 @@ def fatal_line(log, stepped_singular=False):
 KLU = re.compile(r"(?im)^\.options?\b.*\bklu\b")
 
 
+def ngspice(folder, name, minutes=20, env=None):
+    """ngspice -b on NAME.sp in the folder, returning its return code and log.
+
+    The limit is processor time, not time on the clock: other runs that share the machine slow a deck
+    down without failing it, while a deck that never ends still stops."""
+    seconds = max(1, round(minutes * 60))
+
+    def limit():
+        resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 10))
+
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, env=env,
+                            preexec_fn=limit)
+    if result.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        raise SimError(f"{name}: ngspice used more than {seconds} s of processor time")
+    log = result.stdout + result.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    return result.returncode, log
+
+
 def run(name, text, minutes=20, stepped_singular=None):
     """Run one deck in the run folder; any ngspice error or missing output stops the bench. A deck on the
     klu solver accepts a singular matrix that gmin or source stepping gets past, unless told otherwise."""
     if stepped_singular is None:
         stepped_singular = KLU.search(text) is not None
     folder = run_folder()
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{name}: ngspice ran past {minutes} minutes") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    (folder / f"{name}.sp").write_text(text)
+    returncode, log = ngspice(folder, name, minutes)
     fatal = fatal_line(log, stepped_singular)
-    if result.returncode or fatal:
-        raise SimError(f"{name}: ngspice failed ({fatal or f'exit {result.returncode}'}); see {folder / (name + '.log')}")
+    if returncode or fatal:
+        raise SimError(f"{name}: ngspice failed ({fatal or f'exit {returncode}'}); see {folder / (name + '.log')}")
     return log
 
 

@@ -1,3 +1,5 @@
+import resource
+
 import numpy as np
 import pytest
 
@@ -134,3 +136,27 @@ def test_singular_matrix_not_recovered_stays_fatal():
     # and another error after a recovered one is still found
     later = STEPPED + "Error: no such vector zmag\n"
     assert sim.fatal_line(later, stepped_singular=True) == "Error: no such vector zmag"
+
+
+ENDLESS = """rc ladder stepped far past any useful length
+v1 in 0 pulse(0 1 0 10p 10p 1n 2n)
+r1 in out 1k
+c1 out 0 1p
+.control
+tran 1p 1
+.endc
+.end
+"""
+
+
+def test_a_deck_over_its_processor_time_fails(run_folder):
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with pytest.raises(sim.SimError, match="more than 1 s of processor time"):
+        sim.run("endless", ENDLESS, minutes=1 / 60)
+    # stopped at its one second of processor time, not at the ten more that end in a kill
+    assert 0.9 < resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started < 5
+
+
+def test_a_short_deck_runs_within_its_processor_time(run_folder):
+    log = sim.run("short", ENDLESS.replace("tran 1p 1", "tran 1n 10n\nprint v(out)[5]"), minutes=1 / 60)
+    assert (run_folder / "short.log").read_text() == log
