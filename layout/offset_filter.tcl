@@ -20,8 +20,14 @@ set library [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout python]
 set script [open $res_cell.py w]
 puts $script [string map [list @LIBRARY@ $library @CELL@ $res_cell @W@ $res_w @L@ $res_l \
     @B@ $res_bends @PS@ $res_space] {
+import shutil
 import sys
+import tempfile
 sys.path[:0] = ["@LIBRARY@", "@LIBRARY@/pycell4klayout-api/source/python"]
+
+# the kit's library writes its preprocessed modules under fixed names in the temporary
+# folder and deletes them, so builds that run at once each need a folder of their own
+tempfile.tempdir = tempfile.mkdtemp()
 import pya
 import sg13g2_pycell_lib
 
@@ -33,6 +39,7 @@ layout.delete_cell(cell.cell_index())
 options = pya.SaveLayoutOptions()
 options.write_context_info = False
 layout.write("@CELL@.gds", options)
+shutil.rmtree(tempfile.tempdir)
 }]
 close $script
 exec $python $res_cell.py 2>@1
