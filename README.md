@@ -143,7 +143,7 @@ The tests of the trim procedure, the measurements and the bench support:
 
 The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/rx.toml` runs every bench at every corner and holds each figure to the specification's limits, copied unchanged from the locked files. `signoff run signoff/input_core.toml` and `signoff run signoff/output_stage.toml` judge the drawn cells and the two loops on their extracted netlists. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. In the run quoted above rx.toml, input_core.toml and output_stage.toml signed off with SIGNOFF PASS, with all five planted faults caught. The stretch row of sensitivity is printed as missed and gates nothing. `signoff run signoff/rx2.toml` judges the two-lane receiver on its own rows, with the locked corners of signoff/rx2.limits.toml.
 
-CI runs `.ci/run`: it installs what it uses, builds every netlist and layout from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/. The configurations run side by side, each whole, with the two-lane receiver's run at the lowest priority. Before the two-lane receiver, `.ci/run` on a clean clone of d8d3e6f (HOME an empty folder, ../shared beside it) passed in 1211 s on this machine (8 cores), with the configurations one after another: about 2.5 minutes for the input core, half a minute for the output stage, 11 for the receiver's rows and 6 for its three planted faults. With rx2.toml added and all four at one priority, `.ci/run` on a clean clone of 1fe297b passed in 2235 s, over the 30 minutes that CI aims at: the runs slowed one another, and the receiver's rows took 1737 s against 672 s alone. rx.toml's values.csv was identical to the run on d8d3e6f. With the two-lane run at the lowest priority, `.ci/run` on a clean clone of 5ca8a08 passed in 1783 s, inside the aim with little room: 5.5 minutes for the input core's rows, 18 for the receiver's rows and 8 for its faults, 28 for the two-lane receiver's rows, mostly in the cores that the others left, and 1.3 for its fault. The values.csv of both receivers were identical to those of the runs on d8d3e6f and 1fe297b. After the bench support's refactor, `.ci/run` on a clean clone of ccda967 passed in 1372 s: 4.5 minutes for the input core's rows, 14 for the receiver's rows and 6 for its faults, 22 for the two-lane receiver's rows and under 1 for its fault. Every figure of both receivers' tables above was the same. After two more refactors of the bench support (the two-lane PWL sources and the start-up settling each written once), `.ci/run` on a clean clone of 579da95 passed in 1320 s with every figure the same again. On clean clones of 781a9e6 and 5641841, whose changes are to documents and the pending list, it passed in 1679 s and 1797 s with the rx.toml figures of the tables above the same, and only this paragraph changed after the second. The run times differ with the machine's other load.
+CI runs `.ci/run`: it installs what it uses, builds every netlist and layout from source, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/, one at a time and each with every core of the machine. signoff times each bench on the clock, so no more simulations run at once than there are cores. The bench commands stop an ngspice run after 20 minutes of processor time, 40 for the lane switch. `.ci/run` on a clean clone of 997e40b (HOME an empty folder, ../shared beside it), held to six of this machine's eight cores by taskset, passed in 4658 s, two and a half times the 30 minutes that CI aims at, with SIGNOFF PASS for every configuration and 555 tests passed. Its values.csv for each configuration was identical to that of the two-core run below. On two cores CI takes more than six times the aim. A clean clone of 65aca35, held to two cores, ran for 11340 s: signoff gave 720 s for the input core's rows and 274 s for its DRC, 5973 s for the receiver's rows and 1416 s for its faults, and 2833 s for the two-lane receiver's rows and 278 s for its fault. Every row of both receivers passed there, with the figures of the tables above, and the two-lane receiver signed off with its planted fault caught. The receiver's faults check failed, because one of the three planted faults' layout builds, which run at once, wrote no offset filter. 997e40b differs from it only in the offset filter's layout script, which mends that build.
 
 ## Requirements
 
