@@ -64,7 +64,7 @@ The mismatch rows rest on the sigma of the untrimmed gain over the model bench's
 
 `signoff run signoff/input_core.toml` and `signoff run signoff/output_stage.toml` judge the drawn cells: zero DRC errors and an LVS match for every cell, the TIA loop's phase margin on the extracted input core and bias (54.7 to 57.6 degrees, worst at ss_cold, code 8) and the offset loop's on every extracted cell (66.8 to 85.1 degrees, worst at ff_cold). The crossings of the ranges that the locked corners leave out are a longer sweep, sweeps/crossings.toml, run by `make crossings` and recorded in doc/crossings.rst: every row is met there, with a TIA margin of 52.0 degrees at ss_cold_wcs. Baseline wander over runs of 72 equal bits is a second sweep, sweeps/wander.toml (`make wander`), recorded in the design notes on an earlier commit.
 
-The stretch row of sensitivity is not met after three recorded attempts (design notes, Sensitivity), and the locked row carries them as out of reach. Its best figure was 3.80 uApp at ss_cold on commit b5cddb3. The present receiver reads 3.86 uApp there, because the gain cells' band limit was cut to hold the bandwidth over the trim spread (design notes, Bandwidth over the trim spread). The row is printed and gates nothing. Rows not yet met or built are listed with their reasons in `signoff/pending`, which CI prints. It holds the two-lane receiver's bias leaves, bias_core and bias_leg, which are drawn in xschem and simulated from their schematics but not laid out yet, the drawn bias's start-up row, which has no configuration until they are, and the three mismatch rows that hold on 40 seeds and miss on 120.
+The stretch row of sensitivity is not met after three recorded attempts (design notes, Sensitivity), and the locked row carries them as out of reach. Its best figure was 3.80 uApp at ss_cold on commit b5cddb3. The present receiver reads 3.86 uApp there, because the gain cells' band limit was cut to hold the bandwidth over the trim spread (design notes, Bandwidth over the trim spread). The row is printed and gates nothing. Rows not yet met or built are listed with their reasons in `signoff/pending`, which CI prints. It holds the two-lane receiver's bias leaves, bias_core and bias_leg, which are drawn in xschem and simulated from their schematics but not laid out yet, the drawn bias's start-up row, which has no configuration until they are, the three mismatch rows that hold on 40 seeds and miss on 120, and the time of CI, which misses its aim of 30 minutes (Sign-off).
 
 ## Two-lane receiver
 
