@@ -125,8 +125,11 @@ def ngspice(folder, name, minutes=20, env=None):
 
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, env=env,
                             preexec_fn=limit)
-    if result.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+    if result.returncode == -signal.SIGXCPU:
         raise SimError(f"{name}: ngspice used more than {seconds} s of processor time")
+    if result.returncode == -signal.SIGKILL:
+        raise SimError(f"{name}: ngspice was killed, at its hard limit of {seconds + 10} s of processor time "
+                       "or by the system")
     log = result.stdout + result.stderr
     (Path(folder) / f"{name}.log").write_text(log)
     return result.returncode, log
