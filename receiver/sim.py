@@ -110,32 +110,37 @@ def fatal_line(log, stepped_singular=False):
     return None
 
 
+# processor time of one ngspice run
+MINUTES = 20
+
 KLU = re.compile(r"(?im)^\.options?\b.*\bklu\b")
 
 
-def ngspice(folder, name, minutes=20, env=None):
+def ngspice(folder, name, minutes=MINUTES, env=None):
     """ngspice -b on NAME.sp in the folder, returning its return code and log.
 
     The limit is processor time, not time on the clock: other runs that share the machine slow a deck
     down without failing it, while a deck that never ends still stops."""
     seconds = max(1, round(minutes * 60))
+    # the kill that follows if ngspice ignores its SIGXCPU
+    hard = seconds + 10
 
     def limit():
-        resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 10))
+        resource.setrlimit(resource.RLIMIT_CPU, (seconds, hard))
 
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, env=env,
                             preexec_fn=limit)
     if result.returncode == -signal.SIGXCPU:
         raise SimError(f"{name}: ngspice used more than {seconds} s of processor time")
     if result.returncode == -signal.SIGKILL:
-        raise SimError(f"{name}: ngspice was killed, at its hard limit of {seconds + 10} s of processor time "
+        raise SimError(f"{name}: ngspice was killed, at its hard limit of {hard} s of processor time "
                        "or by the system")
     log = result.stdout + result.stderr
     (Path(folder) / f"{name}.log").write_text(log)
     return result.returncode, log
 
 
-def run(name, text, minutes=20, stepped_singular=None):
+def run(name, text, minutes=MINUTES, stepped_singular=None):
     """Run one deck in the run folder; any ngspice error or missing output stops the bench. A deck on the
     klu solver accepts a singular matrix that gmin or source stepping gets past, unless told otherwise."""
     if stepped_singular is None:
